@@ -1,0 +1,244 @@
+/// One half-bank of the K branch. Every unit's top plate is node A except
+/// C_B, whose bottom plate is node A and whose top plate is the summing node.
+#[derive(Clone, Debug, PartialEq)]
+pub struct HalfBank {
+    pub cb: u32,
+    pub m0: u32,
+    pub trim: [u32; 4],
+    pub md: u32,
+}
+
+/// The reference branch C_X, one group of units for each half.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Reference {
+    pub units: u32,
+}
+
+/// The inputs that the four half-banks read, and the summing node that each
+/// one feeds. The K branch is cross-coupled, so the banks of the P inputs
+/// deliver their charge to SUMN.
+pub const HALVES: [(&str, &str); 4] = [("X4P", "SUMN"), ("X4N", "SUMP"), ("I2P", "SUMN"), ("I2N", "SUMP")];
+
+pub const HALF_BANK: HalfBank = HalfBank { cb: 4, m0: 20, trim: [1, 2, 4, 8], md: 71 };
+
+pub const REFERENCE: Reference = Reference { units: 37 };
+
+impl HalfBank {
+    pub fn trim_units(&self) -> u32 {
+        self.trim.iter().sum()
+    }
+
+    /// Units whose top or bottom plate is node A.
+    pub fn node_a_units(&self) -> u32 {
+        self.cb + self.m0 + self.trim_units() + self.md
+    }
+
+    /// Units enabled at a trim code.
+    pub fn enabled(&self, code: u32) -> u32 {
+        self.m0 + (0..4).filter(|bit| code >> bit & 1 == 1).map(|bit| self.trim[bit]).sum::<u32>()
+    }
+
+    /// Nominal K of a code, for a node-A parasitic of p units.
+    pub fn k(&self, code: u32, p: f64, reference: &Reference) -> f64 {
+        let d = self.node_a_units() as f64 + p;
+        self.cb as f64 * self.enabled(code) as f64 / (d * reference.units as f64)
+    }
+}
+
+use binrez::cell::{Cell, Direction, Usage};
+use binrez::geom::{Point, Rect};
+use binrez::mim::{Group, MimArray, TopRouting};
+use binrez::pattern::{Pin, Site};
+use binrez::tech;
+use binrez::Error;
+use std::rc::Rc;
+
+pub const UNIT: i64 = 3000;
+pub const HALF_SIDE: usize = 11;
+pub const REFERENCE_SIDE: usize = 9;
+pub const HALF_PORTS: [&str; 9] = ["A", "SUM", "B", "T0", "T1", "T2", "T3", "VCM", "VSS"];
+pub const REFERENCE_PORTS: [&str; 5] = ["SUMP", "SUMN", "XP", "XN", "VSS"];
+const SPACING: i64 = 3000;
+
+/// The half-bank array. C_B sits at the four corners so that the summing
+/// node leaves the array at once, and the rest of the outer ring of sites
+/// holds only m_d units (bottom plate at VCM) and spare dummies, so that no
+/// driven bottom plate lies next to the summing node's wiring. Every site of
+/// that ring is pinned in point-symmetric pairs, with one spare triplet and
+/// its mirror in m_d because the counts of both are odd.
+pub fn half_bank_array(bank: &HalfBank) -> MimArray {
+    let last = HALF_SIDE as i64 - 1;
+    let half = last / 2;
+    let site = |x: i64, y: i64| Site { row: (y + half) as usize, col: (x + half) as usize };
+    let cb = [(-half, -half), (half, -half), (-half, half), (half, half)];
+    let spares = [
+        (-half + 1, -half),
+        (half - 1, -half),
+        (-half + 1, half),
+        (half - 1, half),
+        (0, -half),
+        (-half, 2),
+        (half, 3),
+        (-3, -half),
+        (3, half),
+        (3, -half),
+        (-3, half),
+    ];
+    let mut pinned = vec![Pin { group: Some("t0".to_string()), site: site(0, 0) }];
+    for y in -half..=half {
+        for x in -half..=half {
+            if x.abs() != half && y.abs() != half {
+                continue;
+            }
+            let group = if cb.contains(&(x, y)) {
+                Some("cb".to_string())
+            } else if spares.contains(&(x, y)) {
+                None
+            } else {
+                Some("md".to_string())
+            };
+            pinned.push(Pin { group, site: site(x, y) });
+        }
+    }
+    let count = |units: u32| units as i64;
+    MimArray {
+        name: "kcap_half".to_string(),
+        unit_width: UNIT,
+        unit_length: UNIT,
+        rows: HALF_SIDE,
+        cols: HALF_SIDE,
+        groups: vec![
+            Group::new("t0", count(bank.trim[0]), "A", "T0"),
+            Group::new("cb", count(bank.cb), "SUM", "A"),
+            Group::new("md", count(bank.md), "A", "VCM"),
+            Group::new("m0", count(bank.m0), "A", "B"),
+            Group::new("t1", count(bank.trim[1]), "A", "T1"),
+            Group::new("t2", count(bank.trim[2]), "A", "T2"),
+            Group::new("t3", count(bank.trim[3]), "A", "T3"),
+        ],
+        pinned,
+        routing: TopRouting::Grid { net: "A".to_string(), corner: Some("SUM".to_string()) },
+        ground: "VSS".to_string(),
+        ports: HALF_PORTS.iter().map(|port| port.to_string()).collect(),
+    }
+}
+
+pub fn reference_array(reference: &Reference) -> MimArray {
+    MimArray {
+        name: "kcap_ref".to_string(),
+        unit_width: UNIT,
+        unit_length: UNIT,
+        rows: REFERENCE_SIDE,
+        cols: REFERENCE_SIDE,
+        groups: vec![
+            Group::new("xp", reference.units as i64, "SUMP", "XP"),
+            Group::new("xn", reference.units as i64, "SUMN", "XN"),
+        ],
+        pinned: vec![Pin { group: None, site: Site { row: REFERENCE_SIDE / 2, col: REFERENCE_SIDE / 2 } }],
+        routing: TopRouting::Tracks { up: "SUMP".to_string(), down: "SUMN".to_string() },
+        ground: "VSS".to_string(),
+        ports: REFERENCE_PORTS.iter().map(|port| port.to_string()).collect(),
+    }
+}
+
+pub fn kcap_ports() -> Vec<String> {
+    let mut ports: Vec<String> = ["SUMP", "SUMN", "XP", "XN", "VCM", "VSS"].iter().map(|p| p.to_string()).collect();
+    for (half, _) in HALVES {
+        for part in ["A", "B", "T0", "T1", "T2", "T3"] {
+            ports.push(format!("{half}_{part}"));
+        }
+    }
+    ports
+}
+
+fn pin_of<'a>(cell: &'a Cell, port: &str) -> &'a binrez::cell::Pin {
+    cell.pins.iter().find(|pin| pin.port == port).expect("every port has a pin")
+}
+
+/// The four half-banks and the reference side by side, tops aligned, with
+/// the shared nets joined above them: VSS and VCM in met3 across the
+/// collector pins, and each summing node in met4 over its own pins.
+pub fn kcap(half: Rc<Cell>, reference: Rc<Cell>) -> Result<Cell, Error> {
+    let mut cell = Cell::new("kcap");
+    for port in kcap_ports() {
+        let usage = if port == "VSS" { Usage::Ground } else { Usage::Signal };
+        cell.add_port(&port, Direction::Inout, usage)?;
+    }
+    let half_box = half.bbox().unwrap();
+    let reference_box = reference.bbox().unwrap();
+    let top = half_box.height().max(reference_box.height());
+
+    let order = ["X4P", "I2P", "REF", "X4N", "I2N"];
+    let mut x = 0;
+    let mut placed: Vec<(&str, Rc<Cell>, Point)> = Vec::new();
+    for name in order {
+        let child = if name == "REF" { reference.clone() } else { half.clone() };
+        let size = child.bbox().unwrap();
+        let at = Point::new(x, top - size.height());
+        x += size.width() + SPACING;
+        placed.push((name, child, at));
+    }
+
+    let mut sum_pins: Vec<(&str, Rect)> = Vec::new();
+    let mut supply_pins: Vec<(&str, Rect)> = Vec::new();
+    for (name, child, at) in &placed {
+        let moved = |port: &str| pin_of(child, port).rect.translate(*at);
+        if *name == "REF" {
+            cell.add_instance("REF", child.clone(), *at, &["SUMP", "SUMN", "XP", "XN", "VSS"])?;
+            for port in ["XP", "XN"] {
+                cell.add_pin(port, tech::M2, moved(port))?;
+            }
+            sum_pins.push(("SUMP", moved("SUMP")));
+            sum_pins.push(("SUMN", moved("SUMN")));
+            supply_pins.push(("VSS", moved("VSS")));
+        } else {
+            let sum = HALVES.iter().find(|(half, _)| half == name).unwrap().1;
+            let nets: Vec<String> = HALF_PORTS
+                .iter()
+                .map(|port| match *port {
+                    "SUM" => sum.to_string(),
+                    "VCM" | "VSS" => port.to_string(),
+                    other => format!("{name}_{other}"),
+                })
+                .collect();
+            let nets: Vec<&str> = nets.iter().map(|net| net.as_str()).collect();
+            cell.add_instance(name, child.clone(), *at, &nets)?;
+            cell.add_pin(&format!("{name}_A"), tech::M4, moved("A"))?;
+            for port in ["B", "T0", "T1", "T2", "T3"] {
+                cell.add_pin(&format!("{name}_{port}"), tech::M2, moved(port))?;
+            }
+            sum_pins.push((sum, moved("SUM")));
+            supply_pins.push(("VSS", moved("VSS")));
+            supply_pins.push(("VCM", moved("VCM")));
+        }
+    }
+
+    // shared supplies in met3 across the collector pins
+    let right = x - SPACING;
+    for (net, offset) in [("VSS", 250), ("VCM", 1050)] {
+        let pins: Vec<&Rect> = supply_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
+        let y = pins[0].y1 - offset;
+        let bus = Rect::new(0, y - 200, right, y + 200);
+        cell.add(tech::MET3, bus);
+        for pin in pins {
+            cell.add(tech::VIA2, Rect::centred(pin.centre().x, y, 200, 200));
+        }
+        cell.add_pin(net, tech::M3, Rect::new(0, y - 200, 1000, y + 200))?;
+    }
+
+    // summing nodes in met4 above the pins
+    let bus_y = top + 5000;
+    for net in ["SUMN", "SUMP"] {
+        let pins: Vec<&Rect> = sum_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
+        let x0 = pins.iter().map(|pin| pin.x0).min().unwrap();
+        let x1 = pins.iter().map(|pin| pin.x1).max().unwrap();
+        for pin in &pins {
+            cell.add(tech::MET4, Rect::new(pin.x0, pin.y0, pin.x1, bus_y + 500));
+        }
+        cell.add_pin(net, tech::M4, Rect::new(x0, bus_y, x1, bus_y + 500))?;
+    }
+
+    cell.add(tech::BOUNDARY, cell.bbox().unwrap());
+    cell.validate()?;
+    Ok(cell)
+}

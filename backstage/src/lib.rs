@@ -1,0 +1,2 @@
+pub mod kcap;
+pub mod window;

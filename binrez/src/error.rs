@@ -1,0 +1,56 @@
+use crate::geom::Rect;
+use std::fmt;
+
+#[derive(Debug)]
+pub enum Error {
+    OffGrid { what: String, rect: Rect },
+    BadCount { group: String, count: i64 },
+    UnitTooSmall { width: i64, length: i64, minimum: i64 },
+    DuplicateGroup(String),
+    DuplicatePort(String),
+    UnknownPort { cell: String, port: String },
+    NotCommonCentroid(String),
+    Pattern(String),
+    Layout(String),
+    KitNotFound { kit: String, path: String },
+    KitMismatch(String),
+    Io(std::io::Error),
+    Gds(String),
+    Lef(String),
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Error::OffGrid { what, rect } => write!(
+                f,
+                "{what} is off the 5 nm grid: ({}, {}) to ({}, {}) nm",
+                rect.x0, rect.y0, rect.x1, rect.y1
+            ),
+            Error::BadCount { group, count } => write!(f, "group {group} has {count} units; a group needs at least one"),
+            Error::UnitTooSmall { width, length, minimum } => write!(
+                f,
+                "a {width} nm by {length} nm MiM unit is below the kit's minimum of {minimum} nm (capm.1)"
+            ),
+            Error::DuplicateGroup(name) => write!(f, "group name {name} is used twice"),
+            Error::DuplicatePort(name) => write!(f, "port {name} is declared twice"),
+            Error::UnknownPort { cell, port } => write!(f, "cell {cell} has no port {port}"),
+            Error::NotCommonCentroid(why) => write!(f, "no common-centroid placement: {why}"),
+            Error::Pattern(why) => write!(f, "bad placement pattern: {why}"),
+            Error::Layout(why) => write!(f, "layout: {why}"),
+            Error::KitNotFound { kit, path } => write!(f, "kit {kit} is not installed here (no {path})"),
+            Error::KitMismatch(why) => write!(f, "kit files disagree with the tech module: {why}"),
+            Error::Io(error) => write!(f, "{error}"),
+            Error::Gds(why) => write!(f, "gds: {why}"),
+            Error::Lef(why) => write!(f, "lef: {why}"),
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<std::io::Error> for Error {
+    fn from(error: std::io::Error) -> Self {
+        Error::Io(error)
+    }
+}

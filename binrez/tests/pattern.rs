@@ -1,0 +1,97 @@
+use binrez::pattern::{Pattern, Pin, Site};
+use binrez::Error;
+
+fn check_centred(pattern: &Pattern) {
+    for (group, name) in pattern.groups.iter().enumerate() {
+        assert_eq!(pattern.moment(Some(group)), (0, 0), "group {name} is off centre");
+    }
+    assert_eq!(pattern.moment(None), (0, 0), "the spare sites are off centre");
+}
+
+#[test]
+fn every_group_is_centred_with_one_odd_group() {
+    let pattern = Pattern::common_centroid(5, 5, &[("a", 1), ("b", 8), ("c", 16)], &[]).unwrap();
+    check_centred(&pattern);
+    assert_eq!(pattern.at(Site { row: 2, col: 2 }), Some(0));
+}
+
+#[test]
+fn three_odd_groups_use_the_centre_and_two_triplets() {
+    let pattern = Pattern::common_centroid(9, 9, &[("p", 37), ("n", 37)], &[]).unwrap();
+    check_centred(&pattern);
+    assert_eq!(pattern.count(0), 37);
+    assert_eq!(pattern.count(1), 37);
+    assert_eq!(pattern.at(Site { row: 4, col: 4 }), Some(0));
+
+    let centre = vec![Pin { group: None, site: Site { row: 4, col: 4 } }];
+    let pattern = Pattern::common_centroid(9, 9, &[("p", 37), ("n", 37)], &centre).unwrap();
+    check_centred(&pattern);
+    assert_eq!(pattern.at(Site { row: 4, col: 4 }), None);
+}
+
+#[test]
+fn an_odd_set_of_spares_takes_the_outermost_triplet() {
+    let centre = vec![Pin { group: Some("a".to_string()), site: Site { row: 5, col: 5 } }];
+    let pattern = Pattern::common_centroid(11, 11, &[("a", 1), ("b", 71), ("c", 38)], &centre).unwrap();
+    check_centred(&pattern);
+    let spares = pattern.sites_of(None);
+    assert_eq!(spares.len(), 11);
+    assert!(spares.iter().all(|site| site.row == 0 || site.row == 10 || site.col == 0 || site.col == 10));
+}
+
+#[test]
+fn even_groups_centre_on_an_even_grid() {
+    let pattern = Pattern::common_centroid(4, 6, &[("a", 2), ("b", 6), ("c", 12)], &[]).unwrap();
+    check_centred(&pattern);
+    assert_eq!(pattern.sites_of(None).len(), 4);
+}
+
+#[test]
+fn spares_take_the_outermost_sites() {
+    let pattern = Pattern::common_centroid(5, 5, &[("a", 21)], &[]).unwrap();
+    for corner in [Site { row: 0, col: 0 }, Site { row: 0, col: 4 }, Site { row: 4, col: 0 }, Site { row: 4, col: 4 }] {
+        assert_eq!(pattern.at(corner), None);
+    }
+}
+
+#[test]
+fn pinned_sites_are_kept() {
+    let pins = vec![
+        Pin { group: Some("b".to_string()), site: Site { row: 0, col: 0 } },
+        Pin { group: Some("b".to_string()), site: Site { row: 4, col: 4 } },
+        Pin { group: None, site: Site { row: 0, col: 4 } },
+        Pin { group: None, site: Site { row: 4, col: 0 } },
+    ];
+    let pattern = Pattern::common_centroid(5, 5, &[("a", 1), ("b", 4), ("c", 18)], &pins).unwrap();
+    check_centred(&pattern);
+    assert_eq!(pattern.at(Site { row: 0, col: 0 }), Some(1));
+    assert_eq!(pattern.at(Site { row: 0, col: 4 }), None);
+}
+
+#[test]
+fn two_single_units_cannot_share_a_centroid() {
+    let error = Pattern::common_centroid(5, 5, &[("a", 1), ("b", 1), ("c", 1), ("d", 2)], &[]).unwrap_err();
+    assert!(matches!(error, Error::NotCommonCentroid(_)), "{error}");
+}
+
+#[test]
+fn an_odd_group_on_an_even_grid_is_refused() {
+    let error = Pattern::common_centroid(4, 4, &[("a", 3), ("b", 13)], &[]).unwrap_err();
+    assert!(matches!(error, Error::NotCommonCentroid(_)), "{error}");
+    assert!(error.to_string().contains("group a"));
+}
+
+#[test]
+fn a_pinned_site_without_its_mirror_is_refused() {
+    let pins = vec![Pin { group: Some("b".to_string()), site: Site { row: 0, col: 0 } }];
+    let error = Pattern::common_centroid(5, 5, &[("a", 1), ("b", 2), ("c", 22)], &pins).unwrap_err();
+    assert!(matches!(error, Error::NotCommonCentroid(_)), "{error}");
+}
+
+#[test]
+fn bad_counts_and_names_are_refused() {
+    assert!(matches!(Pattern::common_centroid(3, 3, &[("a", 0)], &[]), Err(Error::BadCount { .. })));
+    assert!(matches!(Pattern::common_centroid(3, 3, &[("a", -2)], &[]), Err(Error::BadCount { .. })));
+    assert!(matches!(Pattern::common_centroid(3, 3, &[("a", 2), ("a", 2)], &[]), Err(Error::DuplicateGroup(_))));
+    assert!(matches!(Pattern::common_centroid(3, 3, &[("a", 10)], &[]), Err(Error::Pattern(_))));
+}

@@ -1,0 +1,245 @@
+Design review table
+===================
+
+This table lists the failing cases found in the plan of the back stage
+("Binrez architecture") before the design work, with the severity of each, the
+fix that the plan carries and the test or run that covers it. Rows 1 to 9 are
+the nine findings of "Design review of the architecture", sections 1 to 9.
+Rows S1 to S3 are cases 1 to 3 of the issue "Cases from a second review of the
+plan", which gave no severities, so they are rated here on the same scale. Case
+4 of that issue does not hold and is described after the table.
+
+Only the K bank's capacitor arrays are built so far, so most rows name the part
+that will carry the check. The rows, fault names and corners are those of the
+specification's limits.
+
+Findings and cases
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan joined C_B to the summing node in PH2, after the front
+       quantizer decides at the end of PH1. The decision then holds no K term,
+       so the resonance is lost, or arrives a sample late and drops the gain.
+     - Blocker
+     - The K branch and C_X are reset in PH2, with node A, both plates of C_B
+       and every bottom plate at VCM, and they evaluate in PH1, so the K charge
+       is in place at the decision. X4 and I2 are held through PH1, so the
+       timing of the loop model is unchanged ("Binrez architecture", section
+       Phase plan).
+     - Not built yet. The trim bench on the extracted K bank clocks the bank
+       with the block's phases for at least four cycles per level and reads
+       the charge of the last cycle. The K-path bench of row S1 carries the
+       phases at the K bank's instance in the back stage.
+   * - 2
+     - Only node A was reset, so the switch-side plate of C_B kept the charge
+       of the last cycle. The K path then blocks DC, and the loop loses its
+       gain, while a charge-transfer test that starts each level from reset
+       still reads 0.027.
+     - Blocker
+     - Both plates of C_B are reset in PH2.
+     - Not built yet. The trim bench on the extracted K bank reads the last of
+       at least four clocked cycles per level, so a path with memory reads K
+       near 0 and fails k_error.
+   * - 3
+     - With C_B = 2 and node A routed over a shared array under met5, the
+       node-A parasitic reached 75 to 90 fF. Near 100 fF no whole number of
+       attenuation units met k_low at ss and k_high at ff together. Mismatch
+       of the step from code 7 to 8 also failed k_step_mc in about 5 % of seed
+       sets.
+     - Blocker
+     - C_B is 4 units, m0 is 20, the trim groups are 1, 2, 4 and 8 units and
+       there are about 70 attenuation units, so one attenuation unit moves the
+       step by 0.9 %. Each half-bank is a compact common-centroid sub-array
+       with node A over its own units only, no met5 over it, and less than
+       35 fF of node-A capacitance outside the units. The number of
+       attenuation units is chosen from the extracted p at cap high and cap
+       low together, for a step of about 0.000980 at tt ("Binrez
+       architecture", section K bank).
+     - The K-window bench of the extracted capacitor arrays reads p for each
+       half-bank and K(0), K(15) and the largest and smallest step at tt, ss
+       and ff, with the sampling switches as ideal elements of the bench. The
+       trim bench on the extracted K bank, not built yet, carries k_low,
+       k_high, k_step and k_monotonic at the three corners and over 40 samples
+       with the bank's own switches.
+   * - 4
+     - Under the plan's inter-stage convention a K term that enters with a
+       positive sign makes the zeros real (1.179 and 0.848) and removes the
+       notch. A loop model that took K as a magnitude could not catch an
+       exchange of SUMP and SUMN.
+     - Major
+     - The convention is stated ("Binrez architecture", section Loop). The K
+       branch is cross-coupled, so the banks driven by X4P and I2P deliver
+       their charge to SUMN. The calibrator reports the signed ratio of K
+       charge to C_X charge, and the loop model uses that signed value.
+     - Not built yet. The trim bench on the extracted K bank reports the
+       signed K, so a wrong sign fails k_error and notch. The K-path bench of
+       row S1 carries the sign at the back stage's ports.
+   * - 5
+     - A mismatch sample has an input-referred offset of about 1 mV, while the
+       open-loop input range at 62 dB is about 0.7 mV. About half of 40
+       samples would pin an output and read a gain of 20 to 40 dB.
+     - Major
+     - The ota bench closes a differential servo with its pole below 1 Hz. It
+       reads the gain from the AC response above that pole and the offset
+       from the servo's correction.
+     - Not built yet. The ota bench carries dc_gain_mc and offset over 40
+       samples.
+   * - 6
+     - The gate capacitance of the input pair cuts the feedback factor to
+       about 0.22, so the first integrator settles in 12 ns at tt and 13 to
+       14 ns at ss, not 8 ns. A pair shrunk to W = 10 µm still settles in 16.9 ns, and
+       a smaller one collapses the tail bias and voids the run, so the
+       shrunk-pair fault could not fail settling.
+     - Major
+     - The settling budget is corrected, and the pair is sized for β·gm,
+       which peaks at about 0.8 mS for W of 40 to 80 µm. The fault
+       ota_pair_shrunk names dc_gain, and names settle1 only where a shrink is
+       shown to fail it. The stage bench prints a settling time even when the
+       output never enters the band.
+     - Not built yet. The ota bench carries dc_gain, the stage bench carries
+       settle1 and settle2, and the fault entry ota_pair_shrunk comes with the
+       OTA.
+   * - 7
+     - Model loading, a stage transient of about 65 s per point, a trim bench
+       with one deck per level and the RC extraction brought 43 points on 2
+       cores to 51 to 59 minutes of the 60 that CI allows.
+     - Major
+     - The benches of one point are sized to about 45 s of one core. The trim
+       bench is one ngspice process per point that steps its levels with
+       alterparam, and the stage bench starts its CMFB nodes from .ic. Every
+       landing records the wall time of the run and its slowest bench.
+     - The CI run of every landing, whose wall time and slowest bench go into
+       the project's run record. The stage and trim benches, which set most of
+       the time, are not built yet.
+   * - 8
+     - The loop was fed the same extracted K that its notch was compared with.
+       With MSB and LSB exchanged, the calibrator asks for code 7, the bank
+       gives 0.0334, and the notch reads the same 0.0334, so notch_dk stays
+       near 0.
+     - Minor
+     - The loop is fed the clocked response of the K path measured at the
+       chosen code, and the K that its notch implies is compared with the K
+       that the typed weights predict for that code.
+     - Not built yet. The notch row of the trim bench carries it, and the
+       fault entry trim_bits_swapped must fail it.
+   * - 9
+     - A bank without one always-enabled unit still trims to K = 0.02654, an
+       error of 0.00046 that passes k_error. A bank without one attenuation
+       unit fails only k_step_mc, and only by chance. An exchange of MSB and
+       LSB that also exchanges the typed weights trims to 0.02654 and passes.
+     - Minor
+     - The fault k_unit_removed takes an always-enabled unit and names
+       k_high. The fault k_msb_unit_removed takes a unit from the MSB group
+       and names k_monotonic. The fault trim_bits_swapped changes the switch
+       wiring alone and names k_monotonic, k_step and notch.
+     - Not built yet. The three fault entries come with the K bank and run
+       on the trim bench.
+   * - S1
+     - No bench runs the K path of the assembled back stage. X4P and X4N, or
+       SUMP and SUMN, exchanged at the K bank's instance give K = -0.027 and
+       no notch, and PH1 and PH2 exchanged there move the K charge after the
+       decision. LVS passes because layout and netlist come from one
+       description, the trim bench sees the bank alone, the stage bench reads
+       settling and current, and the loop bench reads capacitor values only.
+     - Major
+     - A clocked run of the extracted back stage drives unequal inputs for
+       several cycles and compares X4, I2 and the signed charge at SUMP and
+       SUMN with the loop model, cycle by cycle, and a difference beyond a
+       stated tolerance fails its row. Fault entries exchange X4P and X4N,
+       and PH1 and PH2, at the K bank's instance, and each must fail that
+       row.
+     - Not built yet. A K-path bench on the extracted back stage carries it,
+       with its two fault entries.
+   * - S2
+     - A switched-capacitor CMFB whose refresh switches sit on the wrong
+       phase, or whose refresh level is wrong, passes every row. The ota bench
+       closes the common-mode loop in the bench, and the stage bench starts
+       the CMFB nodes at their final value from .ic, which the sensing
+       capacitors hold for the few microseconds simulated. On silicon the
+       control node starts anywhere and drifts, and the outputs go to a rail.
+     - Major
+     - One stage run at each of tt, ss and ff starts the CMFB nodes well away
+       from their final value and clocks until they settle. It fails the
+       settling figures unless both output common modes return to 0.9 V
+       within a stated tolerance. The mismatch samples keep the .ic start
+       that the CI budget of row 7 needs. A fault entry wires the refresh
+       switches to the wrong phase and must fail the start-up run.
+     - Not built yet. The stage bench carries the start-up run, and the fault
+       entry comes with the CMFB.
+   * - S3
+     - Every K figure comes from the K bank extracted alone, while the X4, I2
+       and SUM wires between the bank, the integrators and the ports exist
+       only in the back stage. By the plan's own figure, 0.5 fF from X4P and
+       I2P to SUMN adds 0.0007 to K, which takes K(0) from 0.0196 to 0.0203
+       and the error at code 8 to 0.0011 while the trim rows still pass. The
+       loop bench cannot see it, because the SQNR gain is flat over that
+       range of K.
+     - Major
+     - The trim bench runs on the K bank inside the extracted back-stage
+       netlist, top-level coupling included, with the OTAs unbiased and X4
+       and I2 driven at their ports, and the K rows take their figures from
+       that run. The summing-node wires stay shielded with VCM at the top
+       level too.
+     - Not built yet. The trim bench on the extracted back stage carries it.
+
+Mismatch across alterparam and reset
+------------------------------------
+
+Case 4 of the issue "Cases from a second review of the plan" says that a reset
+after alterparam draws new mismatch, so that the trim bench would measure each
+code on another virtual part. Under signoff this does not happen. The kit's
+cap_mim_m3_1 does carry mismatch, a Gaussian term of 4.7e-3 divided by the
+square root of the area in µm², which the tt_mm section that signoff loads for a
+sample turns on with MC_MM_SWITCH = 1.
+
+A probe deck held one cap_mim_m3_1 of 3 µm × 3 µm and one nfet_01v8 of
+W = 1 µm and L = 0.15 µm at VGS = 0.6 V and VDS = 0.9 V. It read the
+capacitance from the AC admittance at 1 MHz and the drain current from the
+operating point, then changed an unrelated resistor's parameter with
+alterparam, reset and read both again. The fourth pass was a reset without
+alterparam. All four passes ran in one ngspice process. The probe ran under
+``signoff sim probe.toml repeat --schematic --samples 3``, and as the same deck
+in plain ngspice 45 with the tt_mm section of the kit's library and only
+``set rndseed=1`` in its start-up file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Run
+     - Capacitance, passes 1 to 4 (fF)
+     - Drain current, passes 1 to 4 (nA)
+   * - signoff, sample 1
+     - 19.8686 in all four
+     - 514.07 in all four
+   * - signoff, sample 2
+     - 19.8506 in all four
+     - 192.53 in all four
+   * - signoff, sample 3
+     - 19.8712 in all four
+     - 376.54 in all four
+   * - plain ngspice, ``set rndseed=1``
+     - 19.8689, 19.8600, 19.8412, 19.8130
+     - 274.47, 201.73, 317.56, 363.30
+   * - plain ngspice, tt without mismatch
+     - 19.8450
+     - 385.73
+
+Under signoff the four passes of a sample agree to all ten printed digits,
+while the samples differ, so mismatch is active and holds across alterparam
+and reset. Plain ngspice with only ``set rndseed`` draws new values at every
+reset, with or without alterparam. The difference comes from the header that
+signoff writes, whose ``.option seed=N`` line ngspice applies again each time a
+reset loads the circuit. The same deck in plain ngspice with that line, inline
+or from an included header, gives signoff's numbers exactly. The trim bench
+therefore takes its models and seed from the signoff header and sets no seed
+of its own.

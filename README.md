@@ -1,0 +1,34 @@
+# Binrez
+
+Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez architecture".
+
+The first cells are the capacitor arrays of the K bank. Their sizing, the parasitic capacitance of node A and the K window at three corners are in doc/kbank.md. The project's own table of design-review findings is doc/design_review.rst, and the run times are in doc/runs.md.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every cell (GDS, SPICE and LEF into build/) and runs `signoff run` on each sign-off configuration. |
+| `make test` | Runs the unit tests of the library, the cells and the benches. |
+| `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
+
+Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test`, `signoff lock` and `make`, and prints the open items of signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command, and it is the project's sign-off. Its configuration is signoff/backstage.toml, which includes the specification's locked limits in signoff/backstage.limits.toml. A run is signed off only when its last line is `SIGNOFF PASS`. While the block is being built, a run ends `SIGNOFF OPEN`, and every item that is not met yet stands in signoff/pending with its reason.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| binrez/ | The primitive library: `tech` (layers and rule values of sky130A), `geom`, `cell`, the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. |
+| backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, and the K-window bench `kwindow`. |
+| spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
+| signoff/ | The sign-off configuration, the locked limits and the pending list. |
+| doc/ | Reports and datasheets. |
+| tests/cases/ | Inputs that the project writes for its tests. |
+
+## Crate versions
+
+The writers use gds21 and lef21 at 3.0.0-pre.2, the newest versions that crates.io serves. lef21 writes its MACRO line with a semicolon, which its own reader and the LEF grammar refuse, so `binrez::lef` rewrites that line and fails if the line is missing.
