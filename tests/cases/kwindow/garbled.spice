@@ -1,0 +1,4 @@
+.subckt kcap SUMP SUMN XP XN VCM VSS X4P_A
+Cw0 X4P_A VSS 1.5f
+Cw1 X4P_A VSS 1.5q
+.ends kcap
