@@ -64,26 +64,27 @@ const SPACING: i64 = 3000;
 /// node leaves the array at once, and the rest of the outer ring of sites
 /// holds only m_d units (bottom plate at VCM) and spare dummies, so that no
 /// driven bottom plate lies next to the summing node's wiring. Every site of
-/// that ring is pinned in point-symmetric pairs, with one spare triplet and
-/// its mirror in m_d because the counts of both are odd.
+/// that ring is pinned, in point-symmetric pairs and, when the counts of m_d
+/// and the spares are odd, a spare triplet whose mirror is m_d.
 pub fn half_bank_array(bank: &HalfBank) -> MimArray {
     let last = HALF_SIDE as i64 - 1;
     let half = last / 2;
     let site = |x: i64, y: i64| Site { row: (y + half) as usize, col: (x + half) as usize };
     let cb = [(-half, -half), (half, -half), (-half, half), (half, half)];
-    let spares = [
-        (-half + 1, -half),
-        (half - 1, -half),
-        (-half + 1, half),
-        (half - 1, half),
-        (0, -half),
-        (-half, 2),
-        (half, 3),
-        (-3, -half),
-        (3, half),
-        (3, -half),
-        (-3, half),
-    ];
+
+    // spares: one beside each C_B, a triplet when their count is odd, then pairs
+    let total = (HALF_SIDE * HALF_SIDE) as i64 - bank.node_a_units() as i64;
+    let mut spares = vec![(-half + 1, -half), (half - 1, -half), (-half + 1, half), (half - 1, half)];
+    if total % 2 == 1 {
+        spares.extend([(0, -half), (-half, 2), (half, 3)]);
+    }
+    let pairs = [(-3, -half), (3, -half), (-2, -half), (2, -half), (-half, -4), (-half, 4)];
+    for (x, y) in pairs {
+        if spares.len() as i64 >= total {
+            break;
+        }
+        spares.extend([(x, y), (-x, -y)]);
+    }
     let mut pinned = vec![Pin { group: Some("t0".to_string()), site: site(0, 0) }];
     for y in -half..=half {
         for x in -half..=half {

@@ -292,6 +292,25 @@ pub fn coupling(subcircuit: &Subcircuit, net: &str) -> f64 {
         .sum()
 }
 
+/// The capacitance in farads from a net to each other net, with the pieces
+/// of every net gathered under its name.
+pub fn couplings(subcircuit: &Subcircuit, net: &str) -> Vec<(String, f64)> {
+    let base = |node: &str| node.split("__").next().unwrap_or(node).to_string();
+    let mut totals: HashMap<String, f64> = HashMap::new();
+    for capacitor in &subcircuit.capacitors {
+        let [first, second] = &capacitor.nodes;
+        let other = match (on_net(first, net), on_net(second, net)) {
+            (true, false) => second,
+            (false, true) => first,
+            _ => continue,
+        };
+        *totals.entry(base(other)).or_insert(0.0) += capacitor.farads;
+    }
+    let mut list: Vec<(String, f64)> = totals.into_iter().collect();
+    list.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
+    list
+}
+
 /// The greatest of some values; none, or a NaN among them, is an error.
 pub fn greatest(values: impl IntoIterator<Item = f64>) -> Result<f64> {
     pick(values, "greatest", |value, best| value > best)

@@ -74,6 +74,16 @@ fn reader_sums_every_piece_of_node_a() {
 }
 
 #[test]
+fn couplings_gather_the_pieces_of_each_net() {
+    let cell = read("pieces.spice").unwrap();
+    let couplings = window::couplings(&cell, "X4N_A");
+    let total: f64 = couplings.iter().map(|(_, farads)| farads).sum();
+    assert!((total * 1e15 - 21.5).abs() < 1e-9, "{couplings:?}");
+    assert!(couplings.iter().all(|(net, _)| !net.contains("__") && net != "X4N_A"), "{couplings:?}");
+    assert!(couplings.windows(2).all(|pair| pair[0].1 >= pair[1].1), "{couplings:?}");
+}
+
+#[test]
 fn reader_rejects_what_it_cannot_read() {
     let cases = [
         ("garbled.spice", "line 3"),
