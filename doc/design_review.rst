@@ -64,12 +64,14 @@ Findings and cases
        attenuation units is chosen from the extracted p at cap high and cap
        low together, for a step of about 0.000980 at tt ("Binrez
        architecture", section K bank).
-     - The K-window bench of the extracted capacitor arrays reads p for each
-       half-bank and K(0), K(15) and the largest and smallest step at tt, ss
-       and ff, with the sampling switches as ideal elements of the bench. The
-       trim bench on the extracted K bank, not built yet, carries k_low,
-       k_high, k_step and k_monotonic at the three corners and over 40 samples
-       with the bank's own switches.
+     - The K-window bench (kwindow) of the extracted capacitor arrays reads p
+       for each half-bank and K(0), K(15) and the largest and smallest step at
+       tt, ss and ff, with the sampling switches as ideal elements of the
+       bench. With 71 attenuation units the window holds at all three corners,
+       and node A has 25.4 fF outside its units ("K bank capacitor arrays",
+       section K window). The trim bench on the extracted K bank, not built yet, carries
+       k_low, k_high, k_step and k_monotonic at the three corners and over 40
+       samples with the bank's own switches.
    * - 4
      - Under the plan's inter-stage convention a K term that enters with a
        positive sign makes the zeros real (1.179 and 0.848) and removes the

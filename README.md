@@ -2,7 +2,7 @@
 
 Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez architecture".
 
-The first cells are the capacitor arrays of the K bank. Their sizing, the parasitic capacitance of node A and the K window at three corners are in doc/kbank.md. The project's own table of design-review findings is doc/design_review.rst, and the run times are in doc/runs.md.
+The first cells are the capacitor arrays of the K bank. "K bank capacitor arrays" gives their sizing, the parasitic capacitance of node A and the K window at three corners. "Design review table" lists the findings of the reviews of the plan with what covers each, and "Run times" records the time of each CI run.
 
 ## Commands
 
