@@ -920,8 +920,10 @@ mod tests {
 
     #[test]
     fn parasitics_agree_within_the_tolerance() {
-        assert!(agreement(&halves(1.0)).is_ok());
-        assert!(agreement(&halves(-1.0)).is_ok());
+        assert!(agreement(&halves(1.49)).is_ok());
+        assert!(agreement(&halves(-1.49)).is_ok());
+        assert!(agreement(&halves(1.51)).is_err());
+        assert!(agreement(&halves(-1.51)).is_err());
         let error = agreement(&halves(2.0)).unwrap_err();
         assert!(error.0.contains("x4p") && !error.0.contains("x4n"), "{error}");
         assert!(agreement(&halves(-2.0)).is_err());

@@ -121,8 +121,7 @@ impl Pattern {
             }
         }
 
-        // odd groups: the first takes the centre site, two more take
-        // mirrored triplets whose centroid is the centre
+        // odd groups
         let centre = Site { row: rows / 2, col: cols / 2 };
         let mut odd: Vec<Option<usize>> = (0..groups.len()).filter(|g| left[*g] % 2 == 1).map(Some).collect();
         if spares % 2 == 1 {
@@ -149,10 +148,13 @@ impl Pattern {
         match odd.len() {
             0 => {}
             2 => {
-                // spares go outermost, groups innermost
-                let outer = odd.contains(&None);
-                let (first, second) = if odd[0].is_none() { (odd[0], odd[1]) } else { (odd[1], odd[0]) };
-                let (first, second) = if outer { (first, second) } else { (odd[0], odd[1]) };
+                // Spares take the outermost triplet and leave its mirror to
+                // the group, while two groups take the innermost pair.
+                let (first, second) = match odd.iter().position(Option::is_none) {
+                    Some(spare) => (None, odd[1 - spare]),
+                    None => (odd[0], odd[1]),
+                };
+                let outer = first.is_none();
                 let triplet = triplet(rows, cols, &taken, outer).ok_or_else(|| {
                     Error::NotCommonCentroid(format!(
                         "no free triplet centres {} and {}",
