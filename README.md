@@ -12,7 +12,7 @@ The first cells are the capacitor arrays of the K bank. "K bank capacitor arrays
 | `make test` | Runs the unit tests of the library, the cells and the benches. |
 | `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
 
-Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test`, `signoff lock` and `make`, and prints the open items of signoff/pending.
+Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs `signoff run` on each configuration and prints the open items of signoff/pending.
 
 ## Sign-off
 
