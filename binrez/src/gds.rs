@@ -47,6 +47,9 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary, Error> {
     for part in cell.hierarchy() {
         library.structs.push(structure(part));
     }
+
+    // gds21 stamps the time of writing, so a fixed epoch keeps builds byte-identical
+    library.set_all_dates(&[1970, 1, 1, 0, 0, 0]);
     Ok(library)
 }
 

@@ -238,10 +238,11 @@ impl MimArray {
             let top = self.top(site.role).to_string();
             let bottom = self.bottom(site.role).to_string();
             cell.add(tech::CAPM, site.cap);
+            let edge = rule::CAPM_M3_ENCLOSURE;
             let plate = if site.extension_down {
-                Rect::new(site.cap.x0 - 140, site.cap.y0 - unit::EXTENSION, site.cap.x1 + 140, site.cap.y1 + 140)
+                Rect::new(site.cap.x0 - edge, site.cap.y0 - unit::EXTENSION, site.cap.x1 + edge, site.cap.y1 + edge)
             } else {
-                Rect::new(site.cap.x0 - 140, site.cap.y0 - 140, site.cap.x1 + 140, site.cap.y1 + unit::EXTENSION)
+                Rect::new(site.cap.x0 - edge, site.cap.y0 - edge, site.cap.x1 + edge, site.cap.y1 + unit::EXTENSION)
             };
             cell.add(tech::MET3, plate);
             let count_x = Self::via_count(self.unit_width);
@@ -306,7 +307,7 @@ impl MimArray {
             let centre = at(row, 0).cap.centre().y;
             centre - (n - 1) * unit::TRACK_PITCH / 2 + k * unit::TRACK_PITCH
         };
-        let ring_right = at(0, cols - 1).cap.x1 + 140;
+        let ring_right = at(0, cols - 1).cap.x1 + rule::CAPM_M3_ENCLOSURE;
         let mut collector_nets: Vec<&str> = row_nets.iter().flatten().copied().collect();
         collector_nets.sort_by_key(|net| order[net]);
         collector_nets.dedup();
@@ -410,7 +411,7 @@ impl MimArray {
                     let gap = pitch_x - self.unit_width;
                     let top_bus = at(self.rows + 1, 0).cap.y1 + 400;
                     let bottom_bus = at(0, 0).cap.y0 - 400 - unit::WIRE;
-                    let riser = at(0, 0).cap.x0 - 140 - 1000 - unit::WIRE;
+                    let riser = at(0, 0).cap.x0 - rule::CAPM_M3_ENCLOSURE - 1000 - unit::WIRE;
                     let mut right_end = riser;
                     for &(row, col) in &corners {
                         let site = at(row, col);
@@ -486,7 +487,7 @@ impl MimArray {
                     end.0 = end.0.min(wire.x0);
                     end.1 = end.1.max(wire.x1);
                 }
-                let riser = at(0, 0).cap.x0 - 140 - 1000 - unit::WIRE;
+                let riser = at(0, 0).cap.x0 - rule::CAPM_M3_ENCLOSURE - 1000 - unit::WIRE;
                 for (goes_up, (x0, x1)) in ends {
                     if goes_up {
                         wires.push(Rect::new(x0, top_bus, x1, top_bus + unit::WIRE));

@@ -44,6 +44,15 @@ fn gds_reads_back_with_the_same_shapes_and_labels() {
 }
 
 #[test]
+fn gds_carries_a_fixed_date() {
+    let cell = common::small_array().build().unwrap();
+    let library = GdsLibrary::from_bytes(&gds::bytes(&cell).unwrap()).unwrap();
+    let epoch = gds21::GdsDateTime::from(&[1970, 1, 1, 0, 0, 0]);
+    assert_eq!(library.dates.modified, epoch);
+    assert!(library.structs.iter().all(|s| s.dates.modified == epoch && s.dates.accessed == epoch));
+}
+
+#[test]
 fn lef_parses_and_has_every_port() {
     let cell = common::small_array().build().unwrap();
     let text = lef::text(&cell).unwrap();
