@@ -41,6 +41,8 @@ The areas are signoff's figures of the run named under K window. The sites are o
 
 kcap names the ports of each half after its input, as X4P_A, X4P_B and X4P_T0 to X4P_T3, and joins SUMP, SUMN, VCM and VSS across the five cells.
 
+The arrays take more room than the area budget of "Binrez architecture" planned. Its budget gives about 14,000 µm² to some 700 MiM sites at a pitch of 4.48 µm, while the K bank alone has 797 sites at 4.48 µm × 4.89 µm, and its collectors, buses and guard rings bring kcap to 25,876 µm². Row 6 of the specification allows 50,000 µm² for the whole back stage, so the integrating capacitors, the OTAs and the switches have about 24,000 µm² left. The five cells themselves cover 22,520 µm², and the rest of kcap's bounding box is spacing and the room beside the shorter reference array.
+
 ## Layout
 
 Every unit has the same plate, vias and met4 pad, so that the units of a ratio see the same fringe. A bottom plate reaches the met1 track of its net under its row through a via2 and a short met2 stub, and the tracks end on met2 collectors right of the array. The plate's extension that holds the vias faces the centre row, so the half above the centre and the half below it are point images of each other.
