@@ -1,5 +1,5 @@
 CARGO ?= cargo
-CONFIGS = signoff/backstage.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells views signoff test clean
 

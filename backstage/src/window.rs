@@ -489,11 +489,7 @@ fn net(name: &str) -> String {
 /// The nets of the cell that the bench drives, in the order of the cell's
 /// description.
 pub fn cell_ports() -> Vec<String> {
-    let mut ports: Vec<String> = ["SUMP", "SUMN", "XP", "XN", "VCM", "VSS"].map(String::from).to_vec();
-    for (half, _) in HALVES {
-        ports.extend(["A", "B", "T0", "T1", "T2", "T3"].map(|part| format!("{half}_{part}")));
-    }
-    ports
+    crate::kcap::kcap_ports()
 }
 
 /// The ngspice deck of the bench, around the ports that the netlist gives.
