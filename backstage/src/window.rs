@@ -106,7 +106,18 @@ pub fn number(word: &str) -> Result<f64> {
 
     // scale suffix, then an optional farad unit
     let rest = &lower[end..];
-    let scales = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)];
+    let scales = [
+        ("meg", 1e6),
+        ("t", 1e12),
+        ("g", 1e9),
+        ("k", 1e3),
+        ("m", 1e-3),
+        ("u", 1e-6),
+        ("n", 1e-9),
+        ("p", 1e-12),
+        ("f", 1e-15),
+        ("a", 1e-18),
+    ];
     let scale = if rest.is_empty() {
         1.0
     } else {
@@ -210,7 +221,11 @@ pub fn read_netlist(text: &str, cell: &str) -> Result<Subcircuit> {
                     if found.is_some() {
                         return Err(at(&format!("a second definition of {cell}")));
                     }
-                    let ports = words[2..].iter().take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:")).cloned().collect();
+                    let ports = words[2..]
+                        .iter()
+                        .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
+                        .cloned()
+                        .collect();
                     found = Some(Subcircuit { name: name.clone(), ports, capacitors: Vec::new() });
                 }
                 inside = Some(name);
@@ -515,7 +530,10 @@ pub fn deck(header: &Path, netlist: &Path, ports: &[String]) -> Result<String> {
     // fixed nets
     lines.push(format!("vvcm vcm 0 {VCM}"));
     lines.push("vvss vss 0 0".to_string());
-    lines.push(format!("vreset reset 0 pulse(1 1e-12 {PH2_OPEN_NS}n {EDGE_NS}n {EDGE_NS}n {}n {PERIOD_NS}n)", PERIOD_NS - PH2_OPEN_NS - EDGE_NS));
+    lines.push(format!(
+        "vreset reset 0 pulse(1 1e-12 {PH2_OPEN_NS}n {EDGE_NS}n {EDGE_NS}n {}n {PERIOD_NS}n)",
+        PERIOD_NS - PH2_OPEN_NS - EDGE_NS
+    ));
     // unit capacitance in fF, as the kit's model computes it
     let side = format!("({}+sw_cap_mim_dw*1e6)", UNIT as f64 / 1000.0);
     lines.push(format!("vunit unit 0 {{sw_cap_mim_ca*1e15*{side}*{side}}}"));
@@ -626,7 +644,10 @@ pub fn errors(output: &str) -> Vec<String> {
         .map(str::trim)
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
-            lower.starts_with("error") || lower.contains("simulation(s) aborted") || lower.contains("timestep too small") || lower.ends_with("failed!")
+            lower.starts_with("error")
+                || lower.contains("simulation(s) aborted")
+                || lower.contains("timestep too small")
+                || lower.ends_with("failed!")
         })
         .map(str::to_string)
         .collect()
@@ -680,9 +701,8 @@ pub fn figures(values: &HashMap<String, f64>, cell: &Subcircuit) -> Result<Figur
     let mut halves = Vec::new();
     for (index, (half, summing)) in HALVES.iter().enumerate() {
         let name = half_name(index);
-        let groups = (0..GROUPS.len())
-            .map(|group| swing(values, &level(Drive::Group(index, group))))
-            .collect::<Result<Vec<f64>>>()?;
+        let groups =
+            (0..GROUPS.len()).map(|group| swing(values, &level(Drive::Group(index, group)))).collect::<Result<Vec<f64>>>()?;
         let k: Vec<f64> = (0..CODES)
             .map(|code| {
                 let bits: f64 = (0..HALF_BANK.trim.len()).filter(|bit| code >> bit & 1 == 1).map(|bit| groups[bit + 1]).sum();
@@ -778,7 +798,8 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
     let cell = read_netlist(&text, CELL).map_err(|error| Error(format!("{}: {error}", netlist.display())))?;
 
     let path = folder.join("kwindow.sp");
-    fs::write(&path, deck(&header, &netlist, &cell.ports)?).map_err(|error| Error(format!("cannot write {}: {error}", path.display())))?;
+    fs::write(&path, deck(&header, &netlist, &cell.ports)?)
+        .map_err(|error| Error(format!("cannot write {}: {error}", path.display())))?;
     let output = ngspice(&path, &folder.join("kwindow.log"))?;
     let figures = figures(&printed(&output), &cell)?;
 
@@ -800,7 +821,21 @@ mod tests {
 
     #[test]
     fn numbers_with_suffixes() {
-        let cases = [("2", 2.0), ("1.5f", 1.5e-15), ("1.5fF", 1.5e-15), ("0.2P", 0.2e-12), ("3n", 3e-9), ("4u", 4e-6), ("5m", 5e-3), ("6k", 6e3), ("7meg", 7e6), ("8Meg", 8e6), ("2e-15", 2e-15), ("-1.25E+3", -1250.0), ("1e3f", 1e-12)];
+        let cases = [
+            ("2", 2.0),
+            ("1.5f", 1.5e-15),
+            ("1.5fF", 1.5e-15),
+            ("0.2P", 0.2e-12),
+            ("3n", 3e-9),
+            ("4u", 4e-6),
+            ("5m", 5e-3),
+            ("6k", 6e3),
+            ("7meg", 7e6),
+            ("8Meg", 8e6),
+            ("2e-15", 2e-15),
+            ("-1.25E+3", -1250.0),
+            ("1e3f", 1e-12),
+        ];
         for (word, expected) in cases {
             let value = number(word).unwrap();
             assert!((value - expected).abs() <= 1e-12 * expected.abs(), "{word} read as {value}");
@@ -906,7 +941,13 @@ mod tests {
     }
 
     fn halves(apart_ff: f64) -> Figures {
-        let half = |name: &str| Half { name: name.to_string(), k: vec![0.02, 0.021], p_units: 1.0, p_ff: 20.0, p_netlist_ff: 20.0 + apart_ff };
+        let half = |name: &str| Half {
+            name: name.to_string(),
+            k: vec![0.02, 0.021],
+            p_units: 1.0,
+            p_ff: 20.0,
+            p_netlist_ff: 20.0 + apart_ff,
+        };
         Figures {
             window: window(&[vec![0.02, 0.021]]).unwrap(),
             c_unit_ff: 20.0,

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use backstage::kcap::{HALF_BANK, HALVES, REFERENCE};
-use backstage::window::{self, coupling, read_netlist, CODES, CELL};
+use backstage::window::{self, coupling, read_netlist, CELL, CODES};
 
 const PARASITICS_FF: [(&str, f64); 4] = [("x4p", 10.5), ("x4n", 25.0), ("i2p", 5.0), ("i2n", 40.0)];
 const UNIT_FF: f64 = 19.845;
@@ -142,10 +142,14 @@ fn bench_recovers_k_and_p_of_the_stand_in() {
     // a measure that ngspice did not print, or printed as nan
     let log = fs::read_to_string(work.join("kwindow.log")).unwrap();
     let cell = read_netlist(&fs::read_to_string(&netlist).unwrap(), CELL).unwrap();
-    let missing: String = log.lines().filter(|line| !line.starts_with("x4n_t1_down_b ")).map(|line| format!("{line}\n")).collect();
+    let missing: String =
+        log.lines().filter(|line| !line.starts_with("x4n_t1_down_b ")).map(|line| format!("{line}\n")).collect();
     let error = window::figures(&window::printed(&missing), &cell).unwrap_err();
     assert!(error.0.contains("x4n_t1_down_b"), "{error}");
-    let garbled: String = log.lines().map(|line| if line.starts_with("c_unit_ff ") { "c_unit_ff = nan\n".to_string() } else { format!("{line}\n") }).collect();
+    let garbled: String = log
+        .lines()
+        .map(|line| if line.starts_with("c_unit_ff ") { "c_unit_ff = nan\n".to_string() } else { format!("{line}\n") })
+        .collect();
     let error = window::figures(&window::printed(&garbled), &cell).unwrap_err();
     assert!(error.0.contains("c_unit_ff"), "{error}");
 }
@@ -180,7 +184,8 @@ fn command_prints_figures_and_fails_on_disagreement() {
     let done = run(&netlist, &case("header.spice"));
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     let printed = window::printed(&String::from_utf8_lossy(&done.stdout));
-    let mut names = vec!["k_code0", "k_code15", "step_max", "step_min", "c_unit_ff"].into_iter().map(String::from).collect::<Vec<_>>();
+    let mut names =
+        vec!["k_code0", "k_code15", "step_max", "step_min", "c_unit_ff"].into_iter().map(String::from).collect::<Vec<_>>();
     for (half, _) in PARASITICS_FF {
         names.extend([format!("p_units_{half}"), format!("p_ff_{half}"), format!("p_netlist_ff_{half}")]);
     }

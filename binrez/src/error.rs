@@ -22,16 +22,13 @@ pub enum Error {
 impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
-            Error::OffGrid { what, rect } => write!(
-                f,
-                "{what} is off the 5 nm grid: ({}, {}) to ({}, {}) nm",
-                rect.x0, rect.y0, rect.x1, rect.y1
-            ),
+            Error::OffGrid { what, rect } => {
+                write!(f, "{what} is off the 5 nm grid: ({}, {}) to ({}, {}) nm", rect.x0, rect.y0, rect.x1, rect.y1)
+            }
             Error::BadCount { group, count } => write!(f, "group {group} has {count} units; a group needs at least one"),
-            Error::UnitTooSmall { width, length, minimum } => write!(
-                f,
-                "a {width} nm by {length} nm MiM unit is below the kit's minimum of {minimum} nm (capm.1)"
-            ),
+            Error::UnitTooSmall { width, length, minimum } => {
+                write!(f, "a {width} nm by {length} nm MiM unit is below the kit's minimum of {minimum} nm (capm.1)")
+            }
             Error::DuplicateGroup(name) => write!(f, "group name {name} is used twice"),
             Error::DuplicatePort(name) => write!(f, "port {name} is declared twice"),
             Error::UnknownPort { cell, port } => write!(f, "cell {cell} has no port {port}"),

@@ -79,10 +79,9 @@ impl GuardRing {
             (y0 + clear, y1 - clear, x1, false),
         ];
         for (start, end, across, horizontal) in runs {
-            for (size, space, layer) in [
-                (rule::LICON_SIZE, rule::LICON_SPACE, tech::LICON),
-                (rule::MCON_SIZE, rule::MCON_SPACE, tech::MCON),
-            ] {
+            for (size, space, layer) in
+                [(rule::LICON_SIZE, rule::LICON_SPACE, tech::LICON), (rule::MCON_SIZE, rule::MCON_SPACE, tech::MCON)]
+            {
                 let pitch = size + space;
                 let margin = if horizontal { rule::TAP_LICON_ENCLOSURE } else { 0 };
                 let usable = end - start - 2 * margin;

@@ -3,8 +3,8 @@ use crate::error::Error;
 use crate::geom::{Nm, Rect};
 use crate::tech::METALS;
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPinUse, LefPoint, LefPort, LefShape,
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse,
+    LefPoint, LefPort, LefShape,
 };
 
 fn decimal(value: Nm) -> LefDecimal {
@@ -94,9 +94,7 @@ pub fn text(cell: &Cell) -> Result<String, Error> {
     if !text.lines().any(|line| line == wrong) {
         return Err(Error::Lef(format!("no MACRO line for {} in lef21's output", cell.name)));
     }
-    let lines: Vec<String> = text
-        .lines()
-        .map(|line| if line == wrong { format!("MACRO {}", cell.name) } else { line.to_string() })
-        .collect();
+    let lines: Vec<String> =
+        text.lines().map(|line| if line == wrong { format!("MACRO {}", cell.name) } else { line.to_string() }).collect();
     Ok(lines.join("\n") + "\n")
 }

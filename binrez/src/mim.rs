@@ -427,7 +427,8 @@ impl MimArray {
                         } else {
                             Rect::new(middle, site.cap.y0 - 400 - unit::WIRE, x, site.cap.y0 - 400)
                         };
-                        let jog = Rect::new(jog.x0.min(jog.x1) - unit::WIRE / 2, jog.y0, jog.x1.max(jog.x0) + unit::WIRE / 2, jog.y1);
+                        let jog =
+                            Rect::new(jog.x0.min(jog.x1) - unit::WIRE / 2, jog.y0, jog.x1.max(jog.x0) + unit::WIRE / 2, jog.y1);
                         wires.push(jog);
                         let stem = if row == self.rows {
                             Rect::new(middle - unit::WIRE / 2, site.pad.y1 - 10, middle + unit::WIRE / 2, jog.y1)

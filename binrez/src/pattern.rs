@@ -48,9 +48,9 @@ impl Pattern {
     /// Sum of the doubled coordinates of a group's units about the array's
     /// centre. A group is centred when both sums are zero.
     pub fn moment(&self, group: Option<usize>) -> (i64, i64) {
-        self.sites_of(group).iter().fold((0, 0), |(x, y), site| {
-            (x + doubled(site.col, self.cols), y + doubled(site.row, self.rows))
-        })
+        self.sites_of(group)
+            .iter()
+            .fold((0, 0), |(x, y), site| (x + doubled(site.col, self.cols), y + doubled(site.row, self.rows)))
     }
 
     pub fn is_common_centroid(&self) -> bool {
@@ -232,11 +232,11 @@ impl Pattern {
             }
         }
         if !pattern.is_common_centroid() {
-            let off: Vec<&str> = (0..groups.len())
-                .filter(|g| pattern.moment(Some(*g)) != (0, 0))
-                .map(|g| groups[g].0)
-                .collect();
-            return Err(Error::NotCommonCentroid(format!("groups {} are off centre; a pinned site has no mirror", off.join(", "))));
+            let off: Vec<&str> = (0..groups.len()).filter(|g| pattern.moment(Some(*g)) != (0, 0)).map(|g| groups[g].0).collect();
+            return Err(Error::NotCommonCentroid(format!(
+                "groups {} are off centre; a pinned site has no mirror",
+                off.join(", ")
+            )));
         }
         Ok(pattern)
     }

@@ -41,11 +41,16 @@ pub struct Metal {
     pub lef_name: &'static str,
 }
 
-pub const LI_METAL: Metal = Metal { drawing: LI, label: layer("li1", "label", 67, 5), pin: layer("li1", "pin", 67, 16), lef_name: "li1" };
-pub const M1: Metal = Metal { drawing: MET1, label: layer("met1", "label", 68, 5), pin: layer("met1", "pin", 68, 16), lef_name: "met1" };
-pub const M2: Metal = Metal { drawing: MET2, label: layer("met2", "label", 69, 5), pin: layer("met2", "pin", 69, 16), lef_name: "met2" };
-pub const M3: Metal = Metal { drawing: MET3, label: layer("met3", "label", 70, 5), pin: layer("met3", "pin", 70, 16), lef_name: "met3" };
-pub const M4: Metal = Metal { drawing: MET4, label: layer("met4", "label", 71, 5), pin: layer("met4", "pin", 71, 16), lef_name: "met4" };
+pub const LI_METAL: Metal =
+    Metal { drawing: LI, label: layer("li1", "label", 67, 5), pin: layer("li1", "pin", 67, 16), lef_name: "li1" };
+pub const M1: Metal =
+    Metal { drawing: MET1, label: layer("met1", "label", 68, 5), pin: layer("met1", "pin", 68, 16), lef_name: "met1" };
+pub const M2: Metal =
+    Metal { drawing: MET2, label: layer("met2", "label", 69, 5), pin: layer("met2", "pin", 69, 16), lef_name: "met2" };
+pub const M3: Metal =
+    Metal { drawing: MET3, label: layer("met3", "label", 70, 5), pin: layer("met3", "pin", 70, 16), lef_name: "met3" };
+pub const M4: Metal =
+    Metal { drawing: MET4, label: layer("met4", "label", 71, 5), pin: layer("met4", "pin", 71, 16), lef_name: "met4" };
 
 pub const METALS: [Metal; 5] = [LI_METAL, M1, M2, M3, M4];
 

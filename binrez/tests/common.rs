@@ -7,11 +7,7 @@ pub fn small_array() -> MimArray {
         unit_length: 3000,
         rows: 5,
         cols: 5,
-        groups: vec![
-            Group::new("a", 9, "TOP", "A"),
-            Group::new("b", 8, "TOP", "B"),
-            Group::new("c", 4, "TOP", "C"),
-        ],
+        groups: vec![Group::new("a", 9, "TOP", "A"), Group::new("b", 8, "TOP", "B"), Group::new("c", 4, "TOP", "C")],
         pinned: Vec::new(),
         routing: TopRouting::Grid { net: "TOP".to_string(), corner: None },
         ground: "VSS".to_string(),

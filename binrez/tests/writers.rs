@@ -21,7 +21,12 @@ fn gds_reads_back_with_the_same_shapes_and_labels() {
             GdsElement::GdsBoundary(b) => {
                 let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
                 let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
-                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                let rect = Rect::new(
+                    *xs.iter().min().unwrap(),
+                    *ys.iter().min().unwrap(),
+                    *xs.iter().max().unwrap(),
+                    *ys.iter().max().unwrap(),
+                );
                 read.insert((b.layer, b.datatype, rect));
             }
             GdsElement::GdsTextElem(t) => {
@@ -38,7 +43,8 @@ fn gds_reads_back_with_the_same_shapes_and_labels() {
         drawn.insert((pin.metal.pin.number, pin.metal.pin.datatype, pin.rect));
     }
     assert_eq!(read, drawn);
-    let expected: BTreeSet<_> = cell.pins.iter().map(|p| (p.port.clone(), p.metal.label.number, p.metal.label.datatype)).collect();
+    let expected: BTreeSet<_> =
+        cell.pins.iter().map(|p| (p.port.clone(), p.metal.label.number, p.metal.label.datatype)).collect();
     assert_eq!(labels, expected);
     assert_eq!(library.units.db_unit(), 1e-9);
 }
