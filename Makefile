@@ -18,6 +18,8 @@ signoff: cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test:
+	$(CARGO) fmt --all --check
+	$(CARGO) clippy --workspace --all-targets -- -D warnings
 	$(CARGO) test --workspace
 
 clean:

@@ -45,11 +45,11 @@ impl HalfBank {
     }
 }
 
-use binrez::cell::{Cell, Direction, Usage};
-use binrez::geom::{Point, Rect};
-use binrez::mim::{Group, MimArray, TopRouting};
+use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
+use binrez::geom::{Placement, Point, Rect};
+use binrez::mim::{unit, Drawing, Group, MimArray, Role, TopRouting};
 use binrez::pattern::{Pin, Site};
-use binrez::tech;
+use binrez::tech::{self, rule};
 use binrez::Error;
 use std::rc::Rc;
 
@@ -58,7 +58,22 @@ pub const HALF_SIDE: usize = 11;
 pub const REFERENCE_SIDE: usize = 9;
 pub const HALF_PORTS: [&str; 9] = ["A", "SUM", "B", "T0", "T1", "T2", "T3", "VCM", "VSS"];
 pub const REFERENCE_PORTS: [&str; 5] = ["SUMP", "SUMN", "XP", "XN", "VSS"];
+
+/// Space between the cells of kcap.
 const SPACING: i64 = 3000;
+
+/// The supply buses of kcap run in met3 across the collector pins, at these
+/// depths below the pins' top edge.
+const SUPPLY_BUS: i64 = 2 * rule::VIA2_SIZE;
+const VSS_BUS_DEPTH: i64 = 250;
+const VCM_BUS_DEPTH: i64 = 1050;
+
+/// The summing-node buses of kcap run in met4 this far above the cells.
+const SUM_BUS_HEIGHT: i64 = 5000;
+
+const _: () = assert!(SUPPLY_BUS >= rule::M3_WIDTH && SUPPLY_BUS >= rule::VIA2_SIZE + 2 * rule::M3_VIA2_ENCLOSURE);
+const _: () = assert!(VCM_BUS_DEPTH - VSS_BUS_DEPTH - SUPPLY_BUS >= rule::M3_SPACE);
+const _: () = assert!(VSS_BUS_DEPTH >= rule::VIA2_SIZE / 2 + rule::M2_VIA2_ENCLOSURE);
 
 /// The half-bank array. C_B sits at the four corners so that the summing
 /// node leaves the array at once, and the rest of the outer ring of sites
@@ -118,9 +133,80 @@ pub fn half_bank_array(bank: &HalfBank) -> MimArray {
             Group::new("t3", count(bank.trim[3]), "A", "T3"),
         ],
         pinned,
-        routing: TopRouting::Grid { net: "A".to_string(), corner: Some("SUM".to_string()) },
+        routing: TopRouting::Grid { net: "A".to_string() },
         ground: "VSS".to_string(),
         ports: HALF_PORTS.iter().map(|port| port.to_string()).collect(),
+    }
+}
+
+/// The summing node from the C_B units at the array's corners to a bus that
+/// runs round the dummy ring on the left and leaves through the top.
+fn route_summing_node(drawing: &mut Drawing, net: &str) -> Result<(), Error> {
+    let array = drawing.array();
+    let (rows, cols) = (array.rows, array.cols);
+    let corners = [(1, 1), (1, cols), (rows, 1), (rows, cols)];
+    for site in drawing.sites().iter().filter(|s| s.role != Role::Dummy && array.top(s.role) == net) {
+        if !corners.contains(&(site.row, site.col)) {
+            return Err(Error::Layout(format!("units on {net} must sit at the array's corners")));
+        }
+    }
+    let (pitch_x, _) = array.pitch();
+    let gap = pitch_x - array.unit_width;
+    let top_bus = drawing.top_bus();
+    let bottom_bus = drawing.bottom_bus();
+    let riser = drawing.riser();
+    let mut right_end = riser;
+    let mut wires = Vec::new();
+    let mut units = Vec::new();
+    for &(row, col) in &corners {
+        let site = drawing.site(row, col);
+        if site.role == Role::Dummy || array.top(site.role) != net {
+            continue;
+        }
+        units.push((row, col));
+
+        // Leave the pad outwards before turning, so that the summing node
+        // crosses no bottom-plate track of its row.
+        let x = if col == 1 { site.cap.x0 - gap / 2 } else { site.cap.x1 + gap / 2 };
+        let middle = site.pad.centre().x;
+        let clear = unit::BUS_FROM_CAP;
+        let jog = if row == rows {
+            Rect::new(middle, site.cap.y1 + clear, x, site.cap.y1 + clear + unit::WIRE)
+        } else {
+            Rect::new(middle, site.cap.y0 - clear - unit::WIRE, x, site.cap.y0 - clear)
+        };
+        let jog = Rect::new(jog.x0.min(jog.x1) - unit::WIRE / 2, jog.y0, jog.x1.max(jog.x0) + unit::WIRE / 2, jog.y1);
+        wires.push(jog);
+        let stem = if row == rows {
+            Rect::new(middle - unit::WIRE / 2, site.pad.y1 - unit::OVERLAP, middle + unit::WIRE / 2, jog.y1)
+        } else {
+            Rect::new(middle - unit::WIRE / 2, jog.y0, middle + unit::WIRE / 2, site.pad.y0 + unit::OVERLAP)
+        };
+        wires.push(stem);
+        let (from, to) = if row == rows { (jog.y0, top_bus + unit::WIRE) } else { (bottom_bus, jog.y1) };
+        wires.push(Rect::new(x - unit::WIRE / 2, from, x + unit::WIRE / 2, to));
+        right_end = right_end.max(x + unit::WIRE / 2);
+    }
+    wires.push(Rect::new(riser, top_bus, right_end, top_bus + unit::WIRE));
+    wires.push(Rect::new(riser, bottom_bus, right_end, bottom_bus + unit::WIRE));
+    wires.push(Rect::new(riser, bottom_bus, riser + unit::WIRE, top_bus + unit::WIRE));
+    drawing.route_top(net, &units, &wires, Point::new(riser, top_bus))
+}
+
+impl Primitive for HalfBank {
+    fn name(&self) -> String {
+        "kcap_half".to_string()
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        half_bank_array(self).ports()
+    }
+
+    fn build(&self) -> Result<Cell, Error> {
+        let array = half_bank_array(self);
+        let mut drawing = array.draw()?;
+        route_summing_node(&mut drawing, "SUM")?;
+        drawing.finish()
     }
 }
 
@@ -142,6 +228,20 @@ pub fn reference_array(reference: &Reference) -> MimArray {
     }
 }
 
+impl Primitive for Reference {
+    fn name(&self) -> String {
+        "kcap_ref".to_string()
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        reference_array(self).ports()
+    }
+
+    fn build(&self) -> Result<Cell, Error> {
+        reference_array(self).build()
+    }
+}
+
 pub fn kcap_ports() -> Vec<String> {
     let mut ports: Vec<String> = ["SUMP", "SUMN", "XP", "XN", "VCM", "VSS"].iter().map(|p| p.to_string()).collect();
     for (half, _) in HALVES {
@@ -152,94 +252,116 @@ pub fn kcap_ports() -> Vec<String> {
     ports
 }
 
-fn pin_of<'a>(cell: &'a Cell, port: &str) -> &'a binrez::cell::Pin {
-    cell.pins.iter().find(|pin| pin.port == port).expect("every port has a pin")
+/// The capacitor arrays of the K bank: four half-banks and the reference.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Kcap {
+    pub bank: HalfBank,
+    pub reference: Reference,
+}
+
+pub const KCAP: Kcap = Kcap { bank: HALF_BANK, reference: REFERENCE };
+
+fn pin_of<'a>(cell: &'a Cell, port: &str) -> Result<&'a binrez::cell::Pin, Error> {
+    cell.pin(port).ok_or_else(|| Error::UnknownPort { cell: cell.name.clone(), port: port.to_string() })
 }
 
 /// The four half-banks and the reference side by side, tops aligned, with
 /// the shared nets joined above them: VSS and VCM in met3 across the
 /// collector pins, and each summing node in met4 over its own pins.
-pub fn kcap(half: Rc<Cell>, reference: Rc<Cell>) -> Result<Cell, Error> {
-    let mut cell = Cell::new("kcap");
-    for port in kcap_ports() {
-        let usage = if port == "VSS" { Usage::Ground } else { Usage::Signal };
-        cell.add_port(&port, Direction::Inout, usage)?;
-    }
-    let half_box = half.bbox().unwrap();
-    let reference_box = reference.bbox().unwrap();
-    let top = half_box.height().max(reference_box.height());
-
-    let order = ["X4P", "I2P", "REF", "X4N", "I2N"];
-    let mut x = 0;
-    let mut placed: Vec<(&str, Rc<Cell>, Point)> = Vec::new();
-    for name in order {
-        let child = if name == "REF" { reference.clone() } else { half.clone() };
-        let size = child.bbox().unwrap();
-        let at = Point::new(x, top - size.height());
-        x += size.width() + SPACING;
-        placed.push((name, child, at));
+impl Primitive for Kcap {
+    fn name(&self) -> String {
+        "kcap".to_string()
     }
 
-    let mut sum_pins: Vec<(&str, Rect)> = Vec::new();
-    let mut supply_pins: Vec<(&str, Rect)> = Vec::new();
-    for (name, child, at) in &placed {
-        let moved = |port: &str| pin_of(child, port).rect.translate(*at);
-        if *name == "REF" {
-            cell.add_instance("REF", child.clone(), *at, &["SUMP", "SUMN", "XP", "XN", "VSS"])?;
-            for port in ["XP", "XN"] {
-                cell.add_pin(port, tech::M2, moved(port))?;
+    fn ports(&self) -> Vec<Port> {
+        kcap_ports()
+            .iter()
+            .map(|port| Port::new(port, Direction::Inout, if port == "VSS" { Usage::Ground } else { Usage::Signal }))
+            .collect()
+    }
+
+    fn build(&self) -> Result<Cell, Error> {
+        let half = Rc::new(self.bank.cell()?);
+        let reference = Rc::new(self.reference.cell()?);
+        let mut cell = Cell::with_ports(&self.name(), &self.ports())?;
+        let half_box = half.bbox().expect("a half-bank has shapes");
+        let reference_box = reference.bbox().expect("the reference has shapes");
+        let top = half_box.height().max(reference_box.height());
+
+        // placement in a row, tops aligned
+        let order = ["X4P", "I2P", "REF", "X4N", "I2N"];
+        let mut x = 0;
+        let mut placed: Vec<(&str, Rc<Cell>, Point)> = Vec::new();
+        for name in order {
+            let child = if name == "REF" { reference.clone() } else { half.clone() };
+            let size = child.bbox().expect("a child has shapes");
+            let at = Point::new(x, top - size.height());
+            x += size.width() + SPACING;
+            placed.push((name, child, at));
+        }
+
+        // instances and their pins
+        let mut sum_pins: Vec<(&str, Rect)> = Vec::new();
+        let mut supply_pins: Vec<(&str, Rect)> = Vec::new();
+        for (name, child, at) in &placed {
+            let moved = |port: &str| pin_of(child, port).map(|pin| pin.rect.translate(*at));
+            if *name == "REF" {
+                let same: Vec<(&str, &str)> = child.port_names().into_iter().map(|port| (port, port)).collect();
+                cell.add_instance("REF", child.clone(), Placement::at(*at), &same)?;
+                for port in ["XP", "XN"] {
+                    cell.add_pin(port, tech::M2, moved(port)?)?;
+                }
+                sum_pins.push(("SUMP", moved("SUMP")?));
+                sum_pins.push(("SUMN", moved("SUMN")?));
+                supply_pins.push(("VSS", moved("VSS")?));
+            } else {
+                let sum = HALVES.iter().find(|(half, _)| half == name).expect("every half has a summing node").1;
+                let nets: Vec<(&str, String)> = HALF_PORTS
+                    .iter()
+                    .map(|port| match *port {
+                        "SUM" => (*port, sum.to_string()),
+                        "VCM" | "VSS" => (*port, port.to_string()),
+                        other => (*port, format!("{name}_{other}")),
+                    })
+                    .collect();
+                let nets: Vec<(&str, &str)> = nets.iter().map(|(port, net)| (*port, net.as_str())).collect();
+                cell.add_instance(name, child.clone(), Placement::at(*at), &nets)?;
+                cell.add_pin(&format!("{name}_A"), tech::M4, moved("A")?)?;
+                for port in ["B", "T0", "T1", "T2", "T3"] {
+                    cell.add_pin(&format!("{name}_{port}"), tech::M2, moved(port)?)?;
+                }
+                sum_pins.push((sum, moved("SUM")?));
+                supply_pins.push(("VSS", moved("VSS")?));
+                supply_pins.push(("VCM", moved("VCM")?));
             }
-            sum_pins.push(("SUMP", moved("SUMP")));
-            sum_pins.push(("SUMN", moved("SUMN")));
-            supply_pins.push(("VSS", moved("VSS")));
-        } else {
-            let sum = HALVES.iter().find(|(half, _)| half == name).unwrap().1;
-            let nets: Vec<String> = HALF_PORTS
-                .iter()
-                .map(|port| match *port {
-                    "SUM" => sum.to_string(),
-                    "VCM" | "VSS" => port.to_string(),
-                    other => format!("{name}_{other}"),
-                })
-                .collect();
-            let nets: Vec<&str> = nets.iter().map(|net| net.as_str()).collect();
-            cell.add_instance(name, child.clone(), *at, &nets)?;
-            cell.add_pin(&format!("{name}_A"), tech::M4, moved("A"))?;
-            for port in ["B", "T0", "T1", "T2", "T3"] {
-                cell.add_pin(&format!("{name}_{port}"), tech::M2, moved(port))?;
+        }
+
+        // shared supplies in met3 across the collector pins
+        let right = x - SPACING;
+        for (net, depth) in [("VSS", VSS_BUS_DEPTH), ("VCM", VCM_BUS_DEPTH)] {
+            let pins: Vec<&Rect> = supply_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
+            let y = pins[0].y1 - depth;
+            let bus = Rect::new(0, y - SUPPLY_BUS / 2, right, y + SUPPLY_BUS / 2);
+            cell.add(tech::MET3, bus);
+            for pin in pins {
+                cell.add(tech::VIA2, Rect::centred(pin.centre().x, y, rule::VIA2_SIZE, rule::VIA2_SIZE));
             }
-            sum_pins.push((sum, moved("SUM")));
-            supply_pins.push(("VSS", moved("VSS")));
-            supply_pins.push(("VCM", moved("VCM")));
+            cell.add_pin(net, tech::M3, Rect::new(0, bus.y0, unit::PIN_LENGTH, bus.y1))?;
         }
-    }
 
-    // shared supplies in met3 across the collector pins
-    let right = x - SPACING;
-    for (net, offset) in [("VSS", 250), ("VCM", 1050)] {
-        let pins: Vec<&Rect> = supply_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
-        let y = pins[0].y1 - offset;
-        let bus = Rect::new(0, y - 200, right, y + 200);
-        cell.add(tech::MET3, bus);
-        for pin in pins {
-            cell.add(tech::VIA2, Rect::centred(pin.centre().x, y, 200, 200));
+        // summing nodes in met4 above the pins
+        let bus_y = top + SUM_BUS_HEIGHT;
+        for net in ["SUMN", "SUMP"] {
+            let pins: Vec<&Rect> = sum_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
+            let x0 = pins.iter().map(|pin| pin.x0).min().expect("every summing node has pins");
+            let x1 = pins.iter().map(|pin| pin.x1).max().expect("every summing node has pins");
+            for pin in &pins {
+                cell.add(tech::MET4, Rect::new(pin.x0, pin.y0, pin.x1, bus_y + unit::WIRE));
+            }
+            cell.add_pin(net, tech::M4, Rect::new(x0, bus_y, x1, bus_y + unit::WIRE))?;
         }
-        cell.add_pin(net, tech::M3, Rect::new(0, y - 200, 1000, y + 200))?;
-    }
 
-    // summing nodes in met4 above the pins
-    let bus_y = top + 5000;
-    for net in ["SUMN", "SUMP"] {
-        let pins: Vec<&Rect> = sum_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
-        let x0 = pins.iter().map(|pin| pin.x0).min().unwrap();
-        let x1 = pins.iter().map(|pin| pin.x1).max().unwrap();
-        for pin in &pins {
-            cell.add(tech::MET4, Rect::new(pin.x0, pin.y0, pin.x1, bus_y + 500));
-        }
-        cell.add_pin(net, tech::M4, Rect::new(x0, bus_y, x1, bus_y + 500))?;
+        cell.add(tech::BOUNDARY, cell.bbox().expect("kcap has shapes"));
+        Ok(cell)
     }
-
-    cell.add(tech::BOUNDARY, cell.bbox().unwrap());
-    cell.validate()?;
-    Ok(cell)
 }

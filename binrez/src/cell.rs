@@ -1,7 +1,7 @@
 use crate::error::Error;
-use crate::geom::{Nm, Point, Rect};
+use crate::geom::{Nm, Placement, Point, Rect};
 use crate::tech::{Layer, Metal};
-use std::collections::BTreeSet;
+use std::collections::BTreeMap;
 use std::rc::Rc;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -25,6 +25,35 @@ pub struct Port {
     pub usage: Usage,
 }
 
+impl Port {
+    pub fn new(name: &str, direction: Direction, usage: Usage) -> Self {
+        Port { name: name.to_string(), direction, usage }
+    }
+}
+
+/// A typed description that builds one cell. Every primitive of the library
+/// and every cell of a block implements it, and the writers take the cell.
+pub trait Primitive {
+    fn name(&self) -> String;
+
+    fn ports(&self) -> Vec<Port>;
+
+    fn build(&self) -> Result<Cell, Error>;
+
+    /// Builds the cell and holds it to the description's name and ports.
+    fn cell(&self) -> Result<Cell, Error> {
+        let cell = self.build()?;
+        if cell.name != self.name() {
+            return Err(Error::Layout(format!("{} was built under the name {}", self.name(), cell.name)));
+        }
+        if cell.ports != self.ports() {
+            return Err(Error::Layout(format!("the ports of {} differ from its description", cell.name)));
+        }
+        cell.validate()?;
+        Ok(cell)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Shape {
     pub layer: Layer,
@@ -39,22 +68,54 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-#[derive(Clone, Debug)]
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Value {
+    /// written in µm
+    Length(Nm),
+    Count(i64),
+    Number(f64),
+}
+
+/// One device of the kit: its model, its terminals in the order of the kit's
+/// subcircuit with the net on each, and its parameters.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    pub terminals: Vec<(String, String)>,
+    pub parameters: Vec<(String, Value)>,
+}
+
+impl Device {
+    pub fn new(name: &str, model: &str) -> Self {
+        Device { name: name.to_string(), model: model.to_string(), terminals: Vec::new(), parameters: Vec::new() }
+    }
+
+    pub fn terminal(mut self, terminal: &str, net: &str) -> Self {
+        self.terminals.push((terminal.to_string(), net.to_string()));
+        self
+    }
+
+    pub fn parameter(mut self, name: &str, value: Value) -> Self {
+        self.parameters.push((name.to_string(), value));
+        self
+    }
+
+    pub fn net(&self, terminal: &str) -> Option<&str> {
+        self.terminals.iter().find(|(name, _)| name == terminal).map(|(_, net)| net.as_str())
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub name: String,
     pub cell: Rc<Cell>,
-    pub at: Point,
+    pub placement: Placement,
     /// Net of the parent cell on each port of the child, in the child's port order.
     pub nets: Vec<String>,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub enum Device {
-    /// sky130_fd_pr__cap_mim_m3_1, top plate first.
-    Mim { name: String, top: String, bottom: String, width: Nm, length: Nm },
-}
-
-#[derive(Clone, Debug, Default)]
+#[derive(Clone, Debug, Default, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub ports: Vec<Port>,
@@ -62,6 +123,8 @@ pub struct Cell {
     pub pins: Vec<Pin>,
     pub instances: Vec<Instance>,
     pub devices: Vec<Device>,
+    /// Areas that the abstract blocks on every metal.
+    pub keepouts: Vec<Rect>,
 }
 
 impl Cell {
@@ -69,16 +132,28 @@ impl Cell {
         Cell { name: name.to_string(), ..Default::default() }
     }
 
+    pub fn with_ports(name: &str, ports: &[Port]) -> Result<Self, Error> {
+        let mut cell = Cell::new(name);
+        for port in ports {
+            cell.add_port(&port.name, port.direction, port.usage)?;
+        }
+        Ok(cell)
+    }
+
     pub fn add_port(&mut self, name: &str, direction: Direction, usage: Usage) -> Result<(), Error> {
-        if self.ports.iter().any(|port| port.name == name) {
+        if self.has_port(name) {
             return Err(Error::DuplicatePort(name.to_string()));
         }
-        self.ports.push(Port { name: name.to_string(), direction, usage });
+        self.ports.push(Port::new(name, direction, usage));
         Ok(())
     }
 
     pub fn has_port(&self, name: &str) -> bool {
         self.ports.iter().any(|port| port.name == name)
+    }
+
+    pub fn port_names(&self) -> Vec<&str> {
+        self.ports.iter().map(|port| port.name.as_str()).collect()
     }
 
     pub fn add(&mut self, layer: Layer, rect: Rect) {
@@ -95,16 +170,49 @@ impl Cell {
         Ok(())
     }
 
-    pub fn add_instance(&mut self, name: &str, cell: Rc<Cell>, at: Point, nets: &[&str]) -> Result<(), Error> {
-        if nets.len() != cell.ports.len() {
-            return Err(Error::Layout(format!(
-                "instance {name} of {} connects {} nets to {} ports",
-                cell.name,
-                nets.len(),
-                cell.ports.len()
-            )));
+    pub fn pin(&self, port: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.port == port)
+    }
+
+    /// Places a child and joins each of its ports, named once each, to a net
+    /// of this cell.
+    pub fn add_instance(
+        &mut self,
+        name: &str,
+        cell: Rc<Cell>,
+        placement: Placement,
+        connections: &[(&str, &str)],
+    ) -> Result<(), Error> {
+        if self.instances.iter().any(|instance| instance.name == name) {
+            return Err(Error::Layout(format!("instance name {name} is used twice in {}", self.name)));
         }
-        self.instances.push(Instance { name: name.to_string(), cell, at, nets: nets.iter().map(|n| n.to_string()).collect() });
+        let mut nets: Vec<Option<String>> = vec![None; cell.ports.len()];
+        for (port, net) in connections {
+            let index = cell
+                .ports
+                .iter()
+                .position(|p| p.name == *port)
+                .ok_or_else(|| Error::UnknownPort { cell: cell.name.clone(), port: port.to_string() })?;
+            if nets[index].is_some() {
+                return Err(Error::PortConnectedTwice { instance: name.to_string(), port: port.to_string() });
+            }
+            nets[index] = Some(net.to_string());
+        }
+        let mut joined = Vec::new();
+        for (port, net) in cell.ports.iter().zip(nets) {
+            joined.push(net.ok_or_else(|| Error::PortLeftOpen { instance: name.to_string(), port: port.name.clone() })?);
+        }
+        self.instances.push(Instance { name: name.to_string(), cell, placement, nets: joined });
+        Ok(())
+    }
+
+    /// Copies the shapes of another cell and its children into this one, as
+    /// drawn in place. Its ports, pins and abstract stay behind.
+    pub fn draw_flat(&mut self, other: &Cell) -> Result<(), Error> {
+        if !other.devices.is_empty() || other.instances.iter().any(|instance| !instance.cell.devices.is_empty()) {
+            return Err(Error::Layout(format!("{} holds devices and cannot be drawn flat into {}", other.name, self.name)));
+        }
+        self.shapes.extend(other.flat_shapes());
         Ok(())
     }
 
@@ -113,34 +221,50 @@ impl Cell {
         let mut shapes = self.shapes.clone();
         for instance in &self.instances {
             for shape in instance.cell.flat_shapes() {
-                shapes.push(Shape { layer: shape.layer, rect: shape.rect.translate(instance.at) });
+                shapes.push(Shape { layer: shape.layer, rect: instance.placement.rect(&shape.rect) });
             }
         }
         shapes
+    }
+
+    /// Keep-out areas of the cell and its children, in this cell's coordinates.
+    pub fn flat_keepouts(&self) -> Vec<Rect> {
+        let mut areas = self.keepouts.clone();
+        for instance in &self.instances {
+            areas.extend(instance.cell.flat_keepouts().iter().map(|area| instance.placement.rect(area)));
+        }
+        areas
     }
 
     pub fn bbox(&self) -> Option<Rect> {
         self.flat_shapes().iter().map(|shape| shape.rect).reduce(|a, b| a.union(&b))
     }
 
-    /// Every cell below this one, children before parents, each once.
-    pub fn hierarchy(&self) -> Vec<&Cell> {
-        fn visit<'a>(cell: &'a Cell, seen: &mut BTreeSet<String>, order: &mut Vec<&'a Cell>) {
+    /// Every cell below this one, children before parents, each once. Two
+    /// different cells under one name are refused.
+    pub fn hierarchy(&self) -> Result<Vec<&Cell>, Error> {
+        fn visit<'a>(cell: &'a Cell, seen: &mut BTreeMap<&'a str, &'a Cell>, order: &mut Vec<&'a Cell>) -> Result<(), Error> {
             for instance in &cell.instances {
-                visit(&instance.cell, seen, order);
+                visit(&instance.cell, seen, order)?;
             }
-            if seen.insert(cell.name.clone()) {
-                order.push(cell);
+            match seen.get(cell.name.as_str()) {
+                Some(other) if std::ptr::eq(*other, cell) || *other == cell => {}
+                Some(_) => return Err(Error::CellNameClash(cell.name.clone())),
+                None => {
+                    seen.insert(&cell.name, cell);
+                    order.push(cell);
+                }
             }
+            Ok(())
         }
         let mut order = Vec::new();
-        visit(self, &mut BTreeSet::new(), &mut order);
-        order
+        visit(self, &mut BTreeMap::new(), &mut order)?;
+        Ok(order)
     }
 
-    /// Checks grid, ports and connections before anything is written.
+    /// Checks names, grid, ports and connections before anything is written.
     pub fn validate(&self) -> Result<(), Error> {
-        for cell in self.hierarchy() {
+        for cell in self.hierarchy()? {
             for shape in &cell.shapes {
                 shape.rect.check_grid(&format!("a {} shape of {}", shape.layer.name, cell.name))?;
                 if shape.rect.width() <= 0 || shape.rect.height() <= 0 {
@@ -148,21 +272,24 @@ impl Cell {
                 }
             }
             for instance in &cell.instances {
-                Rect::new(instance.at.x, instance.at.y, instance.at.x, instance.at.y)
-                    .check_grid(&format!("instance {} of {}", instance.name, cell.name))?;
+                let at = instance.placement.at;
+                Rect::new(at.x, at.y, at.x, at.y).check_grid(&format!("instance {} of {}", instance.name, cell.name))?;
             }
             for port in &cell.ports {
-                if !cell.pins.iter().any(|pin| pin.port == port.name) {
+                if cell.pin(&port.name).is_none() {
                     return Err(Error::Layout(format!("port {} of {} has no pin", port.name, cell.name)));
+                }
+            }
+            for device in &cell.devices {
+                if device.terminals.is_empty() {
+                    return Err(Error::Layout(format!("device {} of {} has no terminals", device.name, cell.name)));
                 }
             }
         }
         Ok(())
     }
-}
 
-impl Cell {
-    /// Moves every shape, pin and instance of this cell.
+    /// Moves every shape, pin, keep-out and instance of this cell.
     pub fn translate(&mut self, by: Point) {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.translate(by);
@@ -170,8 +297,12 @@ impl Cell {
         for pin in &mut self.pins {
             pin.rect = pin.rect.translate(by);
         }
+        for area in &mut self.keepouts {
+            *area = area.translate(by);
+        }
         for instance in &mut self.instances {
-            instance.at = Point::new(instance.at.x + by.x, instance.at.y + by.y);
+            let at = instance.placement.at;
+            instance.placement.at = Point::new(at.x + by.x, at.y + by.y);
         }
     }
 }

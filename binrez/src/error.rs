@@ -9,6 +9,11 @@ pub enum Error {
     DuplicateGroup(String),
     DuplicatePort(String),
     UnknownPort { cell: String, port: String },
+    PortConnectedTwice { instance: String, port: String },
+    PortLeftOpen { instance: String, port: String },
+    CellNameClash(String),
+    UnknownModel { kit: String, model: String },
+    Terminals { model: String, found: Vec<String>, kit: Vec<String> },
     NotCommonCentroid(String),
     Pattern(String),
     Layout(String),
@@ -32,6 +37,13 @@ impl fmt::Display for Error {
             Error::DuplicateGroup(name) => write!(f, "group name {name} is used twice"),
             Error::DuplicatePort(name) => write!(f, "port {name} is declared twice"),
             Error::UnknownPort { cell, port } => write!(f, "cell {cell} has no port {port}"),
+            Error::PortConnectedTwice { instance, port } => write!(f, "port {port} of instance {instance} is connected twice"),
+            Error::PortLeftOpen { instance, port } => write!(f, "port {port} of instance {instance} is left unconnected"),
+            Error::CellNameClash(name) => write!(f, "two different cells are named {name}"),
+            Error::UnknownModel { kit, model } => write!(f, "kit {kit} has no model {model}"),
+            Error::Terminals { model, found, kit } => {
+                write!(f, "a {model} device has terminals {} where the kit has {}", found.join(" "), kit.join(" "))
+            }
             Error::NotCommonCentroid(why) => write!(f, "no common-centroid placement: {why}"),
             Error::Pattern(why) => write!(f, "bad placement pattern: {why}"),
             Error::Layout(why) => write!(f, "layout: {why}"),

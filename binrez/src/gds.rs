@@ -1,7 +1,8 @@
 use crate::cell::Cell;
 use crate::error::Error;
+use crate::geom::Placement;
 use crate::geom::Rect;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
     let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
@@ -11,6 +12,14 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
         xy: points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
         ..Default::default()
     })
+}
+
+fn strans(placement: &Placement) -> Option<GdsStrans> {
+    let (reflected, degrees) = placement.orientation.strans();
+    if !reflected && degrees == 0 {
+        return None;
+    }
+    Some(GdsStrans { reflected, angle: (degrees != 0).then_some(degrees as f64), ..Default::default() })
 }
 
 fn structure(cell: &Cell) -> GdsStruct {
@@ -32,7 +41,8 @@ fn structure(cell: &Cell) -> GdsStruct {
     for instance in &cell.instances {
         gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: instance.cell.name.clone(),
-            xy: GdsPoint::new(instance.at.x as i32, instance.at.y as i32),
+            xy: GdsPoint::new(instance.placement.at.x as i32, instance.placement.at.y as i32),
+            strans: strans(&instance.placement),
             ..Default::default()
         }));
     }
@@ -44,7 +54,7 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary, Error> {
     cell.validate()?;
     let mut library = GdsLibrary::new(cell.name.clone());
     library.units = GdsUnits::new(1e-3, 1e-9);
-    for part in cell.hierarchy() {
+    for part in cell.hierarchy()? {
         library.structs.push(structure(part));
     }
 

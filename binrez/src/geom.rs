@@ -9,7 +9,7 @@ pub fn um(value: f64) -> Nm {
     (value * 1000.0).round() as Nm
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Point {
     pub x: Nm,
     pub y: Nm,
@@ -71,6 +71,28 @@ impl Rect {
         self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
     }
 
+    /// The parts of this rectangle outside another, as up to four rectangles.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if !self.overlaps(other) {
+            return vec![*self];
+        }
+        let mut parts = Vec::new();
+        if self.y0 < other.y0 {
+            parts.push(Rect::new(self.x0, self.y0, self.x1, other.y0));
+        }
+        if other.y1 < self.y1 {
+            parts.push(Rect::new(self.x0, other.y1, self.x1, self.y1));
+        }
+        let (y0, y1) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        if self.x0 < other.x0 {
+            parts.push(Rect::new(self.x0, y0, other.x0, y1));
+        }
+        if other.x1 < self.x1 {
+            parts.push(Rect::new(other.x1, y0, self.x1, y1));
+        }
+        parts
+    }
+
     pub fn area(&self) -> i128 {
         self.width() as i128 * self.height() as i128
     }
@@ -85,5 +107,104 @@ impl Rect {
         } else {
             Err(Error::OffGrid { what: what.to_string(), rect: *self })
         }
+    }
+}
+
+/// The eight placements of a child cell. The names read as GDS builds them:
+/// a mirror about the x axis first where there is one, then a turn
+/// counter-clockwise. `MirrorY` is the image about the y axis.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Orientation {
+    #[default]
+    R0,
+    R90,
+    R180,
+    R270,
+    MirrorX,
+    MirrorXR90,
+    MirrorY,
+    MirrorYR90,
+}
+
+impl Orientation {
+    pub const ALL: [Orientation; 8] = [
+        Orientation::R0,
+        Orientation::R90,
+        Orientation::R180,
+        Orientation::R270,
+        Orientation::MirrorX,
+        Orientation::MirrorXR90,
+        Orientation::MirrorY,
+        Orientation::MirrorYR90,
+    ];
+
+    /// Reflection about the x axis, applied first, and the turn in degrees.
+    pub fn strans(&self) -> (bool, i64) {
+        match self {
+            Orientation::R0 => (false, 0),
+            Orientation::R90 => (false, 90),
+            Orientation::R180 => (false, 180),
+            Orientation::R270 => (false, 270),
+            Orientation::MirrorX => (true, 0),
+            Orientation::MirrorXR90 => (true, 90),
+            Orientation::MirrorY => (true, 180),
+            Orientation::MirrorYR90 => (true, 270),
+        }
+    }
+
+    pub fn from_strans(reflected: bool, degrees: i64) -> Option<Orientation> {
+        Orientation::ALL.into_iter().find(|orientation| orientation.strans() == (reflected, degrees.rem_euclid(360)))
+    }
+
+    pub fn apply(&self, point: Point) -> Point {
+        let (reflected, degrees) = self.strans();
+        let (x, y) = if reflected { (point.x, -point.y) } else { (point.x, point.y) };
+        match degrees {
+            90 => Point::new(-y, x),
+            180 => Point::new(-x, -y),
+            270 => Point::new(y, -x),
+            _ => Point::new(x, y),
+        }
+    }
+}
+
+/// Where a child cell sits in its parent: turned or mirrored about its own
+/// origin, then moved by `at`.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
+pub struct Placement {
+    pub at: Point,
+    pub orientation: Orientation,
+}
+
+impl Placement {
+    pub fn new(at: Point, orientation: Orientation) -> Self {
+        Placement { at, orientation }
+    }
+
+    pub fn at(at: Point) -> Self {
+        Placement { at, orientation: Orientation::R0 }
+    }
+
+    pub fn point(&self, point: Point) -> Point {
+        let turned = self.orientation.apply(point);
+        Point::new(turned.x + self.at.x, turned.y + self.at.y)
+    }
+
+    pub fn rect(&self, rect: &Rect) -> Rect {
+        let a = self.point(Point::new(rect.x0, rect.y0));
+        let b = self.point(Point::new(rect.x1, rect.y1));
+        Rect::new(a.x, a.y, b.x, b.y)
+    }
+
+    /// The placement of a grandchild seen from this parent.
+    pub fn then(&self, inner: &Placement) -> Placement {
+        let origin = self.point(inner.at);
+        let x = self.orientation.apply(inner.orientation.apply(Point::new(1, 0)));
+        let y = self.orientation.apply(inner.orientation.apply(Point::new(0, 1)));
+        let orientation = Orientation::ALL
+            .into_iter()
+            .find(|o| o.apply(Point::new(1, 0)) == x && o.apply(Point::new(0, 1)) == y)
+            .expect("the eight orientations are closed under composition");
+        Placement { at: origin, orientation }
     }
 }

@@ -1,4 +1,4 @@
-use crate::cell::Cell;
+use crate::cell::{Cell, Direction, Port, Primitive, Usage};
 use crate::error::Error;
 use crate::geom::{Nm, Rect};
 use crate::tech::{self, rule};
@@ -11,19 +11,29 @@ pub enum Kind {
     NTap,
 }
 
-/// A closed tap ring around a box, strapped in li1 and met1.
+/// A closed tap ring around a box, strapped in li1 and met1, on one net.
+/// The cell keeps the coordinates of the box, so that a parent can draw it
+/// flat in place.
 #[derive(Clone, Debug)]
 pub struct GuardRing {
+    pub name: String,
     pub kind: Kind,
     pub inner: Rect,
     pub width: Nm,
+    pub net: String,
 }
 
 pub const DEFAULT_WIDTH: Nm = 410;
 
+/// Contacts of the left and right sides stop this far from the box's corners.
+const CORNER_CLEARANCE: Nm = 250;
+
+const _: () = assert!(DEFAULT_WIDTH >= rule::LICON_SIZE + 2 * rule::LI_LICON_ENCLOSURE);
+const _: () = assert!(DEFAULT_WIDTH >= rule::MCON_SIZE + 2 * rule::M1_MCON_ENCLOSURE);
+
 impl GuardRing {
-    pub fn new(kind: Kind, inner: Rect) -> Self {
-        GuardRing { kind, inner, width: DEFAULT_WIDTH }
+    pub fn new(name: &str, kind: Kind, inner: Rect, net: &str) -> Self {
+        GuardRing { name: name.to_string(), kind, inner, width: DEFAULT_WIDTH, net: net.to_string() }
     }
 
     pub fn outer(&self) -> Rect {
@@ -44,8 +54,23 @@ impl GuardRing {
             Rect::new(x1 - grow, y0 - grow, x1 + w + grow, y1 + grow),
         ]
     }
+}
 
-    pub fn draw(&self, cell: &mut Cell) -> Result<(), Error> {
+impl Primitive for GuardRing {
+    fn name(&self) -> String {
+        self.name.clone()
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        let usage = match self.kind {
+            Kind::PTap => Usage::Ground,
+            Kind::NTap => Usage::Power,
+        };
+        vec![Port::new(&self.net, Direction::Inout, usage)]
+    }
+
+    fn build(&self) -> Result<Cell, Error> {
+        let mut cell = Cell::with_ports(&self.name, &self.ports())?;
         let needed = rule::LICON_SIZE + 2 * rule::TAP_LICON_ENCLOSURE;
         if self.width < needed {
             return Err(Error::Layout(format!("a guard ring {} nm wide is narrower than {needed} nm", self.width)));
@@ -55,11 +80,15 @@ impl GuardRing {
             Kind::PTap => tech::PSDM,
             Kind::NTap => tech::NSDM,
         };
+        let [bottom, ..] = self.sides(0);
         for side in self.sides(0) {
             cell.add(tech::TAP, side);
             cell.add(tech::LI, side);
-            cell.add(tech::MET1, side);
+            if side != bottom {
+                cell.add(tech::MET1, side);
+            }
         }
+        cell.add_pin(&self.net, tech::M1, bottom)?;
         for side in self.sides(rule::IMPLANT_TAP_ENCLOSURE) {
             cell.add(implant, side);
         }
@@ -71,7 +100,7 @@ impl GuardRing {
         // contacts along each side
         let Rect { x0, y0, x1, y1 } = self.inner;
         let w = self.width;
-        let clear = 250;
+        let clear = CORNER_CLEARANCE;
         let runs = [
             (x0 - w, x1 + w, y0 - w, true),
             (x0 - w, x1 + w, y1, true),
@@ -103,7 +132,7 @@ impl GuardRing {
                 }
             }
         }
-        Ok(())
+        Ok(cell)
     }
 }
 

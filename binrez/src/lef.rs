@@ -18,8 +18,9 @@ fn rectangle(rect: &Rect) -> LefGeometry {
     ))
 }
 
-/// The cell's abstract: its size, a pin for every port and every other piece
-/// of metal as an obstruction.
+/// The cell's abstract: its size, a pin for every port, and as obstructions
+/// each keep-out area on every metal and the metal outside the keep-outs and
+/// the pins.
 pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
     cell.validate()?;
     let bbox = cell.bbox().ok_or_else(|| Error::Lef(format!("cell {} is empty", cell.name)))?;
@@ -61,20 +62,29 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, Error> {
         });
     }
 
+    // every metal over each keep-out, then the metal outside them and off the pins
+    let keepouts = cell.flat_keepouts();
     let shapes = cell.flat_shapes();
     for metal in METALS {
-        let mut rects: Vec<Rect> = shapes
-            .iter()
-            .filter(|shape| shape.layer == metal.drawing)
-            .map(|shape| shape.rect)
-            .filter(|rect| !cell.pins.iter().any(|pin| pin.metal == metal && pin.rect == *rect))
-            .collect();
+        let mut cuts = keepouts.clone();
+        cuts.extend(cell.pins.iter().filter(|pin| pin.metal == metal).map(|pin| pin.rect));
+        let mut rects: Vec<Rect> = Vec::new();
+        for shape in shapes.iter().filter(|shape| shape.layer == metal.drawing) {
+            let mut parts = vec![shape.rect];
+            for cut in &cuts {
+                parts = parts.iter().flat_map(|part| part.minus(cut)).collect();
+            }
+            rects.extend(parts);
+        }
+        rects.extend(&keepouts);
         rects.sort();
         rects.dedup();
+        let inside = |rect: &Rect| rects.iter().any(|other| other != rect && other.contains(rect));
+        let rects: Vec<Rect> = rects.iter().copied().filter(|rect| !inside(rect)).collect();
         if !rects.is_empty() {
             block.obs.push(LefLayerGeometries {
                 layer_name: metal.lef_name.to_string(),
-                geometries: rects.iter().map(|rect| rectangle(rect)).collect(),
+                geometries: rects.iter().map(rectangle).collect(),
                 ..Default::default()
             });
         }

@@ -1,10 +1,12 @@
-use crate::cell::{Cell, Device, Direction, Usage};
+use crate::cell::{Cell, Device, Direction, Port, Primitive, Usage, Value};
 use crate::error::Error;
-use crate::geom::{Nm, Point, Rect};
+use crate::geom::{Nm, Point, Rect, GRID};
 use crate::guard::{GuardRing, Kind};
 use crate::pattern::{self, Pattern};
 use crate::tech::{self, rule};
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
+
+pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 
 /// A named group of identical units with its two plate nets.
 #[derive(Clone, Debug)]
@@ -25,9 +27,9 @@ impl Group {
 #[derive(Clone, Debug)]
 pub enum TopRouting {
     /// One net as a met4 grid over its own units, leaving the array on the
-    /// right. Units whose top plate is `corner` sit at the four corners of the
-    /// array and reach a bus that runs round the dummy ring on the left.
-    Grid { net: String, corner: Option<String> },
+    /// right. Units with another top net are left to the caller, which
+    /// routes them on the drawing before it is finished.
+    Grid { net: String },
     /// Two nets on tracks in alternate column gaps, the first joined on a bus
     /// above the array and the second below it.
     Tracks { up: String, down: String },
@@ -51,9 +53,12 @@ pub struct MimArray {
     pub ports: Vec<String>,
 }
 
-/// Geometry of one unit, relative to the lower-left corner of its MiM cap.
+/// Geometry of one unit, relative to the lower-left corner of its MiM cap,
+/// and of the wiring round the array.
 pub mod unit {
     use super::Nm;
+    use crate::geom::GRID;
+    use crate::tech::rule;
 
     /// met3 beyond the cap on the side that holds the plate's vias
     pub const EXTENSION: Nm = 550;
@@ -64,25 +69,61 @@ pub mod unit {
     pub const WIRE: Nm = 500;
     pub const TRACK: Nm = 300;
     pub const TRACK_PITCH: Nm = 500;
+    /// Tracks of a row keep this far inside its caps.
+    pub const TRACK_MARGIN: Nm = 150;
+    /// Tracks run this far past the outermost via on them.
+    pub const TRACK_OVERHANG: Nm = 300;
+    /// met2 stubs and collectors reach this far past the centre of a track.
+    pub const STUB_REACH: Nm = 300;
     pub const COLLECTOR: Nm = 400;
     pub const COLLECTOR_PITCH: Nm = 800;
+    /// The first collector stands this far right of the dummy ring's met3.
+    pub const COLLECTOR_SETBACK: Nm = 1500;
     /// Extra space in the two row gaps beside the centre row, for the grid's exit.
     pub const EXIT_GAP: Nm = 600;
+    /// Buses keep a met4 space from the caps of the dummy ring, whose pads lie inside their caps.
+    pub const BUS_FROM_CAP: Nm = rule::M4_SPACE;
+    /// The riser on the left keeps this far from the dummy ring's met3.
+    pub const RISER_SETBACK: Nm = 1000;
+    /// A wire overlaps the pad that it leaves by two grid steps.
+    pub const OVERLAP: Nm = 2 * GRID;
+    /// The guard ring keeps this far from everything drawn inside it.
+    pub const RING_CLEARANCE: Nm = 1000;
+    /// Pins start this far outside the guard ring and are this long.
+    pub const PIN_GAP: Nm = 300;
+    pub const PIN_LENGTH: Nm = 1000;
+
+    const _: () = assert!(rule::CAPM_UNRELATED_M3_SPACE - rule::CAPM_M3_ENCLOSURE >= rule::CAPM_PLATE_SPACE);
+    const _: () = assert!(VIA2_FROM_CAP >= rule::CAPM_VIA2_SPACE);
+    const _: () = assert!(VIA3_FROM_CAP >= rule::CAPM_VIA3_SPACE);
+    const _: () = assert!(VIA2_FROM_CAP + rule::VIA2_SIZE + rule::M3_VIA2_ENCLOSURE <= EXTENSION);
+    const _: () = assert!(VIA3_FROM_CAP + rule::VIA3_SIZE + rule::M3_VIA3_ENCLOSURE <= EXTENSION);
+    const _: () = assert!(rule::CAPM_VIA3_ENCLOSURE >= rule::M4_VIA3_ENCLOSURE);
+    const _: () = assert!(STRAP >= rule::M4_WIDTH && WIRE >= rule::M4_WIDTH);
+    const _: () = assert!(TRACK >= rule::M1_WIDTH && TRACK_PITCH - TRACK >= rule::M1_SPACE);
+    const _: () = assert!(STUB_REACH >= rule::VIA1_SIZE / 2 + rule::M2_VIA1_ENCLOSURE);
+    const _: () = assert!(COLLECTOR >= rule::VIA1_SIZE + 2 * rule::M2_VIA1_ENCLOSURE);
+    const _: () = assert!(COLLECTOR_PITCH - COLLECTOR >= rule::M2_SPACE);
+    const _: () = assert!(RISER_SETBACK >= rule::M4_SPACE);
+    const _: () = assert!(RING_CLEARANCE >= rule::M1_SPACE);
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Role {
+pub enum Role {
     Unit(usize),
     Dummy,
 }
 
-struct Site {
-    role: Role,
-    row: usize,
-    col: usize,
-    cap: Rect,
-    pad: Rect,
-    extension_down: bool,
+/// A site of the drawn array. Rows and columns count the dummy ring, so the
+/// units of the pattern sit at rows and columns 1 to `rows` and 1 to `cols`.
+#[derive(Clone, Debug)]
+pub struct Site {
+    pub role: Role,
+    pub row: usize,
+    pub col: usize,
+    pub cap: Rect,
+    pub pad: Rect,
+    pub extension_down: bool,
 }
 
 impl Site {
@@ -94,13 +135,33 @@ impl Site {
         }
     }
 
-    fn via2(&self) -> Rect {
+    pub fn via2(&self) -> Rect {
         self.extension_point(unit::VIA2_FROM_CAP, rule::VIA2_SIZE, self.cap.x0 + unit::VIA_INSET)
     }
 
-    fn via3(&self) -> Rect {
+    pub fn via3(&self) -> Rect {
         self.extension_point(unit::VIA3_FROM_CAP, rule::VIA3_SIZE, self.cap.x1 - unit::VIA_INSET - rule::VIA3_SIZE)
     }
+}
+
+/// A met4 wire that leaves the array for a pin, from its lower-left corner.
+struct Exit {
+    net: String,
+    x: Nm,
+    y: Nm,
+}
+
+/// An array drawn up to its top routing, before the guard ring and the pins.
+/// A caller may route top plates that the library leaves alone, and then
+/// finishes the cell.
+pub struct Drawing<'a> {
+    array: &'a MimArray,
+    cell: Cell,
+    sites: Vec<Site>,
+    reached: Vec<bool>,
+    collectors: Vec<(String, Nm, Nm)>,
+    right_exits: Vec<Exit>,
+    top_exits: Vec<Exit>,
 }
 
 impl MimArray {
@@ -109,7 +170,7 @@ impl MimArray {
             return Err(Error::UnitTooSmall { width: self.unit_width, length: self.unit_length, minimum: rule::CAPM_WIDTH });
         }
         Rect::new(0, 0, self.unit_width, self.unit_length).check_grid("the MiM unit")?;
-        let mut names = BTreeSet::new();
+        let mut names = std::collections::BTreeSet::new();
         for group in &self.groups {
             if !names.insert(group.name.as_str()) {
                 return Err(Error::DuplicateGroup(group.name.clone()));
@@ -129,7 +190,7 @@ impl MimArray {
             }
         }
         if let TopRouting::Grid { .. } = self.routing {
-            if self.rows % 2 == 0 {
+            if self.rows.is_multiple_of(2) {
                 return Err(Error::Layout("a grid-routed array needs an odd number of rows".to_string()));
             }
         }
@@ -148,12 +209,50 @@ impl MimArray {
         (x, y)
     }
 
-    fn sites(&self, pattern: &Pattern) -> Vec<Site> {
+    fn via_count(length: Nm) -> Nm {
+        let pitch = rule::VIA3_SIZE + rule::VIA3_SPACE;
+        (length - 2 * rule::CAPM_VIA3_ENCLOSURE - rule::VIA3_SIZE) / pitch + 1
+    }
+
+    fn via_span(&self) -> (Nm, Nm) {
+        let span = |length: Nm| {
+            let count = Self::via_count(length);
+            let raw = count * rule::VIA3_SIZE + (count - 1) * rule::VIA3_SPACE;
+            // keep the centred array on the 5 nm grid
+            raw + (length - raw) % (2 * GRID)
+        };
+        (span(self.unit_width), span(self.unit_length))
+    }
+
+    pub fn top(&self, role: Role) -> &str {
+        match role {
+            Role::Unit(group) => &self.groups[group].top,
+            Role::Dummy => &self.ground,
+        }
+    }
+
+    pub fn bottom(&self, role: Role) -> &str {
+        match role {
+            Role::Unit(group) => &self.groups[group].bottom,
+            Role::Dummy => &self.ground,
+        }
+    }
+
+    fn grid_net(&self) -> Option<&str> {
+        match &self.routing {
+            TopRouting::Grid { net } => Some(net.as_str()),
+            TopRouting::Tracks { .. } => None,
+        }
+    }
+
+    /// Sites of the pattern inside a ring of dummies. With grid routing the
+    /// row gaps beside the centre row are widened for the grid's exit.
+    fn place(&self, pattern: &Pattern) -> Vec<Site> {
         let (pitch_x, pitch_y) = self.pitch();
         let rows = self.rows + 2;
         let cols = self.cols + 2;
         let centre = rows / 2;
-        let exit = matches!(self.routing, TopRouting::Grid { .. });
+        let exit = self.grid_net().is_some();
         let via_span = self.via_span();
         let mut sites = Vec::new();
         for row in 0..rows {
@@ -188,68 +287,86 @@ impl MimArray {
         sites
     }
 
-    fn via_count(length: Nm) -> Nm {
-        let pitch = rule::VIA3_SIZE + rule::VIA3_SPACE;
-        (length - 2 * rule::CAPM_VIA3_ENCLOSURE - rule::VIA3_SIZE) / pitch + 1
-    }
-
-    fn via_span(&self) -> (Nm, Nm) {
-        let span = |length: Nm| {
-            let count = Self::via_count(length);
-            let raw = count * rule::VIA3_SIZE + (count - 1) * rule::VIA3_SPACE;
-            // keep the centred array on the 5 nm grid
-            raw + (length - raw) % 10
-        };
-        (span(self.unit_width), span(self.unit_length))
-    }
-
-    fn top(&self, role: Role) -> &str {
-        match role {
-            Role::Unit(group) => &self.groups[group].top,
-            Role::Dummy => &self.ground,
-        }
-    }
-
-    fn bottom(&self, role: Role) -> &str {
-        match role {
-            Role::Unit(group) => &self.groups[group].bottom,
-            Role::Dummy => &self.ground,
-        }
-    }
-
-    pub fn build(&self) -> Result<Cell, Error> {
+    /// Draws the array up to its top routing.
+    pub fn draw(&self) -> Result<Drawing<'_>, Error> {
         let pattern = self.pattern()?;
-        let mut cell = Cell::new(&self.name);
-        for port in &self.ports {
-            let usage = if *port == self.ground { Usage::Ground } else { Usage::Signal };
-            cell.add_port(port, Direction::Inout, usage)?;
+        let sites = self.place(&pattern);
+        let cell = Cell::with_ports(&self.name, &self.ports())?;
+        let reached = vec![false; sites.len()];
+        let mut drawing =
+            Drawing { array: self, cell, sites, reached, collectors: Vec::new(), right_exits: Vec::new(), top_exits: Vec::new() };
+        drawing.draw_units();
+        drawing.collect_bottom_plates()?;
+        match &self.routing {
+            TopRouting::Grid { net } => drawing.route_grid(net)?,
+            TopRouting::Tracks { up, down } => drawing.route_tracks(up, down)?,
         }
-        let sites = self.sites(&pattern);
-        let cols = self.cols + 2;
-        let at = |row: usize, col: usize| &sites[row * cols + col];
-        let grid_net = match &self.routing {
-            TopRouting::Grid { net, .. } => Some(net.as_str()),
-            TopRouting::Tracks { .. } => None,
-        };
+        Ok(drawing)
+    }
+}
 
-        // units
-        let via_span = self.via_span();
-        for (index, site) in sites.iter().enumerate() {
-            let top = self.top(site.role).to_string();
-            let bottom = self.bottom(site.role).to_string();
+impl Primitive for MimArray {
+    fn name(&self) -> String {
+        self.name.clone()
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        let usage = |port: &String| if *port == self.ground { Usage::Ground } else { Usage::Signal };
+        self.ports.iter().map(|port| Port::new(port, Direction::Inout, usage(port))).collect()
+    }
+
+    fn build(&self) -> Result<Cell, Error> {
+        self.draw()?.finish()
+    }
+}
+
+impl Drawing<'_> {
+    pub fn array(&self) -> &MimArray {
+        self.array
+    }
+
+    /// The site at a row and column counted with the dummy ring.
+    pub fn site(&self, row: usize, col: usize) -> &Site {
+        &self.sites[row * (self.array.cols + 2) + col]
+    }
+
+    pub fn sites(&self) -> &[Site] {
+        &self.sites
+    }
+
+    fn index(&self, row: usize, col: usize) -> usize {
+        row * (self.array.cols + 2) + col
+    }
+
+    fn on_grid(&self, site: &Site, net: &str) -> bool {
+        site.role != Role::Dummy && self.array.top(site.role) == net
+    }
+
+    /// Whether the bottom plate of a site goes down to a met1 track.
+    fn on_track(&self, site: &Site) -> bool {
+        site.role == Role::Dummy || Some(self.array.bottom(site.role)) != self.array.grid_net()
+    }
+
+    /// Caps, met3 plates, via3 arrays and met4 pads, with the via to each
+    /// bottom plate, and a device for every site.
+    fn draw_units(&mut self) {
+        let array = self.array;
+        let via_span = array.via_span();
+        let count_x = MimArray::via_count(array.unit_width);
+        let count_y = MimArray::via_count(array.unit_length);
+        let pitch = rule::VIA3_SIZE + rule::VIA3_SPACE;
+        let edge = rule::CAPM_M3_ENCLOSURE;
+        for (index, site) in self.sites.iter().enumerate() {
+            let cell = &mut self.cell;
             cell.add(tech::CAPM, site.cap);
-            let edge = rule::CAPM_M3_ENCLOSURE;
             let plate = if site.extension_down {
                 Rect::new(site.cap.x0 - edge, site.cap.y0 - unit::EXTENSION, site.cap.x1 + edge, site.cap.y1 + edge)
             } else {
                 Rect::new(site.cap.x0 - edge, site.cap.y0 - edge, site.cap.x1 + edge, site.cap.y1 + unit::EXTENSION)
             };
             cell.add(tech::MET3, plate);
-            let count_x = Self::via_count(self.unit_width);
-            let count_y = Self::via_count(self.unit_length);
-            let x0 = site.cap.x0 + (self.unit_width - via_span.0) / 2;
-            let y0 = site.cap.y0 + (self.unit_length - via_span.1) / 2;
-            let pitch = rule::VIA3_SIZE + rule::VIA3_SPACE;
+            let x0 = site.cap.x0 + (array.unit_width - via_span.0) / 2;
+            let y0 = site.cap.y0 + (array.unit_length - via_span.1) / 2;
             for i in 0..count_x {
                 for j in 0..count_y {
                     let x = x0 + i * pitch;
@@ -259,8 +376,10 @@ impl MimArray {
             }
             cell.add(tech::MET4, site.pad);
 
+            // bottom plate up to met4 on the grid, or down to its track
             let dummy = site.role == Role::Dummy;
-            if dummy || Some(bottom.as_str()) == grid_net {
+            let bottom = array.bottom(site.role);
+            if dummy || Some(bottom) == array.grid_net() {
                 let via = site.via3();
                 cell.add(tech::VIA3, via);
                 let piece = via.grow(rule::M4_VIA3_ENCLOSURE);
@@ -269,32 +388,40 @@ impl MimArray {
                     cell.add(tech::MET4, piece.union(&Rect::new(piece.x0, site.pad.y0, piece.x1, site.pad.y1)));
                 }
             }
-            if dummy || Some(bottom.as_str()) != grid_net {
+            if dummy || Some(bottom) != array.grid_net() {
                 let via = site.via2();
                 cell.add(tech::VIA2, via);
                 cell.add(tech::MET2, via.grow(rule::M2_VIA2_ENCLOSURE));
             }
-            cell.devices.push(Device::Mim {
-                name: format!("C{index}"),
-                top,
-                bottom,
-                width: self.unit_width,
-                length: self.unit_length,
-            });
-        }
 
-        // bottom-plate tracks, one per net in each row
-        let order: BTreeMap<&str, usize> = self.ports.iter().enumerate().map(|(i, p)| (p.as_str(), i)).collect();
+            cell.devices.push(
+                Device::new(&format!("C{index}"), MODEL)
+                    .terminal("c0", array.top(site.role))
+                    .terminal("c1", bottom)
+                    .parameter("W", Value::Length(array.unit_width))
+                    .parameter("L", Value::Length(array.unit_length))
+                    .parameter("m", Value::Count(1)),
+            );
+        }
+    }
+
+    /// A met1 track for each bottom net of each row, with met2 stubs from
+    /// the plates' via2, ending on a met2 collector for each net right of the
+    /// array.
+    fn collect_bottom_plates(&mut self) -> Result<(), Error> {
+        let array = self.array;
+        let cols = array.cols + 2;
+        let order: BTreeMap<&str, usize> = array.ports.iter().enumerate().map(|(i, p)| (p.as_str(), i)).collect();
+        let room = (array.unit_length - 2 * unit::TRACK_MARGIN) / unit::TRACK_PITCH + 1;
         let mut row_nets: Vec<Vec<&str>> = Vec::new();
-        for row in 0..self.rows + 2 {
+        for row in 0..array.rows + 2 {
             let mut nets: Vec<&str> = (0..cols)
-                .map(|col| at(row, col))
-                .filter(|site| site.role == Role::Dummy || Some(self.bottom(site.role)) != grid_net)
-                .map(|site| self.bottom(site.role))
+                .map(|col| self.site(row, col))
+                .filter(|site| self.on_track(site))
+                .map(|site| array.bottom(site.role))
                 .collect();
             nets.sort_by_key(|net| order[net]);
             nets.dedup();
-            let room = (self.unit_length - 2 * 150) / unit::TRACK_PITCH + 1;
             if nets.len() as Nm > room {
                 return Err(Error::Layout(format!("row {row} needs {} tracks and has room for {room}", nets.len())));
             }
@@ -304,250 +431,289 @@ impl MimArray {
             let nets = &row_nets[row];
             let k = nets.iter().position(|n| *n == net).unwrap() as Nm;
             let n = nets.len() as Nm;
-            let centre = at(row, 0).cap.centre().y;
+            let centre = self.site(row, 0).cap.centre().y;
             centre - (n - 1) * unit::TRACK_PITCH / 2 + k * unit::TRACK_PITCH
         };
-        let ring_right = at(0, cols - 1).cap.x1 + rule::CAPM_M3_ENCLOSURE;
+        let ring_right = self.site(0, cols - 1).cap.x1 + rule::CAPM_M3_ENCLOSURE;
         let mut collector_nets: Vec<&str> = row_nets.iter().flatten().copied().collect();
         collector_nets.sort_by_key(|net| order[net]);
         collector_nets.dedup();
         let collector_x = |net: &str| -> Nm {
             let k = collector_nets.iter().position(|n| *n == net).unwrap() as Nm;
-            ring_right + 1500 + k * unit::COLLECTOR_PITCH
+            ring_right + unit::COLLECTOR_SETBACK + k * unit::COLLECTOR_PITCH
         };
-        let mut collector_low: BTreeMap<&str, Nm> = BTreeMap::new();
-        for row in 0..self.rows + 2 {
-            for net in &row_nets[row] {
+        let mut lowest: BTreeMap<&str, Nm> = BTreeMap::new();
+        let mut shapes = Vec::new();
+        for (row, nets) in row_nets.iter().enumerate() {
+            for net in nets {
                 let y = snap(track_y(row, net));
                 let stubs: Vec<&Site> = (0..cols)
-                    .map(|col| at(row, col))
-                    .filter(|site| self.bottom(site.role) == *net && (site.role == Role::Dummy || Some(*net) != grid_net))
+                    .map(|col| self.site(row, col))
+                    .filter(|site| array.bottom(site.role) == *net && self.on_track(site))
                     .collect();
-                let start = stubs.iter().map(|site| site.via2().x0).min().unwrap() - 300;
-                let end = collector_x(net) + unit::COLLECTOR / 2 + 300;
-                cell.add(tech::MET1, Rect::new(start, y - unit::TRACK / 2, end, y + unit::TRACK / 2));
+                let start = stubs.iter().map(|site| site.via2().x0).min().unwrap() - unit::TRACK_OVERHANG;
+                let end = collector_x(net) + unit::COLLECTOR / 2 + unit::TRACK_OVERHANG;
+                shapes.push((tech::MET1, Rect::new(start, y - unit::TRACK / 2, end, y + unit::TRACK / 2)));
                 for site in stubs {
                     let via = site.via2();
                     let x = via.centre().x;
                     let landing = via.grow(rule::M2_VIA2_ENCLOSURE);
-                    let stub = Rect::new(landing.x0, landing.y0.min(y - 300), landing.x1, landing.y1.max(y + 300));
-                    cell.add(tech::MET2, stub);
-                    cell.add(tech::VIA1, Rect::centred(x, y, rule::VIA1_SIZE, rule::VIA1_SIZE));
+                    let reach = unit::STUB_REACH;
+                    let stub = Rect::new(landing.x0, landing.y0.min(y - reach), landing.x1, landing.y1.max(y + reach));
+                    shapes.push((tech::MET2, stub));
+                    shapes.push((tech::VIA1, Rect::centred(x, y, rule::VIA1_SIZE, rule::VIA1_SIZE)));
                 }
                 let cx = collector_x(net) + unit::COLLECTOR / 2;
-                cell.add(tech::VIA1, Rect::centred(cx, y, rule::VIA1_SIZE, rule::VIA1_SIZE));
-                let low = collector_low.entry(net).or_insert(y);
+                shapes.push((tech::VIA1, Rect::centred(cx, y, rule::VIA1_SIZE, rule::VIA1_SIZE)));
+                let low = lowest.entry(net).or_insert(y);
                 *low = (*low).min(y);
             }
         }
+        self.collectors = collector_nets.iter().map(|net| (net.to_string(), collector_x(net), lowest[net])).collect();
+        for (layer, rect) in shapes {
+            self.cell.add(layer, rect);
+        }
+        Ok(())
+    }
 
-        // top plates
+    /// The grid net as met4 straps between neighbouring pads, with an exit
+    /// on the right in the widened gap above the centre row.
+    fn route_grid(&mut self, net: &str) -> Result<(), Error> {
+        let array = self.array;
         let mut wires: Vec<Rect> = Vec::new();
-        let mut exits: Vec<(String, Nm, Nm)> = Vec::new();
-        let mut top_exits: Vec<(String, Nm, Nm)> = Vec::new();
-        match &self.routing {
-            TopRouting::Grid { net, corner } => {
-                let on_grid = |site: &Site| site.role != Role::Dummy && self.top(site.role) == net.as_str();
-                for row in 1..=self.rows {
-                    for col in 1..=self.cols {
-                        let site = at(row, col);
-                        if !on_grid(site) {
-                            continue;
-                        }
-                        let right = at(row, col + 1);
-                        if on_grid(right) {
-                            let y = site.pad.centre().y;
-                            wires.push(Rect::new(site.pad.x1, y - unit::STRAP / 2, right.pad.x0, y + unit::STRAP / 2));
-                        }
-                        let up = at(row + 1, col);
-                        if on_grid(up) {
-                            let x = site.pad.centre().x;
-                            wires.push(Rect::new(x - unit::STRAP / 2, site.pad.y1, x + unit::STRAP / 2, up.pad.y0));
-                        }
-                    }
+        for row in 1..=array.rows {
+            for col in 1..=array.cols {
+                let site = self.site(row, col);
+                if !self.on_grid(site, net) {
+                    continue;
                 }
-
-                // bottom plates on the grid reach the neighbour towards the centre row
-                for site in sites.iter().filter(|s| s.role != Role::Dummy && self.bottom(s.role) == net.as_str()) {
-                    let inner = if site.extension_down { at(site.row - 1, site.col) } else { at(site.row + 1, site.col) };
-                    if !on_grid(inner) {
-                        return Err(Error::Layout(format!(
-                            "the unit at row {} column {} has its bottom plate on {net} but its inner neighbour is not on {net}",
-                            site.row - 1,
-                            site.col - 1
-                        )));
-                    }
-                    let piece = site.via3().grow(rule::M4_VIA3_ENCLOSURE);
-                    let strap = if site.extension_down {
-                        Rect::new(piece.x0, inner.pad.y1, piece.x1, piece.y1)
-                    } else {
-                        Rect::new(piece.x0, piece.y0, piece.x1, inner.pad.y0)
-                    };
-                    wires.push(strap);
-                }
-
-                // exit on the right, in the widened gap above the centre row
-                let centre = (self.rows + 2) / 2;
-                let last = at(centre, self.cols);
-                if !on_grid(last) {
-                    return Err(Error::Layout(format!("the grid exit needs {net} at the right end of the centre row")));
-                }
-                let above = at(centre + 1, self.cols);
-                let band_low = last.pad.y1;
-                let band_high = above.cap.y0 - unit::VIA3_FROM_CAP - rule::VIA3_SIZE - rule::M4_VIA3_ENCLOSURE;
-                let y = snap((band_low + band_high) / 2);
-                let x = last.pad.centre().x;
-                wires.push(Rect::new(x - unit::WIRE / 2, last.pad.y1 - 10, x + unit::WIRE / 2, y + unit::WIRE / 2));
-                exits.push((net.clone(), x - unit::WIRE / 2, y));
-
-                if let Some(corner) = corner {
-                    let corners = [(1, 1), (1, self.cols), (self.rows, 1), (self.rows, self.cols)];
-                    for site in sites.iter().filter(|s| s.role != Role::Dummy && self.top(s.role) == corner.as_str()) {
-                        if !corners.contains(&(site.row, site.col)) {
-                            return Err(Error::Layout(format!("units on {corner} must sit at the array's corners")));
-                        }
-                    }
-                    let (pitch_x, _) = self.pitch();
-                    let gap = pitch_x - self.unit_width;
-                    let top_bus = at(self.rows + 1, 0).cap.y1 + 400;
-                    let bottom_bus = at(0, 0).cap.y0 - 400 - unit::WIRE;
-                    let riser = at(0, 0).cap.x0 - rule::CAPM_M3_ENCLOSURE - 1000 - unit::WIRE;
-                    let mut right_end = riser;
-                    for &(row, col) in &corners {
-                        let site = at(row, col);
-                        if self.top(site.role) != corner.as_str() {
-                            continue;
-                        }
-                        // Leave the pad outwards before turning, so that the
-                        // summing node crosses no bottom-plate track of its row.
-                        let x = if col == 1 { site.cap.x0 - gap / 2 } else { site.cap.x1 + gap / 2 };
-                        let middle = site.pad.centre().x;
-                        let jog = if row == self.rows {
-                            Rect::new(middle, site.cap.y1 + 400, x, site.cap.y1 + 400 + unit::WIRE)
-                        } else {
-                            Rect::new(middle, site.cap.y0 - 400 - unit::WIRE, x, site.cap.y0 - 400)
-                        };
-                        let jog =
-                            Rect::new(jog.x0.min(jog.x1) - unit::WIRE / 2, jog.y0, jog.x1.max(jog.x0) + unit::WIRE / 2, jog.y1);
-                        wires.push(jog);
-                        let stem = if row == self.rows {
-                            Rect::new(middle - unit::WIRE / 2, site.pad.y1 - 10, middle + unit::WIRE / 2, jog.y1)
-                        } else {
-                            Rect::new(middle - unit::WIRE / 2, jog.y0, middle + unit::WIRE / 2, site.pad.y0 + 10)
-                        };
-                        wires.push(stem);
-                        let (from, to) = if row == self.rows { (jog.y0, top_bus + unit::WIRE) } else { (bottom_bus, jog.y1) };
-                        wires.push(Rect::new(x - unit::WIRE / 2, from, x + unit::WIRE / 2, to));
-                        right_end = right_end.max(x + unit::WIRE / 2);
-                    }
-                    wires.push(Rect::new(riser, top_bus, right_end, top_bus + unit::WIRE));
-                    wires.push(Rect::new(riser, bottom_bus, right_end, bottom_bus + unit::WIRE));
-                    wires.push(Rect::new(riser, bottom_bus, riser + unit::WIRE, top_bus + unit::WIRE));
-                    top_exits.push((corner.clone(), riser, top_bus));
-                }
-            }
-            TopRouting::Tracks { up, down } => {
-                let (pitch_x, _) = self.pitch();
-                let gap = pitch_x - self.unit_width;
-                let mut spans: BTreeMap<usize, (Nm, Nm, bool)> = BTreeMap::new();
-                for site in sites.iter().filter(|s| s.role != Role::Dummy) {
-                    let net = self.top(site.role);
-                    let goes_up = if net == up.as_str() {
-                        true
-                    } else if net == down.as_str() {
-                        false
-                    } else {
-                        return Err(Error::Layout(format!("top net {net} is neither {up} nor {down}")));
-                    };
-                    let left_gap = site.col - 1;
-                    let gap_index = if (left_gap % 2 == 0) == goes_up { left_gap } else { left_gap + 1 };
-                    let x = if gap_index == left_gap { site.cap.x0 - gap / 2 } else { site.cap.x1 + gap / 2 };
+                let right = self.site(row, col + 1);
+                if self.on_grid(right, net) {
                     let y = site.pad.centre().y;
-                    wires.push(Rect::new(
-                        (x - unit::WIRE / 2).min(site.pad.x0 + 10),
-                        y - unit::WIRE / 2,
-                        (x + unit::WIRE / 2).max(site.pad.x1 - 10),
-                        y + unit::WIRE / 2,
-                    ));
-                    let span = spans.entry(gap_index).or_insert((y, y, goes_up));
-                    span.0 = span.0.min(y);
-                    span.1 = span.1.max(y);
+                    wires.push(Rect::new(site.pad.x1, y - unit::STRAP / 2, right.pad.x0, y + unit::STRAP / 2));
                 }
-                let top_bus = at(self.rows + 1, 0).cap.y1 + 400;
-                let bottom_bus = at(0, 0).cap.y0 - 400 - unit::WIRE;
-                let mut ends: BTreeMap<bool, (Nm, Nm)> = BTreeMap::new();
-                for (gap_index, (low, high, goes_up)) in &spans {
-                    let x = at(1, gap_index + 1).cap.x0 - gap / 2;
-                    let wire = if *goes_up {
-                        Rect::new(x - unit::WIRE / 2, low - unit::WIRE / 2, x + unit::WIRE / 2, top_bus + unit::WIRE)
-                    } else {
-                        Rect::new(x - unit::WIRE / 2, bottom_bus, x + unit::WIRE / 2, high + unit::WIRE / 2)
-                    };
-                    wires.push(wire);
-                    let end = ends.entry(*goes_up).or_insert((wire.x0, wire.x1));
-                    end.0 = end.0.min(wire.x0);
-                    end.1 = end.1.max(wire.x1);
-                }
-                let riser = at(0, 0).cap.x0 - rule::CAPM_M3_ENCLOSURE - 1000 - unit::WIRE;
-                for (goes_up, (x0, x1)) in ends {
-                    if goes_up {
-                        wires.push(Rect::new(x0, top_bus, x1, top_bus + unit::WIRE));
-                        top_exits.push((up.clone(), x0, top_bus));
-                    } else {
-                        wires.push(Rect::new(riser, bottom_bus, x1, bottom_bus + unit::WIRE));
-                        top_exits.push((down.clone(), riser, bottom_bus));
-                    }
+                let up = self.site(row + 1, col);
+                if self.on_grid(up, net) {
+                    let x = site.pad.centre().x;
+                    wires.push(Rect::new(x - unit::STRAP / 2, site.pad.y1, x + unit::STRAP / 2, up.pad.y0));
                 }
             }
         }
-        for wire in &wires {
-            cell.add(tech::MET4, *wire);
+
+        // bottom plates on the grid reach the neighbour towards the centre row
+        for site in self.sites.iter().filter(|s| s.role != Role::Dummy && array.bottom(s.role) == net) {
+            let inner = if site.extension_down { self.site(site.row - 1, site.col) } else { self.site(site.row + 1, site.col) };
+            if !self.on_grid(inner, net) {
+                return Err(Error::Layout(format!(
+                    "the unit at row {} column {} has its bottom plate on {net} but its inner neighbour is not on {net}",
+                    site.row - 1,
+                    site.col - 1
+                )));
+            }
+            let piece = site.via3().grow(rule::M4_VIA3_ENCLOSURE);
+            let strap = if site.extension_down {
+                Rect::new(piece.x0, inner.pad.y1, piece.x1, piece.y1)
+            } else {
+                Rect::new(piece.x0, piece.y0, piece.x1, inner.pad.y0)
+            };
+            wires.push(strap);
+        }
+
+        // exit on the right, in the widened gap above the centre row
+        let centre = (array.rows + 2) / 2;
+        let last = self.site(centre, array.cols);
+        if !self.on_grid(last, net) {
+            return Err(Error::Layout(format!("the grid exit needs {net} at the right end of the centre row")));
+        }
+        let above = self.site(centre + 1, array.cols);
+        let band_low = last.pad.y1;
+        let band_high = above.cap.y0 - unit::VIA3_FROM_CAP - rule::VIA3_SIZE - rule::M4_VIA3_ENCLOSURE;
+        let y = snap((band_low + band_high) / 2);
+        let x = last.pad.centre().x;
+        wires.push(Rect::new(x - unit::WIRE / 2, last.pad.y1 - unit::OVERLAP, x + unit::WIRE / 2, y + unit::WIRE / 2));
+        self.right_exits.push(Exit { net: net.to_string(), x: x - unit::WIRE / 2, y });
+
+        for index in 0..self.sites.len() {
+            if self.on_grid(&self.sites[index], net) {
+                self.reached[index] = true;
+            }
+        }
+        for wire in wires {
+            self.cell.add(tech::MET4, wire);
+        }
+        Ok(())
+    }
+
+    /// Each top plate out to a met4 track in the column gap on its left or
+    /// right, alternating by net, and the tracks joined on a bus above the
+    /// array for `up` and below it for `down`.
+    fn route_tracks(&mut self, up: &str, down: &str) -> Result<(), Error> {
+        let array = self.array;
+        let (pitch_x, _) = array.pitch();
+        let gap = pitch_x - array.unit_width;
+        let mut wires: Vec<Rect> = Vec::new();
+        let mut spans: BTreeMap<usize, (Nm, Nm, bool)> = BTreeMap::new();
+        for site in self.sites.iter().filter(|s| s.role != Role::Dummy) {
+            let net = array.top(site.role);
+            let goes_up = if net == up {
+                true
+            } else if net == down {
+                false
+            } else {
+                return Err(Error::Layout(format!("top net {net} is neither {up} nor {down}")));
+            };
+            let left_gap = site.col - 1;
+            let gap_index = if (left_gap % 2 == 0) == goes_up { left_gap } else { left_gap + 1 };
+            let x = if gap_index == left_gap { site.cap.x0 - gap / 2 } else { site.cap.x1 + gap / 2 };
+            let y = site.pad.centre().y;
+            wires.push(Rect::new(
+                (x - unit::WIRE / 2).min(site.pad.x0 + unit::OVERLAP),
+                y - unit::WIRE / 2,
+                (x + unit::WIRE / 2).max(site.pad.x1 - unit::OVERLAP),
+                y + unit::WIRE / 2,
+            ));
+            let span = spans.entry(gap_index).or_insert((y, y, goes_up));
+            span.0 = span.0.min(y);
+            span.1 = span.1.max(y);
+        }
+        let top_bus = self.top_bus();
+        let bottom_bus = self.bottom_bus();
+        let mut ends: BTreeMap<bool, (Nm, Nm)> = BTreeMap::new();
+        for (gap_index, (low, high, goes_up)) in &spans {
+            let x = self.site(1, gap_index + 1).cap.x0 - gap / 2;
+            let wire = if *goes_up {
+                Rect::new(x - unit::WIRE / 2, low - unit::WIRE / 2, x + unit::WIRE / 2, top_bus + unit::WIRE)
+            } else {
+                Rect::new(x - unit::WIRE / 2, bottom_bus, x + unit::WIRE / 2, high + unit::WIRE / 2)
+            };
+            wires.push(wire);
+            let end = ends.entry(*goes_up).or_insert((wire.x0, wire.x1));
+            end.0 = end.0.min(wire.x0);
+            end.1 = end.1.max(wire.x1);
+        }
+        let riser = self.riser();
+        for (goes_up, (x0, x1)) in ends {
+            if goes_up {
+                wires.push(Rect::new(x0, top_bus, x1, top_bus + unit::WIRE));
+                self.top_exits.push(Exit { net: up.to_string(), x: x0, y: top_bus });
+            } else {
+                wires.push(Rect::new(riser, bottom_bus, x1, bottom_bus + unit::WIRE));
+                self.top_exits.push(Exit { net: down.to_string(), x: riser, y: bottom_bus });
+            }
+        }
+
+        for index in 0..self.sites.len() {
+            if self.sites[index].role != Role::Dummy {
+                self.reached[index] = true;
+            }
+        }
+        for wire in wires {
+            self.cell.add(tech::MET4, wire);
+        }
+        Ok(())
+    }
+
+    /// The lower edge of a met4 bus above the dummy ring.
+    pub fn top_bus(&self) -> Nm {
+        self.site(self.array.rows + 1, 0).cap.y1 + unit::BUS_FROM_CAP
+    }
+
+    /// The lower edge of a met4 bus below the dummy ring.
+    pub fn bottom_bus(&self) -> Nm {
+        self.site(0, 0).cap.y0 - unit::BUS_FROM_CAP - unit::WIRE
+    }
+
+    /// The left edge of a met4 riser left of the dummy ring.
+    pub fn riser(&self) -> Nm {
+        self.site(0, 0).cap.x0 - rule::CAPM_M3_ENCLOSURE - unit::RISER_SETBACK - unit::WIRE
+    }
+
+    /// Routes the top plates of some units in met4, drawn by the caller, to
+    /// a riser that leaves through the top of the guard ring. `exit` is the
+    /// lower-left corner of the riser, which is one wire wide.
+    pub fn route_top(&mut self, net: &str, units: &[(usize, usize)], wires: &[Rect], exit: Point) -> Result<(), Error> {
+        for &(row, col) in units {
+            let site = self.site(row, col);
+            if site.role == Role::Dummy || self.array.top(site.role) != net {
+                return Err(Error::Layout(format!(
+                    "the site at row {row} column {col} holds no unit with its top plate on {net}"
+                )));
+            }
+            let index = self.index(row, col);
+            self.reached[index] = true;
+        }
+        for wire in wires {
+            self.cell.add(tech::MET4, *wire);
+        }
+        self.top_exits.push(Exit { net: net.to_string(), x: exit.x, y: exit.y });
+        Ok(())
+    }
+
+    /// Draws the guard ring round everything, collectors included, brings
+    /// every collector and exit out to a pin beyond the ring, and blocks the
+    /// ring's area in the abstract.
+    pub fn finish(mut self) -> Result<Cell, Error> {
+        let array = self.array;
+        if let Some(site) = self.sites.iter().zip(&self.reached).find(|(site, reached)| site.role != Role::Dummy && !**reached) {
+            let site = site.0;
+            return Err(Error::Layout(format!(
+                "the top plate of the unit at row {} column {} of {} ({}) is not routed",
+                site.row - 1,
+                site.col - 1,
+                array.name,
+                array.top(site.role)
+            )));
         }
 
         // guard ring round everything drawn so far, collectors included
-        let collectors_right = collector_x(collector_nets.last().unwrap()) + unit::COLLECTOR;
-        let mut drawn = cell.bbox().unwrap();
+        let (_, collectors_left, _) = self.collectors.last().cloned().expect("an array has a collector");
+        let collectors_right = collectors_left + unit::COLLECTOR;
+        let mut drawn = self.cell.bbox().expect("an array has shapes");
         drawn = drawn.union(&Rect::new(drawn.x0, drawn.y0, collectors_right, drawn.y1));
-        let ring = GuardRing::new(Kind::PTap, drawn.grow(1000));
-        ring.draw(&mut cell)?;
+        let ring = GuardRing::new(&format!("{}_ring", array.name), Kind::PTap, drawn.grow(unit::RING_CLEARANCE), &array.ground);
+        let cell = &mut self.cell;
+        cell.draw_flat(&ring.build()?)?;
         let outer = ring.outer();
 
         // collectors out through the top of the ring
-        let pin_top = outer.y1 + 1300;
-        for net in &collector_nets {
-            let x = collector_x(net);
-            let low = collector_low[net] - 300;
-            let rect = Rect::new(x, low, x + unit::COLLECTOR, pin_top);
+        let pin_top = outer.y1 + unit::PIN_GAP + unit::PIN_LENGTH;
+        for (net, x, lowest) in &self.collectors {
+            let rect = Rect::new(*x, lowest - unit::STUB_REACH, x + unit::COLLECTOR, pin_top);
             cell.add(tech::MET2, rect);
-            cell.add_pin(net, tech::M2, Rect::new(x, pin_top - 1000, x + unit::COLLECTOR, pin_top))?;
-            if *net == self.ground {
+            cell.add_pin(net, tech::M2, Rect::new(*x, pin_top - unit::PIN_LENGTH, x + unit::COLLECTOR, pin_top))?;
+            if *net == array.ground {
                 let y = ring.inner.y1 + ring.width / 2;
                 cell.add(tech::VIA1, Rect::centred(x + unit::COLLECTOR / 2, y, rule::VIA1_SIZE, rule::VIA1_SIZE));
             }
         }
-        let right_edge = outer.x1 + 1300;
-        for (net, x, y) in exits {
-            cell.add(tech::MET4, Rect::new(x, y - unit::WIRE / 2, right_edge, y + unit::WIRE / 2));
-            cell.add_pin(&net, tech::M4, Rect::new(right_edge - 1000, y - unit::WIRE / 2, right_edge, y + unit::WIRE / 2))?;
+
+        // met4 exits to the right and through the top
+        let right_edge = outer.x1 + unit::PIN_GAP + unit::PIN_LENGTH;
+        for exit in &self.right_exits {
+            let y0 = exit.y - unit::WIRE / 2;
+            cell.add(tech::MET4, Rect::new(exit.x, y0, right_edge, y0 + unit::WIRE));
+            cell.add_pin(&exit.net, tech::M4, Rect::new(right_edge - unit::PIN_LENGTH, y0, right_edge, y0 + unit::WIRE))?;
         }
-        for (net, x, y) in top_exits {
-            cell.add(tech::MET4, Rect::new(x, y, x + unit::WIRE, pin_top));
-            cell.add_pin(&net, tech::M4, Rect::new(x, pin_top - 1000, x + unit::WIRE, pin_top))?;
+        for exit in &self.top_exits {
+            cell.add(tech::MET4, Rect::new(exit.x, exit.y, exit.x + unit::WIRE, pin_top));
+            cell.add_pin(&exit.net, tech::M4, Rect::new(exit.x, pin_top - unit::PIN_LENGTH, exit.x + unit::WIRE, pin_top))?;
         }
-        for port in &self.ports {
-            if !cell.pins.iter().any(|pin| pin.port == *port) {
-                return Err(Error::Layout(format!("port {port} of {} is not on any plate", self.name)));
+        for port in &array.ports {
+            if cell.pin(port).is_none() {
+                return Err(Error::Layout(format!("port {port} of {} is not on any plate", array.name)));
             }
         }
 
-        let bbox = cell.bbox().unwrap();
+        // outline and keep-out, then the origin to the lower-left corner
+        let bbox = cell.bbox().expect("an array has shapes");
         cell.add(tech::BOUNDARY, bbox);
+        cell.keepouts.push(outer);
         cell.translate(Point::new(-bbox.x0, -bbox.y0));
         cell.validate()?;
-        Ok(cell)
+        Ok(self.cell)
     }
 }
 
 fn snap(value: Nm) -> Nm {
-    value.div_euclid(crate::geom::GRID) * crate::geom::GRID
+    value.div_euclid(GRID) * GRID
 }

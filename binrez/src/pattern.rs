@@ -57,6 +57,39 @@ impl Pattern {
         (0..self.groups.len()).all(|group| self.moment(Some(group)) == (0, 0))
     }
 
+    /// The sites as text, top row first, each as its group's name padded to
+    /// the longest name or as dots when spare, then the units of each group.
+    pub fn to_text(&self) -> String {
+        let width = self.groups.iter().map(|name| name.chars().count()).max().unwrap_or(1);
+        let spare = ".".repeat(width);
+        let mut text = String::new();
+
+        // sites, top row first
+        for row in (0..self.rows).rev() {
+            let names: Vec<String> = (0..self.cols)
+                .map(|col| match self.at(Site { row, col }) {
+                    Some(group) => format!("{:width$}", self.groups[group]),
+                    None => spare.clone(),
+                })
+                .collect();
+            text.push_str(names.join(" ").trim_end());
+            text.push('\n');
+        }
+
+        // legend
+        let counts: Vec<usize> = (0..self.groups.len()).map(|group| self.count(group)).collect();
+        let spares = self.sites_of(None).len();
+        let digits = counts.iter().chain([&spares]).max().unwrap().to_string().len();
+        text.push('\n');
+        for (name, count) in self.groups.iter().zip(&counts) {
+            let noun = if *count == 1 { "unit" } else { "units" };
+            text.push_str(&format!("{name:width$} {count:>digits$} {noun}\n"));
+        }
+        let noun = if spares == 1 { "spare site" } else { "spare sites" };
+        text.push_str(&format!("{spare} {spares:>digits$} {noun}\n"));
+        text
+    }
+
     /// Places every group about the array's centre. Units of each group go in
     /// point-symmetric pairs, from the centre outwards and interleaved with
     /// the other groups. An odd group takes the centre site or one of two
@@ -127,7 +160,7 @@ impl Pattern {
         if spares % 2 == 1 {
             odd.push(None);
         }
-        if !odd.is_empty() && (rows % 2 == 0 || cols % 2 == 0) {
+        if !odd.is_empty() && (rows.is_multiple_of(2) || cols.is_multiple_of(2)) {
             return Err(Error::NotCommonCentroid(format!(
                 "{} has an odd count, which needs an odd number of rows and of columns",
                 describe(&pattern, odd[0])
@@ -242,6 +275,9 @@ impl Pattern {
     }
 }
 
+type Score = (i64, i64);
+type Triplet = [(i64, i64); 3];
+
 /// Three free sites whose centroid is the centre and whose mirrors are free
 /// too, as far out (or as far in) as they go.
 fn triplet(rows: usize, cols: usize, taken: &[bool], outer: bool) -> Option<[Site; 3]> {
@@ -259,7 +295,7 @@ fn triplet(rows: usize, cols: usize, taken: &[bool], outer: bool) -> Option<[Sit
         .filter(|&(x, y)| free(x, y).is_some() && free(-x, -y).is_some() && (x, y) != (0, 0))
         .collect();
     let edge = |(x, y): (i64, i64)| x.abs() == cols as i64 - 1 || y.abs() == rows as i64 - 1;
-    let mut best: Option<((i64, i64), [(i64, i64); 3])> = None;
+    let mut best: Option<(Score, Triplet)> = None;
     for (i, &a) in coordinates.iter().enumerate() {
         for &b in &coordinates[i + 1..] {
             let c = (-a.0 - b.0, -a.1 - b.1);
@@ -274,7 +310,7 @@ fn triplet(rows: usize, cols: usize, taken: &[bool], outer: bool) -> Option<[Sit
             let radius = points.iter().map(|(x, y)| x * x + y * y).min().unwrap();
             let on_edge = points.iter().filter(|p| edge(**p)).count() as i64;
             let score = if outer { (on_edge, radius) } else { (0, -points.iter().map(|(x, y)| x * x + y * y).max().unwrap()) };
-            if best.map_or(true, |(value, found)| score > value || (score == value && points < found)) {
+            if best.is_none_or(|(value, found)| score > value || (score == value && points < found)) {
                 best = Some((score, points));
             }
         }

@@ -1,4 +1,5 @@
-use crate::cell::{Cell, Device};
+use crate::cell::{Cell, Value};
+use crate::error::Error;
 use crate::geom::Nm;
 
 fn microns(value: Nm) -> String {
@@ -6,17 +7,23 @@ fn microns(value: Nm) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
+fn value(value: &Value) -> String {
+    match value {
+        Value::Length(length) => microns(*length),
+        Value::Count(count) => count.to_string(),
+        Value::Number(number) => number.to_string(),
+    }
+}
+
 fn subcircuit(cell: &Cell, out: &mut String) {
-    let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
-    out.push_str(&format!(".subckt {} {}\n", cell.name, ports.join(" ")));
+    out.push_str(&format!(".subckt {} {}\n", cell.name, cell.port_names().join(" ")));
     for device in &cell.devices {
-        match device {
-            Device::Mim { name, top, bottom, width, length } => out.push_str(&format!(
-                "X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={} L={} m=1\n",
-                microns(*width),
-                microns(*length)
-            )),
-        }
+        let mut words = vec![format!("X{}", device.name)];
+        words.extend(device.terminals.iter().map(|(_, net)| net.clone()));
+        words.push(device.model.clone());
+        words.extend(device.parameters.iter().map(|(name, number)| format!("{name}={}", value(number))));
+        out.push_str(&words.join(" "));
+        out.push('\n');
     }
     for instance in &cell.instances {
         out.push_str(&format!("X{} {} {}\n", instance.name, instance.nets.join(" "), instance.cell.name));
@@ -25,11 +32,11 @@ fn subcircuit(cell: &Cell, out: &mut String) {
 }
 
 /// The cell's subcircuit after those of its children.
-pub fn write(cell: &Cell, generator: &str) -> String {
+pub fn write(cell: &Cell, generator: &str) -> Result<String, Error> {
     let mut out = format!("* {} netlist written by {generator}\n", cell.name);
-    for part in cell.hierarchy() {
+    for part in cell.hierarchy()? {
         out.push('\n');
         subcircuit(part, &mut out);
     }
-    out
+    Ok(out)
 }

@@ -1,3 +1,4 @@
+use crate::cell::{Cell, Device};
 use crate::error::Error;
 use crate::geom::Nm;
 use std::collections::BTreeMap;
@@ -29,6 +30,7 @@ pub const VIA2: Layer = layer("via2", "drawing", 69, 44);
 pub const MET3: Layer = layer("met3", "drawing", 70, 20);
 pub const VIA3: Layer = layer("via3", "drawing", 70, 44);
 pub const MET4: Layer = layer("met4", "drawing", 71, 20);
+pub const MET5: Layer = layer("met5", "drawing", 72, 20);
 pub const CAPM: Layer = layer("capm", "drawing", 89, 44);
 pub const BOUNDARY: Layer = layer("prBoundary", "boundary", 235, 4);
 
@@ -52,7 +54,10 @@ pub const M3: Metal =
 pub const M4: Metal =
     Metal { drawing: MET4, label: layer("met4", "label", 71, 5), pin: layer("met4", "pin", 71, 16), lef_name: "met4" };
 
-pub const METALS: [Metal; 5] = [LI_METAL, M1, M2, M3, M4];
+pub const M5: Metal =
+    Metal { drawing: MET5, label: layer("met5", "label", 72, 5), pin: layer("met5", "pin", 72, 16), lef_name: "met5" };
+
+pub const METALS: [Metal; 6] = [LI_METAL, M1, M2, M3, M4, M5];
 
 pub fn all_layers() -> Vec<Layer> {
     let mut layers = vec![NWELL, TAP, PSDM, NSDM, LICON, MCON, VIA1, VIA2, VIA3, CAPM, BOUNDARY];
@@ -90,13 +95,9 @@ pub mod rule {
     pub const M1_WIDTH: Nm = 140;
     pub const M1_SPACE: Nm = 140;
     pub const VIA1_SIZE: Nm = 150;
-    pub const VIA1_SPACE: Nm = 170;
-    pub const M1_VIA1_ENCLOSURE: Nm = 85;
     pub const M2_VIA1_ENCLOSURE: Nm = 85;
-    pub const M2_WIDTH: Nm = 140;
     pub const M2_SPACE: Nm = 140;
     pub const VIA2_SIZE: Nm = 200;
-    pub const VIA2_SPACE: Nm = 200;
     pub const M2_VIA2_ENCLOSURE: Nm = 85;
     pub const M3_VIA2_ENCLOSURE: Nm = 85;
     pub const M3_WIDTH: Nm = 300;
@@ -110,11 +111,16 @@ pub mod rule {
     pub const M4_SPACE: Nm = 400;
 }
 
-/// A kit found under PDK_ROOT whose layer table agrees with this module.
+/// The kit's library of primitive devices, whose SPICE models name every device.
+pub const DEVICE_LIBRARY: &str = "sky130_fd_pr";
+
+/// A kit found under PDK_ROOT whose layer table agrees with this module, with
+/// the terminals of every device model that it has.
 #[derive(Debug)]
 pub struct Kit {
     pub name: String,
     pub root: PathBuf,
+    models: BTreeMap<String, Vec<String>>,
 }
 
 impl Kit {
@@ -122,12 +128,16 @@ impl Kit {
         pdk_root.join(name).join("libs.tech/klayout/tech").join(format!("{name}.lyp"))
     }
 
+    pub fn model_folder(pdk_root: &Path, name: &str) -> PathBuf {
+        pdk_root.join(name).join("libs.ref").join(DEVICE_LIBRARY).join("spice")
+    }
+
     pub fn drc_deck(&self) -> PathBuf {
         self.root.join("libs.tech/klayout/drc").join(format!("{}_mr.drc", self.name))
     }
 
-    /// Opens a kit and checks every layer that the generators use against the
-    /// kit's KLayout layer table.
+    /// Opens a kit, checks every layer that the generators use against the
+    /// kit's KLayout layer table and reads the subcircuit of every model.
     pub fn open(pdk_root: &Path, name: &str) -> Result<Kit, Error> {
         let path = Kit::layer_file(pdk_root, name);
         let text = std::fs::read_to_string(&path)
@@ -146,8 +156,79 @@ impl Kit {
                 None => return Err(Error::KitMismatch(format!("{key} is not in {}", path.display()))),
             }
         }
-        Ok(Kit { name: name.to_string(), root: pdk_root.join(name) })
+        let models = read_models(&Kit::model_folder(pdk_root, name), name)?;
+        Ok(Kit { name: name.to_string(), root: pdk_root.join(name), models })
     }
+
+    /// The terminals of a model, in the order of its subcircuit.
+    pub fn terminals(&self, model: &str) -> Option<&[String]> {
+        self.models.get(&model.to_ascii_lowercase()).map(|terminals| terminals.as_slice())
+    }
+
+    pub fn check_device(&self, device: &Device) -> Result<(), Error> {
+        let kit = self
+            .terminals(&device.model)
+            .ok_or_else(|| Error::UnknownModel { kit: self.name.clone(), model: device.model.clone() })?;
+        let found: Vec<String> = device.terminals.iter().map(|(terminal, _)| terminal.to_ascii_lowercase()).collect();
+        if found != kit {
+            return Err(Error::Terminals { model: device.model.clone(), found, kit: kit.to_vec() });
+        }
+        Ok(())
+    }
+
+    /// Checks every device of a cell and its children against the kit.
+    pub fn check(&self, cell: &Cell) -> Result<(), Error> {
+        for part in cell.hierarchy()? {
+            for device in &part.devices {
+                self.check_device(device)?;
+            }
+        }
+        Ok(())
+    }
+}
+
+fn read_models(folder: &Path, kit: &str) -> Result<BTreeMap<String, Vec<String>>, Error> {
+    let missing = || Error::KitNotFound { kit: kit.to_string(), path: folder.display().to_string() };
+    let mut models = BTreeMap::new();
+    for entry in std::fs::read_dir(folder).map_err(|_| missing())? {
+        let path = entry.map_err(|_| missing())?.path();
+        if path.extension().and_then(|extension| extension.to_str()) != Some("spice") {
+            continue;
+        }
+        let text =
+            std::fs::read(&path).map_err(|error| Error::KitMismatch(format!("cannot read {}: {error}", path.display())))?;
+        for (model, terminals) in parse_subcircuits(&String::from_utf8_lossy(&text)) {
+            models.entry(model).or_insert(terminals);
+        }
+    }
+    if models.is_empty() {
+        return Err(Error::KitMismatch(format!("no device subcircuit in {}", folder.display())));
+    }
+    Ok(models)
+}
+
+/// Reads the name and terminals of every `.subckt` line, continuation lines
+/// included, in lower case.
+pub fn parse_subcircuits(text: &str) -> Vec<(String, Vec<String>)> {
+    let mut found = Vec::new();
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let line = line.trim_start();
+        if !line.get(..7).is_some_and(|head| head.eq_ignore_ascii_case(".subckt")) {
+            continue;
+        }
+        let mut words: Vec<String> = line.split_whitespace().map(str::to_ascii_lowercase).collect();
+        while let Some(rest) = lines.peek().and_then(|next| next.trim_start().strip_prefix('+')) {
+            words.extend(rest.split_whitespace().map(str::to_ascii_lowercase));
+            lines.next();
+        }
+        if words[0] != ".subckt" || words.len() < 2 {
+            continue;
+        }
+        let terminals = words[2..].iter().take_while(|word| !word.contains('=') && *word != "params:").cloned().collect();
+        found.push((words[1].clone(), terminals));
+    }
+    found
 }
 
 /// Reads entries such as `<name>capm.drawing - 89/44</name>` from a .lyp file.
@@ -176,7 +257,7 @@ pub fn parse_deck_rules(text: &str) -> BTreeMap<String, Nm> {
         let rest = &line[start + 9..];
         let Some((name, rest)) = rest.split_once('"') else { continue };
         let Some(value) = rest.rsplit(':').next() else { continue };
-        let value = value.trim().trim_end_matches(|c| c == ')' || c == '"').trim();
+        let value = value.trim().trim_end_matches([')', '"']).trim();
         let Some(number) = value.strip_suffix("um").or_else(|| value.strip_suffix("um²")) else { continue };
         if let Ok(microns) = number.trim().parse::<f64>() {
             rules.insert(name.to_string(), (microns * 1000.0).round() as Nm);

@@ -1,12 +1,11 @@
-use binrez::cell::Cell;
+use binrez::cell::{Cell, Primitive, Usage};
 use binrez::geom::Rect;
 use binrez::guard::{GuardRing, Kind};
 use binrez::tech::{self, rule};
 
 fn drawn(kind: Kind) -> (GuardRing, Cell) {
-    let ring = GuardRing::new(kind, Rect::new(0, 0, 10_000, 6_000));
-    let mut cell = Cell::new("ring");
-    ring.draw(&mut cell).unwrap();
+    let ring = GuardRing::new("ring", kind, Rect::new(0, 0, 10_000, 6_000), "BULK");
+    let cell = ring.cell().unwrap();
     (ring, cell)
 }
 
@@ -53,9 +52,30 @@ fn an_n_tap_ring_sits_in_a_well_over_the_box() {
 
 #[test]
 fn a_ring_too_narrow_for_its_contacts_is_refused() {
-    let mut ring = GuardRing::new(Kind::PTap, Rect::new(0, 0, 10_000, 6_000));
+    let mut ring = GuardRing::new("narrow", Kind::PTap, Rect::new(0, 0, 10_000, 6_000), "BULK");
     ring.width = rule::LICON_SIZE + 2 * rule::TAP_LICON_ENCLOSURE - 5;
-    assert!(ring.draw(&mut Cell::new("narrow")).is_err());
+    assert!(ring.build().is_err());
     ring.width += 5;
-    ring.draw(&mut Cell::new("wide enough")).unwrap();
+    ring.build().unwrap();
+}
+
+#[test]
+fn the_ring_carries_its_net_on_a_met1_pin() {
+    for (kind, usage) in [(Kind::PTap, Usage::Ground), (Kind::NTap, Usage::Power)] {
+        let (ring, cell) = drawn(kind);
+        assert_eq!(cell.port_names(), vec!["BULK"]);
+        assert_eq!(cell.ports[0].usage, usage);
+        let pin = cell.pin("BULK").unwrap();
+        assert_eq!(pin.metal, tech::M1);
+        assert!(ring.outer().contains(&pin.rect) && !ring.inner.overlaps(&pin.rect));
+    }
+}
+
+#[test]
+fn a_parent_draws_the_ring_flat() {
+    let (_, ring) = drawn(Kind::PTap);
+    let mut parent = Cell::new("parent");
+    parent.draw_flat(&ring).unwrap();
+    assert_eq!(parent.shapes.len(), ring.shapes.len());
+    assert!(parent.pins.is_empty() && parent.ports.is_empty());
 }

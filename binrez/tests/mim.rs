@@ -1,19 +1,28 @@
 mod common;
 
+use binrez::cell::Primitive;
+use binrez::geom::{Point, Rect};
+use binrez::mim::{Group, TopRouting};
 use binrez::{views, Error};
 
 fn refused(array: binrez::mim::MimArray) -> Error {
     let out = common::scratch(&array.name);
-    let error = array.build().map(|cell| views::write_all(&[&cell], &out, "a test")).unwrap_err();
+    let error = array.cell().and_then(|cell| views::write_all(&[&cell], &out, "a test", common::kit())).unwrap_err();
     assert!(!out.exists());
     error
 }
 
 #[test]
 fn the_small_array_builds() {
-    let cell = common::small_array().build().unwrap();
+    let cell = common::small_array().cell().unwrap();
     let bbox = cell.bbox().unwrap();
     assert_eq!((bbox.x0, bbox.y0), (0, 0));
+    assert_eq!(cell.devices.len(), 7 * 7);
+    assert_eq!(cell.keepouts.len(), 1);
+    assert!(bbox.contains(&cell.keepouts[0]));
+    for pin in &cell.pins {
+        assert!(!pin.rect.overlaps(&cell.keepouts[0]), "pin {} lies in the keep-out", pin.port);
+    }
 }
 
 #[test]
@@ -38,7 +47,7 @@ fn a_unit_below_the_minimum_is_refused() {
     array.unit_length = 1000;
     array.groups = vec![binrez::mim::Group::new("a", 21, "TOP", "A")];
     array.ports = ["TOP", "A", "VSS"].iter().map(|p| p.to_string()).collect();
-    array.build().unwrap();
+    array.cell().unwrap();
 }
 
 #[test]
@@ -60,4 +69,52 @@ fn a_net_that_is_no_port_is_refused() {
     let mut array = common::small_array();
     array.groups[0].bottom = "NOWHERE".to_string();
     assert!(matches!(refused(array), Error::UnknownPort { .. }));
+}
+
+fn corner_array() -> binrez::mim::MimArray {
+    let mut array = common::small_array();
+    array.groups.push(Group::new("s", 4, "SUM", "TOP"));
+    array.ports.push("SUM".to_string());
+    array.pinned = [(0, 0), (0, 4), (4, 0), (4, 4)]
+        .iter()
+        .map(|&(row, col)| binrez::pattern::Pin { group: Some("s".to_string()), site: binrez::pattern::Site { row, col } })
+        .collect();
+    array
+}
+
+#[test]
+fn a_top_plate_that_nobody_routes_is_refused() {
+    let error = refused(corner_array());
+    assert!(error.to_string().contains("is not routed"), "{error}");
+}
+
+#[test]
+fn a_caller_routes_the_top_plates_that_the_grid_leaves() {
+    let array = corner_array();
+    let mut drawing = array.draw().unwrap();
+    let corners = [(1, 1), (1, 5), (5, 1), (5, 5)];
+    let riser = drawing.riser();
+    let top_bus = drawing.top_bus();
+    let mut wires = Vec::new();
+    for &(row, col) in &corners {
+        let pad = drawing.site(row, col).pad;
+        wires.push(Rect::new(pad.x0, pad.y0, pad.x1, pad.y1));
+    }
+    wires.push(Rect::new(riser, top_bus, riser + 500, top_bus + 500));
+    drawing.route_top("SUM", &corners, &wires, Point::new(riser, top_bus)).unwrap();
+    let cell = drawing.finish().unwrap();
+    assert!(cell.pin("SUM").is_some());
+
+    let mut drawing = array.draw().unwrap();
+    let error = drawing.route_top("SUM", &[(2, 2)], &[], Point::new(riser, top_bus)).unwrap_err();
+    assert!(error.to_string().contains("holds no unit"), "{error}");
+}
+
+#[test]
+fn a_track_array_refuses_a_third_top_net() {
+    let mut array = common::small_array();
+    array.routing = TopRouting::Tracks { up: "TOP".to_string(), down: "A".to_string() };
+    array.groups[2].top = "B".to_string();
+    let error = refused(array);
+    assert!(error.to_string().contains("neither"), "{error}");
 }

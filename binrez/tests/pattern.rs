@@ -95,3 +95,26 @@ fn bad_counts_and_names_are_refused() {
     assert!(matches!(Pattern::common_centroid(3, 3, &[("a", 2), ("a", 2)], &[]), Err(Error::DuplicateGroup(_))));
     assert!(matches!(Pattern::common_centroid(3, 3, &[("a", 10)], &[]), Err(Error::Pattern(_))));
 }
+
+#[test]
+fn text_shows_the_top_row_first_and_a_legend() {
+    let pattern = Pattern {
+        rows: 3,
+        cols: 3,
+        groups: vec!["x".to_string(), "ref".to_string()],
+        sites: vec![Some(1), Some(0), None, Some(0), Some(0), Some(0), None, Some(0), Some(1)],
+    };
+    assert!(pattern.is_common_centroid());
+
+    // The padded x at the end of the middle row is trimmed.
+    let expected = "\
+... x   ref
+x   x   x
+ref x   ...
+
+x   5 units
+ref 2 units
+... 2 spare sites
+";
+    assert_eq!(pattern.to_text(), expected);
+}

@@ -9,7 +9,7 @@ The first cells are the capacitor arrays of the K bank. "K bank capacitor arrays
 | Command | What it does |
 |---|---|
 | `make` | Builds every cell (GDS, SPICE and LEF into build/) and runs `signoff run` on each sign-off configuration. |
-| `make test` | Runs the unit tests of the library, the cells and the benches. |
+| `make test` | Checks the formatting (`cargo fmt --check`) and the lints (`cargo clippy -D warnings`), then runs the unit tests of the library, the cells and the benches. |
 | `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
 
 Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs `signoff run` on each configuration and prints the open items of signoff/pending.
@@ -22,12 +22,25 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 
 | Folder | Contents |
 |---|---|
-| binrez/ | The primitive library: `tech` (layers and rule values of sky130A), `geom`, `cell`, the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. |
+| binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. |
 | backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, and the K-window bench `kwindow`. |
 | spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
 | doc/ | Reports and datasheets. |
-| tests/cases/ | Inputs that the project writes for its tests. |
+| tests/cases/ | Inputs that the project writes for its tests, among them the golden placement patterns of the K bank's arrays. |
+
+## Adding a primitive
+
+A new primitive goes in a module of its own under binrez/src, and a new cell of the block in backstage/src. Either one is a typed value that implements `binrez::cell::Primitive`: its cell name, its ports, and `build`, which returns the cell. `Primitive::cell` builds it and holds the result to the stated name and ports. The three writers take any cell, so a primitive adds no code to them.
+
+| Part of a cell | How a primitive fills it in |
+|---|---|
+| Devices | A `Device` record names the kit model, its terminals in the order of the kit's subcircuit with a net on each, and its parameters. `views::write_all` refuses a model that the kit does not have or terminals that differ from the kit's. |
+| Children | `Cell::add_instance` takes a `Placement` (one of the eight orientations and an offset) and joins every port of the child by name. A port that the child lacks, one named twice or one left open is refused, and so are two different cells under one name. |
+| Abstract | Areas in `Cell::keepouts` are blocked on every metal from li1 to met5 in the LEF, and the metal outside them stays as it is drawn. |
+| Guard ring | `GuardRing` is a primitive of its own. An array draws it flat round its contents with `Cell::draw_flat`. |
+
+`MimArray` shows the stages of a larger primitive. `MimArray::draw` places the pattern, draws the units, collects the bottom plates and routes the top plates that it owns, and `Drawing::finish` adds the guard ring, the pins and the keep-out. A cell that needs routing of its own, such as the corner bus of the K bank's half-bank, adds it with `Drawing::route_top` in between, and `finish` refuses any unit whose top plate nobody routed.
 
 ## Crate versions
 

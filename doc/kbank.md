@@ -53,6 +53,10 @@ C_X has two top nets, which run on met4 tracks in alternate column gaps. SUMP jo
 
 The first layout placed C_B at the corners but let each C_B plate turn into its column gap at the middle of the unit. That track crossed the met1 tracks of its row on the way out and coupled 0.029 fF from SUM to T3, which adds 0.00004 to the step from code 7 to 8. The summing node now leaves the pad outwards before it turns, and the outer ring holds no trim or m0 unit. In kcap the coupling from a summing node to any trim or m0 net is now 0.0075 fF at most.
 
+## Abstract
+
+The LEF view of each array blocks every metal from li1 to met5 over the area inside the outer edge of its guard ring, 68.41 µm × 67.75 µm for kcap_half and 56.25 µm × 56.77 µm for kcap_ref. A cell placed beside the arrays therefore cannot route over node A or the summing node. Outside that area the abstract keeps only the pins and the short pieces of collector and met4 exit between the ring and the pins. kcap carries the blocked areas of its five cells and its own supply and summing-node buses.
+
 ## Node-A parasitic
 
 `target/release/kwindow --couplings build/extracted/kcap.spice` lists the coupling of each node A and summing node in the netlist that `signoff extract signoff/backstage.toml kcap` writes. The four halves agree within 0.01 fF. For X4P_A, at commit e78d025:
