@@ -100,10 +100,6 @@ impl Device {
         self.parameters.push((name.to_string(), value));
         self
     }
-
-    pub fn net(&self, terminal: &str) -> Option<&str> {
-        self.terminals.iter().find(|(name, _)| name == terminal).map(|(_, net)| net.as_str())
-    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -209,7 +205,7 @@ impl Cell {
     /// Copies the shapes of another cell and its children into this one, as
     /// drawn in place. Its ports, pins and abstract stay behind.
     pub fn draw_flat(&mut self, other: &Cell) -> Result<(), Error> {
-        if !other.devices.is_empty() || other.instances.iter().any(|instance| !instance.cell.devices.is_empty()) {
+        if other.hierarchy()?.iter().any(|part| !part.devices.is_empty()) {
             return Err(Error::Layout(format!("{} holds devices and cannot be drawn flat into {}", other.name, self.name)));
         }
         self.shapes.extend(other.flat_shapes());

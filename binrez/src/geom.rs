@@ -195,16 +195,4 @@ impl Placement {
         let b = self.point(Point::new(rect.x1, rect.y1));
         Rect::new(a.x, a.y, b.x, b.y)
     }
-
-    /// The placement of a grandchild seen from this parent.
-    pub fn then(&self, inner: &Placement) -> Placement {
-        let origin = self.point(inner.at);
-        let x = self.orientation.apply(inner.orientation.apply(Point::new(1, 0)));
-        let y = self.orientation.apply(inner.orientation.apply(Point::new(0, 1)));
-        let orientation = Orientation::ALL
-            .into_iter()
-            .find(|o| o.apply(Point::new(1, 0)) == x && o.apply(Point::new(0, 1)) == y)
-            .expect("the eight orientations are closed under composition");
-        Placement { at: origin, orientation }
-    }
 }

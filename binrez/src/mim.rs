@@ -135,11 +135,11 @@ impl Site {
         }
     }
 
-    pub fn via2(&self) -> Rect {
+    fn via2(&self) -> Rect {
         self.extension_point(unit::VIA2_FROM_CAP, rule::VIA2_SIZE, self.cap.x0 + unit::VIA_INSET)
     }
 
-    pub fn via3(&self) -> Rect {
+    fn via3(&self) -> Rect {
         self.extension_point(unit::VIA3_FROM_CAP, rule::VIA3_SIZE, self.cap.x1 - unit::VIA_INSET - rule::VIA3_SIZE)
     }
 }

@@ -143,16 +143,6 @@ fn orientations_map_the_unit_vectors() {
 }
 
 #[test]
-fn placements_compose() {
-    let outer = Placement::new(Point::new(1000, 2000), Orientation::R90);
-    let inner = Placement::new(Point::new(300, 0), Orientation::MirrorX);
-    let both = outer.then(&inner);
-    let point = Point::new(70, 40);
-    assert_eq!(both.point(point), outer.point(inner.point(point)));
-    assert_eq!(both.orientation, Orientation::MirrorXR90);
-}
-
-#[test]
 fn a_mirrored_child_moves_the_bounding_box() {
     let all = [("IN", "A"), ("OUT", "B"), ("VSS", "GND")];
     let mut cell = parent();

@@ -1,3 +1,5 @@
+mod common;
+
 use binrez::cell::{Cell, Primitive, Usage};
 use binrez::geom::Rect;
 use binrez::guard::{GuardRing, Kind};
@@ -78,4 +80,7 @@ fn a_parent_draws_the_ring_flat() {
     parent.draw_flat(&ring).unwrap();
     assert_eq!(parent.shapes.len(), ring.shapes.len());
     assert!(parent.pins.is_empty() && parent.ports.is_empty());
+
+    let array = common::small_array().cell().unwrap();
+    assert!(parent.draw_flat(&array).unwrap_err().to_string().contains("holds devices"));
 }

@@ -22,8 +22,8 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 
 | Folder | Contents |
 |---|---|
-| binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. |
-| backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, and the K-window bench `kwindow`. |
+| binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. A new primitive goes in a module of its own here and implements `cell::Primitive`. |
+| backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, and the K-window bench `kwindow`. A new cell of the block goes here and implements the same trait. |
 | spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
 | doc/ | Reports and datasheets. |
@@ -31,7 +31,7 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 
 ## Adding a primitive
 
-A new primitive goes in a module of its own under binrez/src, and a new cell of the block in backstage/src. Either one is a typed value that implements `binrez::cell::Primitive`: its cell name, its ports, and `build`, which returns the cell. `Primitive::cell` builds it and holds the result to the stated name and ports. The three writers take any cell, so a primitive adds no code to them.
+A primitive of the library and a cell of the block are both typed values that implement `binrez::cell::Primitive`, which gives the cell name, the ports, and `build`, which returns the cell. `Primitive::cell` builds it and holds the result to the stated name and ports. The three writers take any cell, so a primitive adds no code to them.
 
 | Part of a cell | How a primitive fills it in |
 |---|---|

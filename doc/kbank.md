@@ -85,6 +85,8 @@ The table gives the greatest K(0) and least K(15) over the four halves and the g
 | ff, cap low | 16.61 fF | 0.019552 | 0.034223 | 0.000984 | 0.000951 | 160.06 fF |
 | Limit | | at most 0.020 | at least 0.034 | at most 0.001 | at least 0.0005 | |
 
+The CI run at commit 14790e0 (`bash .ci/run`), which draws the arrays through the library's primitive contract, printed the same twelve figures as `signoff run signoff/backstage.toml` at commit ea5a3b9, to every digit that signoff prints. The SPICE views of the two commits are identical, and a KLayout XOR of every layer of their GDS views is empty.
+
 The window holds at every corner. At tt the group weights of X4P are 0.000984 for T0, 0.001966 for T1, 0.003923 for T2 and 0.007829 for T3. The LSB is 0.5 % heavier per unit than the MSB, because a single unit carries relatively more pad coupling and the summing node's last 0.0013 fF to T0. So the largest step is the one from code 0 to 1, whose mismatch spread is 0.15 % of a step, and the smallest is the one from code 7 to 8, whose spread of 0.58 % falls on the side with room.
 
 At one point the figure agrees with the formula. At tt, the extracted capacitances give C_B = 4 × 19.845 + 4.65 = 84.03 fF, m0 = 20 × 19.845 + 24.91 = 421.81 fF, node A = 110 × 19.845 + 160.06 = 2343.01 fF and C_X = 37 × 19.845 + 39.22 = 773.49 fF (the coupling of XN to SUMN included). K(0) is then 84.03 × 421.81 / (2343.01 × 773.49) = 0.019558, and the direct coupling of 0.0075 fF from X4P_B to SUMN adds 0.000010, for 0.019568 against the bench's 0.01956794.
