@@ -47,7 +47,7 @@ impl HalfBank {
 
 use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
 use binrez::geom::{Placement, Point, Rect};
-use binrez::mim::{unit, Drawing, Group, MimArray, Role, TopRouting};
+use binrez::mim::{unit, Drawing, Group, MimArray, TopRouting};
 use binrez::pattern::{Pin, Site};
 use binrez::tech::{self, rule};
 use binrez::Error;
@@ -145,7 +145,7 @@ fn route_summing_node(drawing: &mut Drawing, net: &str) -> Result<(), Error> {
     let array = drawing.array();
     let (rows, cols) = (array.rows, array.cols);
     let corners = [(1, 1), (1, cols), (rows, 1), (rows, cols)];
-    for site in drawing.sites().iter().filter(|s| s.role != Role::Dummy && array.top(s.role) == net) {
+    for site in drawing.sites().iter().filter(|s| drawing.on_top(s, net)) {
         if !corners.contains(&(site.row, site.col)) {
             return Err(Error::Layout(format!("units on {net} must sit at the array's corners")));
         }
@@ -160,7 +160,7 @@ fn route_summing_node(drawing: &mut Drawing, net: &str) -> Result<(), Error> {
     let mut units = Vec::new();
     for &(row, col) in &corners {
         let site = drawing.site(row, col);
-        if site.role == Role::Dummy || array.top(site.role) != net {
+        if !drawing.on_top(site, net) {
             continue;
         }
         units.push((row, col));

@@ -327,7 +327,7 @@ impl Drawing<'_> {
 
     /// The site at a row and column counted with the dummy ring.
     pub fn site(&self, row: usize, col: usize) -> &Site {
-        &self.sites[row * (self.array.cols + 2) + col]
+        &self.sites[self.index(row, col)]
     }
 
     pub fn sites(&self) -> &[Site] {
@@ -338,7 +338,8 @@ impl Drawing<'_> {
         row * (self.array.cols + 2) + col
     }
 
-    fn on_grid(&self, site: &Site, net: &str) -> bool {
+    /// Whether a site holds a unit whose top plate is on a net.
+    pub fn on_top(&self, site: &Site, net: &str) -> bool {
         site.role != Role::Dummy && self.array.top(site.role) == net
     }
 
@@ -484,16 +485,16 @@ impl Drawing<'_> {
         for row in 1..=array.rows {
             for col in 1..=array.cols {
                 let site = self.site(row, col);
-                if !self.on_grid(site, net) {
+                if !self.on_top(site, net) {
                     continue;
                 }
                 let right = self.site(row, col + 1);
-                if self.on_grid(right, net) {
+                if self.on_top(right, net) {
                     let y = site.pad.centre().y;
                     wires.push(Rect::new(site.pad.x1, y - unit::STRAP / 2, right.pad.x0, y + unit::STRAP / 2));
                 }
                 let up = self.site(row + 1, col);
-                if self.on_grid(up, net) {
+                if self.on_top(up, net) {
                     let x = site.pad.centre().x;
                     wires.push(Rect::new(x - unit::STRAP / 2, site.pad.y1, x + unit::STRAP / 2, up.pad.y0));
                 }
@@ -503,7 +504,7 @@ impl Drawing<'_> {
         // bottom plates on the grid reach the neighbour towards the centre row
         for site in self.sites.iter().filter(|s| s.role != Role::Dummy && array.bottom(s.role) == net) {
             let inner = if site.extension_down { self.site(site.row - 1, site.col) } else { self.site(site.row + 1, site.col) };
-            if !self.on_grid(inner, net) {
+            if !self.on_top(inner, net) {
                 return Err(Error::Layout(format!(
                     "the unit at row {} column {} has its bottom plate on {net} but its inner neighbour is not on {net}",
                     site.row - 1,
@@ -522,7 +523,7 @@ impl Drawing<'_> {
         // exit on the right, in the widened gap above the centre row
         let centre = (array.rows + 2) / 2;
         let last = self.site(centre, array.cols);
-        if !self.on_grid(last, net) {
+        if !self.on_top(last, net) {
             return Err(Error::Layout(format!("the grid exit needs {net} at the right end of the centre row")));
         }
         let above = self.site(centre + 1, array.cols);
@@ -534,7 +535,7 @@ impl Drawing<'_> {
         self.right_exits.push(Exit { net: net.to_string(), x: x - unit::WIRE / 2, y });
 
         for index in 0..self.sites.len() {
-            if self.on_grid(&self.sites[index], net) {
+            if self.on_top(&self.sites[index], net) {
                 self.reached[index] = true;
             }
         }
