@@ -1,13 +1,15 @@
 Design review table
 ===================
 
-This table lists the failing cases found in the plan of the back stage
-("Binrez architecture") before the design work, with the severity of each, the
-fix that the plan carries and the test or run that covers it. Rows 1 to 9 are
-the nine findings of "Design review of the architecture", sections 1 to 9.
-Rows S1 to S3 are cases 1 to 3 of the issue "Cases from a second review of the
-plan", which gave no severities, so they are rated here on the same scale. Case
-4 of that issue does not hold and is described after the table.
+This table lists the failing cases found in the plan of the back stage before
+the design work, with the severity of each, the fix that the design carries and
+the test or run that covers it. Rows 1 to 9 are the nine findings of the first
+review of the plan, which looked at ordinary operation, at limits and mode
+changes, and at budgets. Rows S1 to S3 are three cases of a second review of
+the plan and the specification. That review gave no severities, so they are
+rated here on the same scale. Its fourth case does not hold and is described
+after the table, together with the one fault of a random fault draw that
+survived.
 
 Only the K bank's capacitor arrays are built so far, so most rows name the part
 that will carry the check. The rows, fault names and corners are those of the
@@ -33,10 +35,10 @@ Findings and cases
      - The K branch and C_X are reset in PH2, with node A, both plates of C_B
        and every bottom plate at VCM, and they evaluate in PH1, so the K charge
        is in place at the decision. X4 and I2 are held through PH1, so the
-       timing of the loop model is unchanged ("Binrez architecture", section
-       Phase plan).
+       timing of the loop model is unchanged ("Binrez design", section Phase
+       plan).
      - Not built yet. The trim bench on the extracted K bank clocks the bank
-       with the block's phases for at least four cycles per level and reads
+       with the block's phases for several cycles per level and reads
        the charge of the last cycle. The K-path bench of row S1 carries the
        phases at the K bank's instance in the back stage.
    * - 2
@@ -45,10 +47,11 @@ Findings and cases
        gain, while a charge-transfer test that starts each level from reset
        still reads 0.027.
      - Blocker
-     - Both plates of C_B are reset in PH2.
+     - Both plates of C_B are reset in PH2 ("Binrez design", section Phase
+       plan).
      - Not built yet. The trim bench on the extracted K bank reads the last of
-       at least four clocked cycles per level, so a path with memory reads K
-       near 0 and fails k_error.
+       several clocked cycles per level, so a path with memory reads K near 0
+       and fails k_error.
    * - 3
      - With C_B = 2 and node A routed over a shared array under met5, the
        node-A parasitic reached 75 to 90 fF. Near 100 fF no whole number of
@@ -62,23 +65,25 @@ Findings and cases
        with node A over its own units only, no met5 over it, and less than
        35 fF of node-A capacitance outside the units. The number of
        attenuation units is chosen from the extracted p at cap high and cap
-       low together, for a step of about 0.000980 at tt ("Binrez
-       architecture", section K bank).
+       low together, for a step of about 0.000980 at tt ("Binrez design",
+       section K bank).
      - The K-window bench (kwindow) of the extracted capacitor arrays reads p
        for each half-bank and K(0), K(15) and the largest and smallest step at
        tt, ss and ff, with the sampling switches as ideal elements of the
        bench. With 71 attenuation units the window holds at all three corners,
        and node A has 25.4 fF outside its units ("K bank capacitor arrays",
-       section K window). The trim bench on the extracted K bank, not built yet, carries
-       k_low, k_high, k_step and k_monotonic at the three corners and over 40
-       samples with the bank's own switches.
+       section K window). Under the kit's mismatch model the tightest steps
+       sit about 5.7 standard deviations inside the step limit ("K bank
+       capacitor arrays", section Mismatch). The trim bench on the extracted
+       K bank, not built yet, carries k_low, k_high, k_step and k_monotonic at
+       the three corners and over 40 samples with the bank's own switches.
    * - 4
      - Under the plan's inter-stage convention a K term that enters with a
        positive sign makes the zeros real (1.179 and 0.848) and removes the
        notch. A loop model that took K as a magnitude could not catch an
        exchange of SUMP and SUMN.
      - Major
-     - The convention is stated ("Binrez architecture", section Loop). The K
+     - The convention is stated ("Binrez design", section Sign of K). The K
        branch is cross-coupled, so the banks driven by X4P and I2P deliver
        their charge to SUMN. The calibrator reports the signed ratio of K
        charge to C_X charge, and the loop model uses that signed value.
@@ -92,7 +97,7 @@ Findings and cases
      - Major
      - The ota bench closes a differential servo with its pole below 1 Hz. It
        reads the gain from the AC response above that pole and the offset
-       from the servo's correction.
+       from the servo's correction ("Binrez design", section Benches).
      - Not built yet. The ota bench carries dc_gain_mc and offset over 40
        samples.
    * - 6
@@ -106,7 +111,8 @@ Findings and cases
        which peaks at about 0.8 mS for W of 40 to 80 µm. The fault
        ota_pair_shrunk names dc_gain, and names settle1 only where a shrink is
        shown to fail it. The stage bench prints a settling time even when the
-       output never enters the band.
+       output never enters the band ("Binrez design", sections OTA and bias,
+       Budgets and Faults).
      - Not built yet. The ota bench carries dc_gain, the stage bench carries
        settle1 and settle2, and the fault entry ota_pair_shrunk comes with the
        OTA.
@@ -118,7 +124,8 @@ Findings and cases
      - The benches of one point are sized to about 45 s of one core. The trim
        bench is one ngspice process per point that steps its levels with
        alterparam, and the stage bench starts its CMFB nodes from .ic. Every
-       landing records the wall time of the run and its slowest bench.
+       landing records the wall time of the run and its slowest bench
+       ("Binrez design", section Benches).
      - The CI run of every landing, whose wall time and slowest bench go into
        the project's run record. The stage and trim benches, which set most of
        the time, are not built yet.
@@ -130,7 +137,8 @@ Findings and cases
      - Minor
      - The loop is fed the clocked response of the K path measured at the
        chosen code, and the K that its notch implies is compared with the K
-       that the typed weights predict for that code.
+       that the typed weights predict for that code ("Binrez design", section
+       Benches).
      - Not built yet. The notch row of the trim bench carries it, and the
        fault entry trim_bits_swapped must fail it.
    * - 9
@@ -142,7 +150,8 @@ Findings and cases
      - The fault k_unit_removed takes an always-enabled unit and names
        k_high. The fault k_msb_unit_removed takes a unit from the MSB group
        and names k_monotonic. The fault trim_bits_swapped changes the switch
-       wiring alone and names k_monotonic, k_step and notch.
+       wiring alone and names k_monotonic, k_step and notch ("Binrez design",
+       section Faults).
      - Not built yet. The three fault entries come with the K bank and run
        on the trim bench.
    * - S1
@@ -158,7 +167,7 @@ Findings and cases
        SUMN with the loop model, cycle by cycle, and a difference beyond a
        stated tolerance fails its row. Fault entries exchange X4P and X4N,
        and PH1 and PH2, at the K bank's instance, and each must fail that
-       row.
+       row ("Binrez design", sections Benches and Faults).
      - Not built yet. A K-path bench on the extracted back stage carries it,
        with its two fault entries.
    * - S2
@@ -174,7 +183,8 @@ Findings and cases
        settling figures unless both output common modes return to 0.9 V
        within a stated tolerance. The mismatch samples keep the .ic start
        that the CI budget of row 7 needs. A fault entry wires the refresh
-       switches to the wrong phase and must fail the start-up run.
+       switches to the wrong phase and must fail the start-up run ("Binrez
+       design", sections Benches and Faults).
      - Not built yet. The stage bench carries the start-up run, and the fault
        entry comes with the CMFB.
    * - S3
@@ -190,58 +200,105 @@ Findings and cases
        netlist, top-level coupling included, with the OTAs unbiased and X4
        and I2 driven at their ports, and the K rows take their figures from
        that run. The summing-node wires stay shielded with VCM at the top
-       level too.
+       level too ("Binrez design", sections K bank and Benches).
      - Not built yet. The trim bench on the extracted back stage carries it.
+
+Survivors of the fault draw
+---------------------------
+
+Six single-unit faults of the K bank's capacitor arrays were drawn at random
+with seed 4471. Five were caught, by the pattern generator, by LVS or by the
+K-window rows. One survived: m_d reduced from 71 to 70.
+
+m_d = 70 survives because the trim absorbs it. The bank still covers the
+window, its best code comes within 0.00036 of K = 0.027 at ff, inside the
+0.0006 of k_error, and its largest step is 0.000993, under the 0.001 of
+kwindow_step. These figures come from ``signoff sim signoff/backstage.toml
+kwindow --corner ff`` at commit 159e8ab with ``HalfBank::md`` set to 70. The
+0.00036 is the worst over the four halves, I2N at code 7, from the per-code K
+of that run. The K-window bench now reads both summing nodes, and with it the
+fault gives a best code within 0.00024 of K = 0.027 and a largest step of
+0.000998 at ff, so it still passes every K-window row ("K bank capacitor
+arrays", section Choice of m_d).
+
+The fault is itself a valid sizing with less room for mismatch. Under the kit's
+mismatch model its tightest step margin at tt is 2.22 standard deviations,
+against 5.71 for the design, so k_step_mc over 40 samples of the trim bench
+would likely catch it, while the K-window rows, which run without mismatch, do
+not. No fault entry names it.
 
 Mismatch across alterparam and reset
 ------------------------------------
 
-Case 4 of the issue "Cases from a second review of the plan" says that a reset
-after alterparam draws new mismatch, so that the trim bench would measure each
-code on another virtual part. Under signoff this does not happen. The kit's
-cap_mim_m3_1 does carry mismatch, a Gaussian term of 4.7e-3 divided by the
-square root of the area in µm², which the tt_mm section that signoff loads for a
-sample turns on with MC_MM_SWITCH = 1.
+The fourth case of the second review says that a reset after alterparam draws
+new mismatch, so that the trim bench would measure each code on another
+virtual part. Under signoff this does not happen. The kit's cap_mim_m3_1 does
+carry mismatch, a Gaussian term of 4.7e-3 divided by the square root of the
+area in µm², which signoff's header turns on for a mismatch sample with
+MC_MM_SWITCH = 1.
 
-A probe deck held one cap_mim_m3_1 of 3 µm × 3 µm and one nfet_01v8 of
-W = 1 µm and L = 0.15 µm at VGS = 0.6 V and VDS = 0.9 V. It read the
-capacitance from the AC admittance at 1 MHz and the drain current from the
-operating point, then changed an unrelated resistor's parameter with
-alterparam, reset and read both again. The fourth pass was a reset without
-alterparam. All four passes ran in one ngspice process. The probe ran under
-``signoff sim probe.toml repeat --schematic --samples 3``, and as the same deck
-in plain ngspice 45 with the tt_mm section of the kit's library and only
-``set rndseed=1`` in its start-up file.
+A probe checks it. Its cell holds one cap_mim_m3_1 of 3 µm × 3 µm and one
+nfet_01v8 of W = 1 µm and L = 0.15 µm, and its deck biases the nfet at
+VGS = 0.6 V and VDS = 0.9 V. The deck reads the capacitance from the AC
+admittance at 1 MHz and the drain current from the operating point. It then
+changes an unrelated resistor's parameter with alterparam, resets and reads
+both again, twice, and the fourth pass is a reset without alterparam. All four
+passes run in one ngspice process, and the deck prints every value and the
+number of passes 2 to 4 whose capacitance or current differs from pass 1 by
+more than one part in 10^9. The probe's signoff configuration holds both counts
+to 0.
+
+The probe lies in tests/cases/mismatch_probe. The signoff rows come from
+``signoff sim tests/cases/mismatch_probe/probe.toml repeat --schematic
+--samples 3`` in the project's root, each sample's values from its run.log in
+build/signoff/probe.sim.repeat/spec/repeat. The plain ngspice rows come from
+``ngspice -b plain.sp``, ``ngspice -b seeded.sp`` and ``ngspice -b typical.sp``
+in that folder, whose start-up file sets the kit's ngspice behaviour, one
+thread and ``rndseed=1``. plain.sp loads the tt_mm section of the kit's
+library, seeded.sp adds the line ``.option seed=1`` that signoff writes for
+sample 1, and typical.sp loads the tt section, which has no mismatch. All ran
+with ngspice 45 on a working tree at commit 159e8ab with the probe added.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 22 30 30 18
 
    * - Run
      - Capacitance, passes 1 to 4 (fF)
      - Drain current, passes 1 to 4 (nA)
+     - Passes that differ, capacitance and current
    * - signoff, sample 1
-     - 19.8686 in all four
-     - 514.07 in all four
+     - 19.868557715 in all four
+     - 514.06931596 in all four
+     - 0 and 0
    * - signoff, sample 2
-     - 19.8506 in all four
-     - 192.53 in all four
+     - 19.850611584 in all four
+     - 192.52624926 in all four
+     - 0 and 0
    * - signoff, sample 3
-     - 19.8712 in all four
-     - 376.54 in all four
-   * - plain ngspice, ``set rndseed=1``
-     - 19.8689, 19.8600, 19.8412, 19.8130
-     - 274.47, 201.73, 317.56, 363.30
-   * - plain ngspice, tt without mismatch
-     - 19.8450
-     - 385.73
+     - 19.871183358 in all four
+     - 376.54133239 in all four
+     - 0 and 0
+   * - plain ngspice, tt_mm, ``rndseed=1``
+     - 19.811106744, 19.846392402, 19.897154539, 19.901759568
+     - 254.70772605, 331.77253864, 505.76169952, 758.42629296
+     - 3 and 3
+   * - plain ngspice, tt_mm, ``.option seed=1``
+     - 19.868557715 in all four
+     - 514.06931596 in all four
+     - 0 and 0
+   * - plain ngspice, tt
+     - 19.845000000 in all four
+     - 385.72824681 in all four
+     - 0 and 0
 
-Under signoff the four passes of a sample agree to all ten printed digits,
+Under signoff the four passes of a sample agree to all eleven printed digits,
 while the samples differ, so mismatch is active and holds across alterparam
-and reset. Plain ngspice with only ``set rndseed`` draws new values at every
-reset, with or without alterparam. The difference comes from the header that
-signoff writes, whose ``.option seed=N`` line ngspice applies again each time a
-reset loads the circuit. The same deck in plain ngspice with that line, inline
-or from an included header, gives signoff's numbers exactly. The trim bench
-therefore takes its models and seed from the signoff header and sets no seed
-of its own.
+and reset. Plain ngspice with ``rndseed=1`` alone draws new values at every
+reset, with or without alterparam, and does not repeat its draw from one
+process to the next either. A second run of the same command printed other
+values in every pass, so the row gives one run. The difference comes from the
+header that signoff writes, whose ``.option seed=N`` line ngspice applies again
+each time a reset loads the circuit. The same deck in plain ngspice with that
+line gives signoff's numbers for sample 1 exactly. The trim bench therefore
+takes its models and seed from the signoff header and sets no seed of its own.

@@ -80,7 +80,8 @@ const _: () = assert!(VSS_BUS_DEPTH >= rule::VIA2_SIZE / 2 + rule::M2_VIA2_ENCLO
 /// holds only m_d units (bottom plate at VCM) and spare dummies, so that no
 /// driven bottom plate lies next to the summing node's wiring. Every site of
 /// that ring is pinned, in point-symmetric pairs and, when the counts of m_d
-/// and the spares are odd, a spare triplet whose mirror is m_d.
+/// and the spares are odd, a spare triplet whose mirror is m_d. The grid
+/// joins node A, and the summing node is left to `route_summing_node`.
 pub fn half_bank_array(bank: &HalfBank) -> MimArray {
     let last = HALF_SIDE as i64 - 1;
     let half = last / 2;
@@ -133,7 +134,7 @@ pub fn half_bank_array(bank: &HalfBank) -> MimArray {
             Group::new("t3", count(bank.trim[3]), "A", "T3"),
         ],
         pinned,
-        routing: TopRouting::Grid { net: "A".to_string() },
+        routing: TopRouting::Grid { net: "A".to_string(), left_to_caller: vec!["SUM".to_string()] },
         ground: "VSS".to_string(),
         ports: HALF_PORTS.iter().map(|port| port.to_string()).collect(),
     }

@@ -1,2 +1,4 @@
 pub mod kcap;
-pub mod window;
+pub mod kwindow;
+pub mod netlist;
+pub mod ngspice;

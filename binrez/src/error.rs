@@ -1,5 +1,6 @@
 use crate::geom::Rect;
 use std::fmt;
+use std::path::{Path, PathBuf};
 
 #[derive(Debug)]
 pub enum Error {
@@ -19,7 +20,7 @@ pub enum Error {
     Layout(String),
     KitNotFound { kit: String, path: String },
     KitMismatch(String),
-    Io(std::io::Error),
+    File { path: PathBuf, source: std::io::Error },
     Gds(String),
     Lef(String),
 }
@@ -49,7 +50,7 @@ impl fmt::Display for Error {
             Error::Layout(why) => write!(f, "layout: {why}"),
             Error::KitNotFound { kit, path } => write!(f, "kit {kit} is not installed here (no {path})"),
             Error::KitMismatch(why) => write!(f, "kit files disagree with the tech module: {why}"),
-            Error::Io(error) => write!(f, "{error}"),
+            Error::File { path, source } => write!(f, "{}: {source}", path.display()),
             Error::Gds(why) => write!(f, "gds: {why}"),
             Error::Lef(why) => write!(f, "lef: {why}"),
         }
@@ -58,8 +59,9 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-impl From<std::io::Error> for Error {
-    fn from(error: std::io::Error) -> Self {
-        Error::Io(error)
+impl Error {
+    /// An I/O error with the path that it concerns.
+    pub fn file(path: &Path, source: std::io::Error) -> Error {
+        Error::File { path: path.to_path_buf(), source }
     }
 }

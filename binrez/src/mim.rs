@@ -23,13 +23,15 @@ impl Group {
     }
 }
 
-/// How the top plates (met4) are joined.
+/// How the top plates (met4) are joined. Every top net of the groups must be
+/// one that the routing names.
 #[derive(Clone, Debug)]
 pub enum TopRouting {
     /// One net as a met4 grid over its own units, leaving the array on the
-    /// right. Units with another top net are left to the caller, which
-    /// routes them on the drawing before it is finished.
-    Grid { net: String },
+    /// right. The units of the nets in `left_to_caller` are routed by the
+    /// caller on the drawing, with `Drawing::route_top`, before it is
+    /// finished.
+    Grid { net: String, left_to_caller: Vec<String> },
     /// Two nets on tracks in alternate column gaps, the first joined on a bus
     /// above the array and the second below it.
     Tracks { up: String, down: String },
@@ -189,9 +191,25 @@ impl MimArray {
                 return Err(Error::UnknownPort { cell: self.name.clone(), port: net.to_string() });
             }
         }
-        if let TopRouting::Grid { .. } = self.routing {
+        if let TopRouting::Grid { net, left_to_caller } = &self.routing {
             if self.rows.is_multiple_of(2) {
                 return Err(Error::Layout("a grid-routed array needs an odd number of rows".to_string()));
+            }
+            for left in left_to_caller {
+                if left == net {
+                    return Err(Error::Layout(format!("{net} is the grid net and cannot be left to the caller")));
+                }
+                if !self.groups.iter().any(|group| group.top == *left) {
+                    return Err(Error::Layout(format!("{left} is left to the caller but is the top net of no group")));
+                }
+            }
+            for group in &self.groups {
+                if group.top != *net && !left_to_caller.contains(&group.top) {
+                    return Err(Error::Layout(format!(
+                        "group {} has top net {}, which is neither the grid net {net} nor left to the caller",
+                        group.name, group.top
+                    )));
+                }
             }
         }
         Ok(())
@@ -240,7 +258,7 @@ impl MimArray {
 
     fn grid_net(&self) -> Option<&str> {
         match &self.routing {
-            TopRouting::Grid { net } => Some(net.as_str()),
+            TopRouting::Grid { net, .. } => Some(net.as_str()),
             TopRouting::Tracks { .. } => None,
         }
     }
@@ -298,7 +316,7 @@ impl MimArray {
         drawing.draw_units();
         drawing.collect_bottom_plates()?;
         match &self.routing {
-            TopRouting::Grid { net } => drawing.route_grid(net)?,
+            TopRouting::Grid { net, .. } => drawing.route_grid(net)?,
             TopRouting::Tracks { up, down } => drawing.route_tracks(up, down)?,
         }
         Ok(drawing)

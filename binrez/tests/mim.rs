@@ -71,6 +71,8 @@ fn a_net_that_is_no_port_is_refused() {
     assert!(matches!(refused(array), Error::UnknownPort { .. }));
 }
 
+/// The small array with a group on SUM at its corners, whose top plates are
+/// left to the caller.
 fn corner_array() -> binrez::mim::MimArray {
     let mut array = common::small_array();
     array.groups.push(Group::new("s", 4, "SUM", "TOP"));
@@ -79,13 +81,54 @@ fn corner_array() -> binrez::mim::MimArray {
         .iter()
         .map(|&(row, col)| binrez::pattern::Pin { group: Some("s".to_string()), site: binrez::pattern::Site { row, col } })
         .collect();
+    array.routing = TopRouting::Grid { net: "TOP".to_string(), left_to_caller: vec!["SUM".to_string()] };
     array
 }
 
+fn left_to_caller(array: &mut binrez::mim::MimArray, nets: &[&str]) {
+    let TopRouting::Grid { left_to_caller, .. } = &mut array.routing else {
+        panic!("the corner array is grid-routed");
+    };
+    *left_to_caller = nets.iter().map(|net| net.to_string()).collect();
+}
+
 #[test]
-fn a_top_plate_that_nobody_routes_is_refused() {
-    let error = refused(corner_array());
+fn a_top_net_left_to_nobody_is_refused_at_the_description() {
+    let mut array = corner_array();
+    left_to_caller(&mut array, &[]);
+    let error = array.draw().err().expect("the description is refused");
+    let message = error.to_string();
+    assert!(matches!(error, Error::Layout(_)), "{message}");
+    assert!(message.contains("group s has top net SUM"), "{message}");
+    assert!(message.contains("grid net TOP"), "{message}");
+    assert!(matches!(refused(array), Error::Layout(_)));
+
+    corner_array().draw().unwrap();
+}
+
+#[test]
+fn only_top_nets_of_groups_other_than_the_grid_are_left_to_the_caller() {
+    let cases: [(&[&str], &str); 4] = [
+        (&["SUM", "TOP"], "TOP is the grid net"),
+        (&["SUM", "A"], "A is left to the caller but is the top net of no group"),
+        (&["SUM", "NOWHERE"], "NOWHERE is left to the caller"),
+        (&["sum"], "sum is left to the caller but is the top net of no group"),
+    ];
+    for (nets, says) in cases {
+        let mut array = corner_array();
+        left_to_caller(&mut array, nets);
+        let error = refused(array);
+        assert!(error.to_string().contains(says), "{nets:?}: {error}");
+    }
+}
+
+#[test]
+fn a_top_plate_left_to_the_caller_but_not_routed_is_refused_at_finish() {
+    let array = corner_array();
+    let drawing = array.draw().unwrap();
+    let error = drawing.finish().expect_err("finish refuses an unrouted top plate");
     assert!(error.to_string().contains("is not routed"), "{error}");
+    assert!(error.to_string().contains("(SUM)"), "{error}");
 }
 
 #[test]

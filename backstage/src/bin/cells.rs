@@ -2,9 +2,18 @@ use backstage::kcap::KCAP;
 use binrez::cell::{Cell, Primitive};
 use binrez::tech::Kit;
 use binrez::{views, Error};
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
+use std::process::ExitCode;
 
 const GENERATOR: &str = "backstage/src/bin/cells.rs (make views)";
+
+const USAGE: &str = "usage: cells [OUT]
+
+Writes the GDS, SPICE and LEF views of kcap and its cells into OUT/gds,
+OUT/spice and OUT/lef, replacing those three folders only when every view is
+written. OUT defaults to build.
+";
 
 fn write(out: &Path, kit: &Kit) -> Result<(), Error> {
     let top = KCAP.cell()?;
@@ -13,12 +22,39 @@ fn write(out: &Path, kit: &Kit) -> Result<(), Error> {
     Ok(())
 }
 
-fn main() {
-    let out = PathBuf::from(std::env::args().nth(1).unwrap_or_else(|| "build".to_string()));
+enum Command {
+    Write(PathBuf),
+    Help,
+    Misused,
+}
+
+fn command(arguments: &[OsString]) -> Command {
+    match arguments {
+        [] => Command::Write(PathBuf::from("build")),
+        [help] if help == "-h" || help == "--help" => Command::Help,
+        [out] if !out.is_empty() && !out.as_encoded_bytes().starts_with(b"-") => Command::Write(PathBuf::from(out)),
+        _ => Command::Misused,
+    }
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<OsString> = std::env::args_os().skip(1).collect();
+    let out = match command(&arguments) {
+        Command::Write(out) => out,
+        Command::Help => {
+            print!("{USAGE}");
+            return ExitCode::SUCCESS;
+        }
+        Command::Misused => {
+            eprint!("{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_default();
     let result = Kit::open(Path::new(&pdk_root), "sky130A").and_then(|kit| write(&out, &kit));
     if let Err(error) = result {
         eprintln!("cells: {error}");
-        std::process::exit(1);
+        return ExitCode::FAILURE;
     }
+    ExitCode::SUCCESS
 }

@@ -14,7 +14,7 @@ pub fn small_array() -> MimArray {
         cols: 5,
         groups: vec![Group::new("a", 9, "TOP", "A"), Group::new("b", 8, "TOP", "B"), Group::new("c", 4, "TOP", "C")],
         pinned: Vec::new(),
-        routing: TopRouting::Grid { net: "TOP".to_string() },
+        routing: TopRouting::Grid { net: "TOP".to_string(), left_to_caller: Vec::new() },
         ground: "VSS".to_string(),
         ports: ["TOP", "A", "B", "C", "VSS"].iter().map(|p| p.to_string()).collect(),
     }

@@ -1,0 +1,197 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+const VIEWS: [&str; 9] = [
+    "gds/kcap.gds",
+    "gds/kcap_half.gds",
+    "gds/kcap_ref.gds",
+    "lef/kcap.lef",
+    "lef/kcap_half.lef",
+    "lef/kcap_ref.lef",
+    "spice/kcap.spice",
+    "spice/kcap_half.spice",
+    "spice/kcap_ref.spice",
+];
+
+/// A scratch folder, removed when the test ends.
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(name: &str) -> Scratch {
+        let path = std::env::temp_dir().join(format!("cells-test-{}-{name}", std::process::id()));
+        let _ = fs::remove_dir_all(&path);
+        fs::create_dir_all(&path).unwrap();
+        Scratch(path)
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.0);
+    }
+}
+
+fn cells(folder: &Path, arguments: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_cells")).args(arguments).current_dir(folder).output().unwrap()
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// Every file and folder under a folder, with the contents of the files.
+fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
+    let mut found = BTreeMap::new();
+    let mut open = vec![folder.to_path_buf()];
+    while let Some(next) = open.pop() {
+        for entry in fs::read_dir(&next).unwrap() {
+            let path = entry.unwrap().path();
+            let relative = path.strip_prefix(folder).unwrap().to_path_buf();
+            if path.is_dir() {
+                found.insert(relative, None);
+                open.push(path);
+            } else {
+                found.insert(relative, Some(fs::read(&path).unwrap()));
+            }
+        }
+    }
+    found
+}
+
+fn files(folder: &Path) -> Vec<String> {
+    let mut files: Vec<String> =
+        snapshot(folder).into_iter().filter(|(_, bytes)| bytes.is_some()).map(|(path, _)| path.display().to_string()).collect();
+    files.sort();
+    files
+}
+
+fn assert_misused(output: &Output, arguments: &[&str]) {
+    assert_eq!(output.status.code(), Some(2), "{arguments:?}");
+    assert!(text(&output.stderr).starts_with("usage: cells [OUT]\n"), "{arguments:?}: {}", text(&output.stderr));
+    assert!(output.stdout.is_empty(), "{arguments:?}");
+}
+
+#[test]
+fn an_argument_that_looks_like_an_option_is_refused() {
+    let scratch = Scratch::new("option");
+    for arguments in [["--frobnicate"], ["-x"], ["-"], ["--"]] {
+        assert_misused(&cells(&scratch.0, &arguments), &arguments);
+    }
+    assert!(snapshot(&scratch.0).is_empty());
+}
+
+#[test]
+fn a_second_argument_is_refused() {
+    let scratch = Scratch::new("second");
+    for arguments in [&["one", "two"][..], &["one", "--help"], &["--help", "one"], &["one", "two", "three"]] {
+        assert_misused(&cells(&scratch.0, arguments), arguments);
+    }
+    assert!(snapshot(&scratch.0).is_empty());
+}
+
+#[test]
+fn an_empty_out_is_refused() {
+    let scratch = Scratch::new("empty");
+    assert_misused(&cells(&scratch.0, &[""]), &[""]);
+    assert!(snapshot(&scratch.0).is_empty());
+}
+
+#[test]
+fn help_prints_the_usage_and_writes_nothing() {
+    let scratch = Scratch::new("help");
+    for help in ["--help", "-h"] {
+        let output = cells(&scratch.0, &[help]);
+        assert_eq!(output.status.code(), Some(0), "{help}");
+        assert!(text(&output.stdout).starts_with("usage: cells [OUT]\n"), "{help}: {}", text(&output.stdout));
+        assert!(output.stderr.is_empty(), "{help}");
+    }
+    assert!(snapshot(&scratch.0).is_empty());
+}
+
+#[test]
+fn a_run_into_an_empty_folder_writes_every_view() {
+    let scratch = Scratch::new("fresh");
+    let out = scratch.0.join("out");
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    assert_eq!(files(&out), VIEWS);
+    assert_eq!(fs::read_dir(&out).unwrap().count(), 3, "only gds, spice and lef are left in {}", out.display());
+    for view in VIEWS {
+        assert!(fs::metadata(out.join(view)).unwrap().len() > 0, "{view} is empty");
+    }
+}
+
+#[test]
+fn out_defaults_to_build() {
+    let scratch = Scratch::new("default");
+    let output = cells(&scratch.0, &[]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    assert_eq!(files(&scratch.0.join("build")), VIEWS);
+}
+
+#[test]
+fn a_run_replaces_the_view_folders_and_nothing_else() {
+    let scratch = Scratch::new("replace");
+    let fresh = scratch.0.join("fresh");
+    assert!(cells(&scratch.0, &[fresh.to_str().unwrap()]).status.success());
+
+    let out = scratch.0.join("out");
+    fs::create_dir_all(out.join("gds")).unwrap();
+    fs::write(out.join("gds/stale.gds"), "stale").unwrap();
+    fs::create_dir_all(out.join("signoff")).unwrap();
+    fs::write(out.join("signoff/report.txt"), "kept").unwrap();
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+
+    let mut expected = snapshot(&fresh);
+    expected.insert(PathBuf::from("signoff"), None);
+    expected.insert(PathBuf::from("signoff/report.txt"), Some(b"kept".to_vec()));
+    assert!(snapshot(&out) == expected, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
+}
+
+#[test]
+fn an_io_error_names_its_path() {
+    let scratch = Scratch::new("io");
+    fs::write(scratch.0.join("file"), "a file, not a folder").unwrap();
+    let out = scratch.0.join("file/out");
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    let stderr = text(&output.stderr);
+    assert!(stderr.starts_with(&format!("cells: {}: ", out.display())), "{stderr}");
+}
+
+#[test]
+fn a_file_at_out_lef_leaves_no_new_view() {
+    let scratch = Scratch::new("lef-file");
+    let out = scratch.0.join("out");
+    fs::create_dir_all(&out).unwrap();
+    fs::write(out.join("lef"), "a file, not a folder").unwrap();
+    let before = snapshot(&out);
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    let stderr = text(&output.stderr);
+    assert!(stderr.starts_with(&format!("cells: {}: ", out.join("lef").display())), "{stderr}");
+    assert!(snapshot(&out) == before, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
+}
+
+#[test]
+fn a_file_at_out_lef_leaves_the_previous_views_untouched() {
+    let scratch = Scratch::new("lef-file-over-views");
+    let out = scratch.0.join("out");
+    assert!(cells(&scratch.0, &[out.to_str().unwrap()]).status.success());
+    fs::write(out.join("gds/previous.txt"), "from an earlier run").unwrap();
+    fs::write(out.join("spice/kcap.spice"), "an earlier netlist").unwrap();
+    fs::remove_dir_all(out.join("lef")).unwrap();
+    fs::write(out.join("lef"), "a file, not a folder").unwrap();
+    fs::create_dir_all(out.join("signoff")).unwrap();
+    fs::write(out.join("signoff/report.txt"), "kept").unwrap();
+    let before = snapshot(&out);
+
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    let stderr = text(&output.stderr);
+    assert!(stderr.starts_with(&format!("cells: {}: ", out.join("lef").display())), "{stderr}");
+    assert!(snapshot(&out) == before, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
+}

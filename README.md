@@ -1,8 +1,8 @@
 # Binrez
 
-Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez architecture".
+Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez design".
 
-The first cells are the capacitor arrays of the K bank. "K bank capacitor arrays" gives their sizing, the parasitic capacitance of node A and the K window at three corners. "Design review table" lists the findings of the reviews of the plan with what covers each, and "Run times" records the time of each CI run.
+That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. The first cells are the capacitor arrays of the K bank. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Design review table" lists the findings of the reviews of the plan with what covers each, the fault that survived the random fault draw and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
 
 ## Commands
 
@@ -23,11 +23,12 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 | Folder | Contents |
 |---|---|
 | binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. A new primitive goes in a module of its own here and implements `cell::Primitive`. |
-| backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, and the K-window bench `kwindow`. A new cell of the block goes here and implements the same trait. |
+| backstage/ | The block's cells (`kcap`), the program `cells` that writes their views, the SPICE netlist reader `netlist`, the ngspice runner `ngspice` that the benches share, and the K-window bench `kwindow`. A new cell of the block goes here and implements the same trait. |
 | spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
-| doc/ | Reports and datasheets. |
-| tests/cases/ | Inputs that the project writes for its tests, among them the golden placement patterns of the K bank's arrays. |
+| doc/ | The design document, reports and datasheets. |
+| tests/cases/ | Inputs that the project writes for its tests, among them the golden placement patterns of the K bank's arrays and the mismatch probe of the design review table. |
+| tests/faults/ | Deliberate test bugs, as patches that signoff's faults check applies to a copy of the project. |
 
 ## Adding a primitive
 

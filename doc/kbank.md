@@ -1,10 +1,10 @@
 # K bank capacitor arrays
 
-The K branch scales the sum X4 + I2 of the back stage by K and adds it to the front quantizer's summing node, as "Binrez architecture" describes in its section K bank. Each of the four half-banks drives its bottom plates from one input (X4P, X4N, I2P or I2N). Their top plates share node A, and node A reaches the summing node through the series capacitor C_B. The reference branch C_X sets the unit of K. This document covers the capacitor arrays without their switches, which are the cells `kcap_half`, `kcap_ref` and `kcap`.
+The K branch scales the sum X4 + I2 of the back stage by K and adds it to the front quantizer's summing node, as "Binrez design" describes in its section K bank. Each of the four half-banks drives its bottom plates from one input (X4P, X4N, I2P or I2N). Their top plates share node A, and node A reaches the summing node through the series capacitor C_B. The reference branch C_X sets the unit of K. This document covers the capacitor arrays without their switches, which are the cells `kcap_half`, `kcap_ref` and `kcap`.
 
 ## Sizing
 
-K at trim code c is the ratio of the charge that a half-bank delivers to its summing node to the charge that C_X delivers for the same input step:
+K at trim code c is the ratio of the charge that a half-bank delivers to the summing nodes to the charge that C_X delivers for the same input step. Both are counted as the front quantizer sees them, the charge into SUMP less the charge into SUMN, and K is positive when the half-bank's charge lands on the summing node that its C_X does not drive. Without couplings between the two sides,
 
     K(c) = C_B (m0 + c) / (D C_X),   D = C_B + m0 + 15 + m_d + p
 
@@ -18,17 +18,17 @@ where every capacitance is in units and p is the rest of node A's capacitance.
 | m_d, attenuation | 71 | top on node A, bottom on VCM |
 | C_X, each half | 37 | top on SUMP or SUMN, bottom on XP or XN |
 
-The unit is a 3 µm × 3 µm sky130_fd_pr__cap_mim_m3_1, 19.85 fF at tt, 23.48 fF at cap high and 16.61 fF at cap low. Node A carries 110 units. The banks driven by X4P and I2P feed SUMN and those driven by X4N and I2N feed SUMP, so the K branch is cross-coupled as the section Loop of "Binrez architecture" requires.
+The unit is a 3 µm × 3 µm sky130_fd_pr__cap_mim_m3_1, 19.85 fF at tt, 23.48 fF at cap high and 16.61 fF at cap low. Node A carries 110 units. The banks driven by X4P and I2P feed SUMN and those driven by X4N and I2N feed SUMP, so the K branch is cross-coupled as "Binrez design", section Sign of K, requires.
 
 ## Cells
 
 | Cell | Contents | Size |
 |---|---|---|
-| kcap_half | one half-bank, 11 × 11 sites inside a ring of dummies, in a p-tap guard ring | 69.71 µm × 69.05 µm |
-| kcap_ref | C_X, 9 × 9 sites inside a ring of dummies, in a p-tap guard ring | 3,266 µm² |
-| kcap | four kcap_half and one kcap_ref in a row, with the shared nets joined | 25,876 µm² |
+| kcap_half | one half-bank, 11 × 11 sites inside a ring of dummies, in a p-tap guard ring | 69.71 µm × 69.05 µm = 4,813 µm² |
+| kcap_ref | C_X, 9 × 9 sites inside a ring of dummies, in a p-tap guard ring | 56.25 µm × 58.07 µm = 3,266 µm² |
+| kcap | four kcap_half and one kcap_ref in a row, with the shared nets joined | 347.09 µm × 74.55 µm = 25,876 µm² |
 
-The areas are signoff's figures of the run named under K window. The sites are on a pitch of 4.48 µm across and 4.89 µm along the columns, and a half-bank has 0.6 µm more on each side of its centre row for node A's exit. The extra 0.41 µm along the columns holds the via2 and via3 of each bottom plate, which Magic's rules keep 0.1 µm and 0.14 µm from the MiM cap.
+The sizes are those of the committed LEF views, and the areas agree with signoff's figures of the run named under K window. The sites are on a pitch of 4.48 µm across and 4.89 µm along the columns, and a half-bank has 0.6 µm more on each side of its centre row for node A's exit. The extra 0.41 µm along the columns holds the via2 and via3 of each bottom plate, which Magic's rules keep 0.1 µm and 0.14 µm from the MiM cap.
 
 | Port of kcap_half | Layer | Function |
 |---|---|---|
@@ -39,19 +39,34 @@ The areas are signoff's figures of the run named under K window. The sites are o
 | VCM | met2, top edge | bottom plates of m_d |
 | VSS | met2, top edge | dummies and guard ring |
 
-kcap names the ports of each half after its input, as X4P_A, X4P_B and X4P_T0 to X4P_T3, and joins SUMP, SUMN, VCM and VSS across the five cells.
+| Port of kcap_ref | Layer | Function |
+|---|---|---|
+| SUMP | met4, top edge | top plates of the 37 units on XP |
+| SUMN | met4, top edge | top plates of the 37 units on XN |
+| XP | met2, top edge | bottom plates of the units on SUMP |
+| XN | met2, top edge | bottom plates of the units on SUMN |
+| VSS | met2, top edge | dummies and guard ring |
 
-The arrays take more room than the area budget of "Binrez architecture" planned. Its budget gives about 14,000 µm² to some 700 MiM sites at a pitch of 4.48 µm, while the K bank alone has 797 sites at 4.48 µm × 4.89 µm, and its collectors, buses and guard rings bring kcap to 25,876 µm². Row 6 of the specification allows 50,000 µm² for the whole back stage, so the integrating capacitors, the OTAs and the switches have about 24,000 µm² left. The five cells themselves cover 22,520 µm², and the rest of kcap's bounding box is spacing and the room beside the shorter reference array.
+| Port of kcap | Layer | Function |
+|---|---|---|
+| SUMP, SUMN | met4, bus along the top edge | summing nodes, each joining one side of C_X and the C_B of two halves |
+| XP, XN | met2, top edge of the reference | bottom plates of C_X |
+| VCM | met3, left edge | bottom plates of m_d in all four halves |
+| VSS | met3, left edge | dummies and guard rings |
+| X4P_A, X4N_A, I2P_A, I2N_A | met4, right edge of each half | node A of each half |
+| X4P_B, X4P_T0 to X4P_T3 and the same for X4N, I2P and I2N | met2, top edge of each half | bottom plates of m0 and the trim groups |
+
+kcap places the cells in the order X4P, I2P, reference, X4N, I2N. The VCM and VSS buses run in met3 across the collector pins of all five cells, and the summing-node buses run in met4 5 µm above the cells.
+
+kcap takes 25,876 µm² of the 50,000 µm² that row 6 of the specification allows for the whole back stage, which leaves about 24,000 µm² for the integrating capacitors, the OTAs and the switches ("Binrez design", section Budgets). The five cells themselves cover 22,520 µm², and the rest of kcap's bounding box is spacing and the room beside the shorter reference array.
 
 ## Layout
 
 Every unit has the same plate, vias and met4 pad, so that the units of a ratio see the same fringe. A bottom plate reaches the met1 track of its net under its row through a via2 and a short met2 stub, and the tracks end on met2 collectors right of the array. The plate's extension that holds the vias faces the centre row, so the half above the centre and the half below it are point images of each other.
 
-In a half-bank, node A is a met4 grid over its own units, and no met5 lies over it. The four C_B units sit at the corners of the array. Their top plates leave the array straight out through the dummy ring and join on a bus that runs round the ring on the left. The C_B bottom plates reach node A through a via3 on the plate extension and a met4 strap to the m_d unit beside them. The outer ring of sites holds only m_d units and spare dummies, so no driven bottom plate lies next to the summing node's wiring. T0 holds the centre site. The pattern is common-centroid for every group, and the generator refuses a pattern that is not.
+In a half-bank, node A is a met4 grid over its own units, and no met5 lies over it. The four C_B units sit at the corners of the array. Each C_B top plate leaves its pad outwards before it turns, so the summing node crosses no bottom-plate track of its row, and the plates join on a bus that runs round the dummy ring on the left. The C_B bottom plates reach node A through a via3 on the plate extension and a met4 strap to the m_d unit beside them. The outer ring of sites holds only m_d units and spare dummies, so no driven bottom plate lies next to the summing node's wiring, and in kcap the coupling from a summing node to any trim or m0 net is 0.0075 fF at most. T0 holds the centre site. The pattern is common-centroid for every group, and the generator refuses a pattern that is not.
 
 C_X has two top nets, which run on met4 tracks in alternate column gaps. SUMP joins on a bus above the array and SUMN on a bus below it. Its centre site is a spare, and SUMP and SUMN each take a mirrored triplet of sites because 37 is odd.
-
-The first layout placed C_B at the corners but let each C_B plate turn into its column gap at the middle of the unit. That track crossed the met1 tracks of its row on the way out and coupled 0.029 fF from SUM to T3, which adds 0.00004 to the step from code 7 to 8. The summing node now leaves the pad outwards before it turns, and the outer ring holds no trim or m0 unit. In kcap the coupling from a summing node to any trim or m0 net is now 0.0075 fF at most.
 
 ## Abstract
 
@@ -59,7 +74,7 @@ The LEF view of each array blocks every metal from li1 to met5 over the area ins
 
 ## Node-A parasitic
 
-`target/release/kwindow --couplings build/extracted/kcap.spice` lists the coupling of each node A and summing node in the netlist that `signoff extract signoff/backstage.toml kcap` writes. The four halves agree within 0.01 fF. For X4P_A, at commit e78d025:
+`target/release/kwindow --couplings NETLIST` lists the coupling of each node A and summing node to every other net of an extracted kcap. The figures below are from the tt netlist of the K-window run named under K window, and the four halves agree within 0.01 fF. For X4P_A:
 
 | Node A to | Capacitance | Per unit of the group |
 |---|---|---|
@@ -70,38 +85,61 @@ The LEF view of each array blocks every metal from li1 to met5 over the area ins
 | VSS (dummies, spares and wiring) | 25.40 fF | |
 | Total | 160.06 fF | |
 
-Most of the parasitic is the coupling of each unit's met4 pad and straps to its own bottom plate. It lies in parallel with every unit of every branch, C_X included, so it largely cancels in K. The capacitance of node A outside the units, the 25.40 fF to VSS, is below the 35 fF that "Binrez architecture" sets. In the bench's terms p is 8.07 units at tt, 6.82 at ss and 9.63 at ff, because the whole 160 fF is fixed while the unit follows the cap corner.
+Most of the parasitic is the coupling of each unit's met4 pad and straps to its own bottom plate. It lies in parallel with every unit of every branch, C_X included, so it largely cancels in K. The capacitance of node A outside the units, the 25.40 fF to VSS, is below the 35 fF that "Binrez design", section K bank, allows. In the bench's terms p is 8.07 units at tt, 6.82 at ss and 9.63 at ff, because the whole 160 fF is fixed while the unit follows the cap corner.
 
 ## K window
 
-The bench `kwindow` runs on the extracted netlist of kcap at each corner. It clocks each half with ideal switches of the bench at 20 MHz. PH2 resets node A and rests every bottom plate at VCM, and PH1 lets node A float and moves the driven plates by +0.25 V or -0.25 V. The summing nodes are held at VCM by sources whose charge is integrated. Each group (m0 and T0 to T3) and each reference is moved alone for four cycles per level, and the charge of the last PH1 is read. K of a code is the sum of the charges of its groups over the charge of C_X into the same summing node. The network is linear and the ideal switches leave no memory, so this sum equals the charge of the code. An earlier version of the bench, which moved each of the 16 codes as a whole, gave the same K(0), K(15) and steps to five digits at tt, in 350 s against 117 s (`signoff sim signoff/backstage.toml kwindow --corner tt` on a working tree between commits 5869bb7 and d36af65). The same run steps each node A within PH2 and reads its total capacitance, and it fails if that p differs by more than 1.5 fF from the sum of node A's capacitors in the netlist.
+The bench `kwindow` runs on the extracted netlist of kcap at each corner. It clocks the arrays with ideal switches of the bench at 20 MHz. PH2 resets node A and rests every bottom plate at VCM, and PH1 lets node A float and moves the driven plates by +0.25 V or -0.25 V. Both summing nodes are held at VCM by sources whose charge is integrated. Each group of each half (m0 and T0 to T3) and each reference input is moved alone for one cycle at each level, and the charge of that cycle's PH1 is read at both summing nodes. K of a code is the sum of the differential charges of its groups over the differential charge of the C_X branch that feeds the half's summing node. The network is linear and the ideal switches leave no memory, so this sum equals the charge of the code. The same run steps each node A within PH2 and reads its total capacitance, and it fails if that p differs by more than 1.5 fF from the sum of node A's capacitors in the netlist.
 
-The table gives the greatest K(0) and least K(15) over the four halves and the greatest and least step between adjacent codes, from `make` (signoff run signoff/backstage.toml) at commit e78d025.
+K keeps its sign. A half-bank whose C_B lands on the other summing node reads a negative K and fails kwindow_high, and a test of the bench on a stand-in netlist checks this against a hand calculation. One cycle per level gives the figures of four cycles to 2e-8 in a tenth of the time ("Run times", section K-window bench speed).
+
+The table gives the greatest K(0) and least K(15) over the four halves and the greatest and least step between adjacent codes, from RUN_NAME.
 
 | Corner | Unit | K(0) | K(15) | Largest step | Smallest step | p |
 |---|---|---|---|---|---|---|
-| tt | 19.85 fF | 0.019568 | 0.034249 | 0.000984 | 0.000956 | 160.06 fF |
-| ss, cap high | 23.48 fF | 0.019581 | 0.034271 | 0.000984 | 0.000960 | 160.06 fF |
-| ff, cap low | 16.61 fF | 0.019552 | 0.034223 | 0.000984 | 0.000951 | 160.06 fF |
+| tt | 19.85 fF | 0.019638 | 0.034378 | 0.000988 | 0.000959 | 160.06 fF |
+| ss, cap high | 23.48 fF | 0.019640 | 0.034381 | 0.000987 | 0.000963 | 160.06 fF |
+| ff, cap low | 16.61 fF | 0.019635 | 0.034376 | 0.000989 | 0.000955 | 160.06 fF |
 | Limit | | at most 0.020 | at least 0.034 | at most 0.001 | at least 0.0005 | |
 
-The CI run at commit 14790e0 (`bash .ci/run`), which draws the arrays through the library's primitive contract, printed the same twelve figures as `signoff run signoff/backstage.toml` at commit ea5a3b9, to every digit that signoff prints. The SPICE views of the two commits are identical, and a KLayout XOR of every layer of their GDS views is empty.
+The window holds at every corner. At tt the group weights of X4P are 0.000988 for T0, 0.001973 for T1, 0.003936 for T2 and 0.007856 for T3. The LSB is 0.5 % heavier per unit than the MSB, because a single unit carries relatively more pad coupling and the summing node's last 0.0013 fF to T0. So the largest step is the one from code 0 to 1 and the smallest the one from code 7 to 8.
 
-The window holds at every corner. At tt the group weights of X4P are 0.000984 for T0, 0.001966 for T1, 0.003923 for T2 and 0.007829 for T3. The LSB is 0.5 % heavier per unit than the MSB, because a single unit carries relatively more pad coupling and the summing node's last 0.0013 fF to T0. So the largest step is the one from code 0 to 1, whose mismatch spread is 0.15 % of a step, and the smallest is the one from code 7 to 8, whose spread of 0.58 % falls on the side with room.
+Each input of C_X also couples to the opposite summing node, XP by 2.90 fF to SUMN and XN by 2.69 fF to SUMP. That charge counts against C_X, so the differential weight of C_X is 0.35 % to 0.38 % below its charge into its own summing node, and every K and every step is higher by as much. A bench that read only the half's own summing node gave K(0) of 0.019568 and a largest step of 0.000984 at tt on the same arrays. The window holds with the couplings, and the mismatch margins below include them.
 
-At one point the figure agrees with the formula. At tt, the extracted capacitances give C_B = 4 × 19.845 + 4.65 = 84.03 fF, m0 = 20 × 19.845 + 24.91 = 421.81 fF, node A = 110 × 19.845 + 160.06 = 2343.01 fF and C_X = 37 × 19.845 + 39.22 = 773.49 fF (the coupling of XN to SUMN included). K(0) is then 84.03 × 421.81 / (2343.01 × 773.49) = 0.019558, and the direct coupling of 0.0075 fF from X4P_B to SUMN adds 0.000010, for 0.019568 against the bench's 0.01956794.
+At one point the figure agrees with the formula. At tt, the extracted capacitances of the X4N half give C_B = 4 × 19.845 + 4.65 = 84.03 fF, m0 = 20 × 19.845 + 24.91 = 421.81 fF and node A = 110 × 19.845 + 160.06 = 2343.01 fF. Its reference is the C_X branch on XP, whose differential capacitance is 37 × 19.845 + 39.36 - 2.90 = 770.72 fF, with the coupling of XP to SUMP added and that to SUMN taken off. K(0) is then 84.03 × 421.81 / (2343.01 × 770.72) = 0.019628, and the direct coupling of 0.0075 fF from X4N_B to SUMP adds 0.000010, for 0.019638 against the bench's 0.01963810.
 
-These are stretch rows of the project (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), printed on every run. The specification's rows k_low, k_high, k_step and k_monotonic belong to the trim bench on the K bank with its switches, which is not built yet.
+These are binding rows of the project's configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), so a kwindow run that fails or gives no figure fails `signoff run`. The fault kwindow_msb_unit_removed takes one unit out of T3 in every half-bank and must fail kwindow_monotonic, and in RUN_NAME it did so with a smallest step of -0.0000108 at ff. The specification's rows k_low, k_high, k_step and k_monotonic belong to the trim bench on the K bank with its switches, which is not built yet.
 
-## Sizing attempts
+## Mismatch
 
-| Attempt | m_d | Result at tt, ss and ff |
-|---|---|---|
-| 1 | 70 | K(0) 0.019734 to 0.019762, K(15) 0.034532 to 0.034581, largest step 0.000993, smallest 0.000967 to 0.000974 |
-| 2 | 71 | the table above, largest step 0.000984 |
+Signoff loads the kit's combined continuous models. In libs.tech/combined/continuous/models_capacitors.spice the capacitance of sky130_fd_pr__cap_mim_m3_1 carries the mismatch factor `sw_mm_cmim/sqrt(wc*lc*mult)`, and models_global.spice sets sw_mm_cmim = 4.7e-3. A mismatch sample turns the term on with MC_MM_SWITCH = 1. The 3 µm unit has wc = lc = 3.15 µm at tt, so each unit has an independent standard deviation of 4.7e-3 / 3.15 = 0.149 %.
 
-Attempt 1 is commit e78d025 with `HalfBank::md` set to 70 and `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff). It holds the window, but its largest step leaves 0.7 % to the limit against the 1.5 % that "Binrez architecture" asks for the mismatch of the 7 to 8 step. Attempt 2 is the design. C_X stays at 37 units.
+A step from code c to c + 1 switches on the groups that c + 1 adds and switches off those that it drops, and the units of the other groups cancel in the step. With n units switching, each of K weight w, the step's standard deviation is
+
+    sigma = 0.00149 × w × sqrt(n)
+
+where w = (K(15) - K(0)) / 15 of the half, 0.000983 to 0.000984 at tt. The margin to the largest-step limit is (0.001 - step) / sigma, and the margin to the smallest-step limit is (step - 0.0005) / sigma. The table takes the per-code K of the four halves at tt from the run named under K window. For each step it gives the half with the least margin to 0.001, and the least margin to 0.0005 over the four halves. Steps with the same groups switching have the same figures to the digits shown.
+
+| Step | Units switching | Step of the worst half | Sigma | Margin to 0.001 | Margin to 0.0005 |
+|---|---|---|---|---|---|
+| 3 to 4, 11 to 12 | 7 (3 off, 4 on) | 0.0009779 (I2N) | 0.00000387 | 5.71 sigma | 123 sigma |
+| 1 to 2, 5 to 6, 9 to 10, 13 to 14 | 3 (1 off, 2 on) | 0.0009854 (X4N) | 0.00000254 | 5.77 sigma | 191 sigma |
+| 7 to 8 | 15 (7 off, 8 on) | 0.0009621 (I2N) | 0.00000567 | 6.69 sigma | 81 sigma |
+| 0 to 1 and every step from an even code | 1 (on) | 0.0009877 (X4N) | 0.00000147 | 8.39 sigma | 332 sigma |
+
+For the step from 3 to 4 of I2N, T0 and T1 switch off and T2 switches on, so n = 3 + 4 = 7. K(0) = 0.01963406 and K(15) = 0.03437833 give w = 0.000983, so sigma = 0.00149 × 0.000983 × sqrt(7) = 0.00000387. The step is 0.02356855 - 0.02259067 = 0.00097788, and its margin is (0.001 - 0.00097788) / 0.00000387 = 5.71 standard deviations.
+
+The tightest steps are therefore 3 to 4 and 1 to 2, at about 5.7 standard deviations, and not the largest step from 0 to 1, which switches a single unit. The smallest-step limit is never near. The mismatch of C_B, C_X and m_d scales every step of a half by one common factor and is left out of sigma. C_B's four units are the largest of these, 0.075 % of a step, and would take the margin of the step from 3 to 4 from 5.71 to 5.61 standard deviations. The couplings of C_X to the opposite summing node cost about one standard deviation of these margins, since a reading of the own summing node alone gave 6.68 for the step from 3 to 4. The junction capacitance of the bank's switches on node A is not in these figures.
+
+## Choice of m_d
+
+| m_d | K(0) | K(15) | Largest step | Tightest margin at tt | Status |
+|---|---|---|---|---|---|
+| 70 | 0.019818 to 0.019823 | 0.034686 to 0.034692 | 0.000996 to 0.000998 | 2.22 sigma, steps 1 to 2, 5 to 6, 9 to 10 and 13 to 14 | holds the window, with too little room for mismatch |
+| 71 | 0.019635 to 0.019640 | 0.034376 to 0.034381 | 0.000987 to 0.000989 | 5.71 sigma, steps 3 to 4 and 11 to 12 | the design |
+
+The ranges are over tt, ss and ff. The row for m_d = 70 comes from `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) on a copy of the working tree of RUN_COMMIT with `HalfBank::md` set to 70, and its margin is computed as under Mismatch. The row for m_d = 71 is the K-window table. m_d = 71 keeps the largest step about 1.2 % under the limit, against the 1.5 % that "Binrez design", section K bank, aims for, and C_X stays at 37 units. Because m_d = 70 passes every K-window row, a bank that has lost one attenuation unit is not caught by them ("Design review table", section Survivors of the fault draw).
 
 ## Still open
 
-The trim bench with the bank's own switches, the K-path bench of the assembled back stage and the trim bench inside the extracted back stage stand in signoff/pending. Two rules for those parts come from the cases in "Design review table". The trim bench takes its models and seed from the signoff header and sets no seed of its own, so that a mismatch sample keeps its draw across a reset. It also runs on the K bank inside the extracted back stage, because wiring between the bank, the integrators and the ports adds to K directly.
+The trim bench with the bank's own switches, the K-path bench of the assembled back stage and the trim bench inside the extracted back stage are not built yet. Two rules for those parts come from the cases in "Design review table". The trim bench takes its models and seed from the signoff header and sets no seed of its own, so that a mismatch sample keeps its draw across a reset (section Mismatch across alterparam and reset). It also runs on the K bank inside the extracted back stage, because wiring between the bank, the integrators and the ports adds to K directly (row S3).

@@ -9,5 +9,37 @@ Every landing records the wall time of its CI run and the slowest parts of it. T
 | 5c7709c | `HOME= CI=true taskset -c 0,1 bash .ci/run` in a fresh clone | 2 | 7 min 9 s | spec 265 s (kwindow at tt, ss and ff), release build 92 s, test build 67 s, drc 23 s, pex 20 s |
 | afd1fe2 | the same | 2 | 6 min 48 s | spec 266 s (kwindow at tt, ss and ff), release build 80 s, test build 58 s, pex 28 s, drc 25 s |
 | 14790e0 | the same | 2 | 7 min 14 s | spec 247 s (kwindow at tt, ss and ff), release build 98 s, clippy build 45 s, test build 34 s, pex 23 s, drc 22 s |
+| 159e8ab | `bash .ci/run`, the landing's CI run | not reported | 194 s | not reported |
 
-The spec check is the K-window bench, which takes about 117 s of one core for each corner. The pex check extracts kcap_half, kcap_ref and kcap with `parasitics = "rc"`. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at the same commit, for 797 MiM devices in kcap and the 290 of its two subcells.
+The pex check extracts kcap_half, kcap_ref and kcap with `parasitics = "rc"`. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
+
+## Bench budgets
+
+Each bench point runs on one core. The budgets below are the most that one point may take, and a bench that needs more is made faster before it lands.
+
+| Bench | Budget for one point | Now |
+|---|---|---|
+| kwindow | 20 s | about 10 s of analysis at each of tt, ss and ff |
+| trim | 20 s | not built yet |
+| ota | 15 s | not built yet |
+| stage | 30 s | not built yet |
+
+## K-window bench speed
+
+Up to commit 159e8ab the K-window bench took 117 s to 146 s of one core for each corner, almost all of it the transient. The extracted kcap holds 797 MiM units, 564 capacitors and 6,380 resistors, which give ngspice 2,083 equations. With `.options acct` the matrix factorisation took 11.2 s of a 20.0 s analysis, the load 5.3 s and the solve 1.4 s, over 4,457 time points and 9,606 iterations.
+
+Three ways to shorten it were tried on the bench of commit 159e8ab, with its cycle count and solver options changed in a scratch copy and the tt netlist that `signoff sim signoff/backstage.toml kwindow --corner tt` extracted at that commit. Each run was one ngspice process on one core, while other jobs shared the 8-core machine, so the times vary by about 20 %.
+
+| Attempt | Cycles per level | Solver | Wall time | Analysis | Largest change of a figure |
+|---|---|---|---|---|---|
+| the bench of 159e8ab, under `signoff sim` | 4 | default | 115.6 s | 102.5 s | |
+| 1 | 4 | KLU | 33.4 s | 31.9 s | 7.5e-9 |
+| 2 | 2 | KLU | 18.5 s and 20.3 s | 16.8 s and 18.6 s | 2e-8 |
+| 3 | 1 | KLU | 12.4 s and 9.3 s | 10.7 s and 7.7 s | 2e-8 |
+| 3 without KLU | 1 | default | 29.4 s | 27.8 s | 4.9e-9 |
+
+The figures compared are K(0), K(15) and the largest and smallest step. A first time step of 5 ns or a largest step of 25 ns left attempt 2 at 16.8 s and 20.4 s of analysis. Attempt 2 meets the budget only barely, so the bench uses attempt 3, KLU with one cycle per level. The bench's ideal switches reset node A and every bottom plate in each PH2, so no charge carries over from one cycle to the next, and the figures of one, two and four cycles agree to 2e-8.
+
+In the same change the bench began to read the charge into both summing nodes and to take K from their difference, which moved the figures by 0.36 %. "K bank capacitor arrays", section K window, gives the reason and the new figures.
+
+The trim bench clocks the bank with its switches for several cycles per level. On these arrays with KLU a clocked cycle costs about 0.19 s, so 20 s buys about 100 cycles before the switches' devices add their own cost. Sixteen codes and the reference at two input levels and four cycles each are 136 cycles, about 26 s on the bare arrays, and the trim bench needs fewer levels or fewer cycles per level to fit its budget.
