@@ -82,7 +82,7 @@ Two effects narrow the window further.
 - Mismatch. A step moves by the mismatch of the units that switch in it, so the step from code 7 to 8, with 15 units, spreads by 0.149 % × sqrt(15) = 0.58 % of a step. The nominal largest step is held near 0.000985 or below, about 1.5 % under the limit.
 - Cap corners. The unit is 23.48 fF at cap high and 16.61 fF at cap low, while p is fixed in fF. Measured in units, p moves by 0.0176 unit for each fF between the two corners. The coupling of each unit's own pad to its bottom plate lies in parallel with every unit of every branch and largely cancels in K, so the part of p that matters is node A's capacitance outside the units, held below 35 fF.
 
-C_B = 4 makes D = 110 + p, about 118 at tt, so one unit of m_d moves the step by about 0.85 %, half of what C_B = 2 would give, and the 3 % window holds three whole values of m_d. m_d is chosen from the extracted p at cap high and cap low together, for a step of about 0.000980 at tt. The drawn arrays have m_d = 71 and C_X = 37. If no whole m_d fits, C_X may move between 36 and 38 units. "K bank capacitor arrays", section K window, gives the extracted K window, and its section Mismatch gives the margin of each step in standard deviations.
+C_B = 4 makes D = 110 + p, about 118 at tt, so one unit of m_d moves the step by about 0.85 %, half of what C_B = 2 would give, and the 3 % window holds three whole values of m_d. m_d is chosen from the extracted p at cap high and cap low together, for a step of about 0.000980 at tt. The drawn arrays have m_d = 71 and C_X = 37. Their largest step is 0.000988 at tt, 1.2 % under the limit, because each input of C_X couples to the opposite summing node ("K bank capacitor arrays", section K window). m_d is chosen again when the bank's switches add their junction capacitance to p. If no whole m_d fits, C_X may move between 36 and 38 units. "K bank capacitor arrays", section K window, gives the extracted K window, and its section Mismatch gives the margin of each step in standard deviations.
 
 Coupling from any other net onto node A or the summing node adds to K directly, 0.0007 of K for 0.5 fF. Each half-bank is therefore a compact common-centroid array of its own with a dummy ring, node A is a met4 grid over its own units only with no met5 above it, no foreign wire crosses a half-bank, and the summing-node wires are shielded with VCM. C_X is a separate common-centroid array, because K is trimmed and a gradient between the two arrays is trimmed with it. The four half-banks share one TRIM code.
 

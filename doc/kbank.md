@@ -93,7 +93,7 @@ The bench `kwindow` runs on the extracted netlist of kcap at each corner. It clo
 
 K keeps its sign. A half-bank whose C_B lands on the other summing node reads a negative K and fails kwindow_high, and a test of the bench on a stand-in netlist checks this against a hand calculation. One cycle per level gives the figures of four cycles to 2e-8 in a tenth of the time ("Run times", section K-window bench speed).
 
-The table gives the greatest K(0) and least K(15) over the four halves and the greatest and least step between adjacent codes, from RUN_NAME.
+The table gives the greatest K(0) and least K(15) over the four halves and the greatest and least step between adjacent codes, from `bash .ci/run` at commit cba98cf, whose `signoff run signoff/backstage.toml` printed them.
 
 | Corner | Unit | K(0) | K(15) | Largest step | Smallest step | p |
 |---|---|---|---|---|---|---|
@@ -104,11 +104,11 @@ The table gives the greatest K(0) and least K(15) over the four halves and the g
 
 The window holds at every corner. At tt the group weights of X4P are 0.000988 for T0, 0.001973 for T1, 0.003936 for T2 and 0.007856 for T3. The LSB is 0.5 % heavier per unit than the MSB, because a single unit carries relatively more pad coupling and the summing node's last 0.0013 fF to T0. So the largest step is the one from code 0 to 1 and the smallest the one from code 7 to 8.
 
-Each input of C_X also couples to the opposite summing node, XP by 2.90 fF to SUMN and XN by 2.69 fF to SUMP. That charge counts against C_X, so the differential weight of C_X is 0.35 % to 0.38 % below its charge into its own summing node, and every K and every step is higher by as much. A bench that read only the half's own summing node gave K(0) of 0.019568 and a largest step of 0.000984 at tt on the same arrays. The window holds with the couplings, and the mismatch margins below include them.
+Each input of C_X also couples to the opposite summing node, XP by 2.90 fF to SUMN and XN by 2.69 fF to SUMP. That charge counts against C_X, so the differential weight of C_X is 0.35 % to 0.38 % below its charge into its own summing node, and every K and every step is higher by as much. Read at the half's own summing node alone, the same arrays give K(0) of 0.019568 and a largest step of 0.000984 at tt. The window holds with the couplings, and the mismatch margins below include them.
 
 At one point the figure agrees with the formula. At tt, the extracted capacitances of the X4N half give C_B = 4 × 19.845 + 4.65 = 84.03 fF, m0 = 20 × 19.845 + 24.91 = 421.81 fF and node A = 110 × 19.845 + 160.06 = 2343.01 fF. Its reference is the C_X branch on XP, whose differential capacitance is 37 × 19.845 + 39.36 - 2.90 = 770.72 fF, with the coupling of XP to SUMP added and that to SUMN taken off. K(0) is then 84.03 × 421.81 / (2343.01 × 770.72) = 0.019628, and the direct coupling of 0.0075 fF from X4N_B to SUMP adds 0.000010, for 0.019638 against the bench's 0.01963810.
 
-These are binding rows of the project's configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), so a kwindow run that fails or gives no figure fails `signoff run`. The fault kwindow_msb_unit_removed takes one unit out of T3 in every half-bank and must fail kwindow_monotonic, and in RUN_NAME it did so with a smallest step of -0.0000108 at ff. The specification's rows k_low, k_high, k_step and k_monotonic belong to the trim bench on the K bank with its switches, which is not built yet.
+These are binding rows of the project's configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), so a kwindow run that fails or gives no figure fails `signoff run`. The fault kwindow_msb_unit_removed takes one unit out of T3 in every half-bank and must fail kwindow_monotonic, and in the same run it did so with a smallest step of -0.0000108 at ff. The specification's rows k_low, k_high, k_step and k_monotonic belong to the trim bench on the K bank with its switches, which is not built yet.
 
 ## Mismatch
 
@@ -129,7 +129,7 @@ where w = (K(15) - K(0)) / 15 of the half, 0.000983 to 0.000984 at tt. The margi
 
 For the step from 3 to 4 of I2N, T0 and T1 switch off and T2 switches on, so n = 3 + 4 = 7. K(0) = 0.01963406 and K(15) = 0.03437833 give w = 0.000983, so sigma = 0.00149 × 0.000983 × sqrt(7) = 0.00000387. The step is 0.02356855 - 0.02259067 = 0.00097788, and its margin is (0.001 - 0.00097788) / 0.00000387 = 5.71 standard deviations.
 
-The tightest steps are therefore 3 to 4 and 1 to 2, at about 5.7 standard deviations, and not the largest step from 0 to 1, which switches a single unit. The smallest-step limit is never near. The mismatch of C_B, C_X and m_d scales every step of a half by one common factor and is left out of sigma. C_B's four units are the largest of these, 0.075 % of a step, and would take the margin of the step from 3 to 4 from 5.71 to 5.61 standard deviations. The couplings of C_X to the opposite summing node cost about one standard deviation of these margins, since a reading of the own summing node alone gave 6.68 for the step from 3 to 4. The junction capacitance of the bank's switches on node A is not in these figures.
+The tightest steps are therefore 3 to 4 and 1 to 2, at about 5.7 standard deviations, and not the largest step from 0 to 1, which switches a single unit. The smallest-step limit is never near. The mismatch of C_B, C_X and m_d scales every step of a half by one common factor and is left out of sigma. C_B's four units are the largest of these, 0.075 % of a step, and would take the margin of the step from 3 to 4 from 5.71 to 5.61 standard deviations. The couplings of C_X to the opposite summing node cost about one standard deviation of these margins, since a reading of the half's own summing node alone gives 6.68 for the step from 3 to 4. The junction capacitance of the bank's switches on node A is not in these figures.
 
 ## Choice of m_d
 
@@ -138,7 +138,7 @@ The tightest steps are therefore 3 to 4 and 1 to 2, at about 5.7 standard deviat
 | 70 | 0.019818 to 0.019823 | 0.034686 to 0.034692 | 0.000996 to 0.000998 | 2.22 sigma, steps 1 to 2, 5 to 6, 9 to 10 and 13 to 14 | holds the window, with too little room for mismatch |
 | 71 | 0.019635 to 0.019640 | 0.034376 to 0.034381 | 0.000987 to 0.000989 | 5.71 sigma, steps 3 to 4 and 11 to 12 | the design |
 
-The ranges are over tt, ss and ff. The row for m_d = 70 comes from `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) on a copy of the working tree of RUN_COMMIT with `HalfBank::md` set to 70, and its margin is computed as under Mismatch. The row for m_d = 71 is the K-window table. m_d = 71 keeps the largest step about 1.2 % under the limit, against the 1.5 % that "Binrez design", section K bank, aims for, and C_X stays at 37 units. Because m_d = 70 passes every K-window row, a bank that has lost one attenuation unit is not caught by them ("Design review table", section Survivors of the fault draw).
+The ranges are over tt, ss and ff. The row for m_d = 70 comes from `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) on a copy of the working tree that became commit cba98cf, with `HalfBank::md` set to 70, and its margin is computed as under Mismatch. The row for m_d = 71 is the K-window table. m_d = 71 keeps the largest step about 1.2 % under the limit, against the 1.5 % that "Binrez design", section K bank, aims for, and C_X stays at 37 units. Because m_d = 70 passes every K-window row, a bank that has lost one attenuation unit is not caught by them ("Design review table", section Survivors of the fault draw).
 
 ## Still open
 
