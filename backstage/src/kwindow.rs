@@ -527,7 +527,8 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
             table.push_str(&format!("{},{code},{}\n", half.name, plain(*k)));
         }
     }
-    ngspice::write(&folder.join("kwindow.csv"), &table)?;
+    let path = folder.join("kwindow.csv");
+    fs::write(&path, table).map_err(|error| Error::File { path, reason: error.to_string() })?;
     Ok(figures)
 }
 

@@ -162,18 +162,24 @@ fn an_io_error_names_its_path() {
     assert!(stderr.starts_with(&format!("cells: {}: ", out.display())), "{stderr}");
 }
 
+/// A run over a plain file at OUT/lef fails, names that file and leaves OUT
+/// as it was.
+fn refused_at_lef(scratch: &Scratch, out: &Path) {
+    let before = snapshot(out);
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    let stderr = text(&output.stderr);
+    assert!(stderr.starts_with(&format!("cells: {}: ", out.join("lef").display())), "{stderr}");
+    assert!(snapshot(out) == before, "{:?}", snapshot(out).keys().collect::<Vec<_>>());
+}
+
 #[test]
 fn a_file_at_out_lef_leaves_no_new_view() {
     let scratch = Scratch::new("lef-file");
     let out = scratch.0.join("out");
     fs::create_dir_all(&out).unwrap();
     fs::write(out.join("lef"), "a file, not a folder").unwrap();
-    let before = snapshot(&out);
-    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
-    assert_eq!(output.status.code(), Some(1));
-    let stderr = text(&output.stderr);
-    assert!(stderr.starts_with(&format!("cells: {}: ", out.join("lef").display())), "{stderr}");
-    assert!(snapshot(&out) == before, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
+    refused_at_lef(&scratch, &out);
 }
 
 #[test]
@@ -187,11 +193,5 @@ fn a_file_at_out_lef_leaves_the_previous_views_untouched() {
     fs::write(out.join("lef"), "a file, not a folder").unwrap();
     fs::create_dir_all(out.join("signoff")).unwrap();
     fs::write(out.join("signoff/report.txt"), "kept").unwrap();
-    let before = snapshot(&out);
-
-    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
-    assert_eq!(output.status.code(), Some(1));
-    let stderr = text(&output.stderr);
-    assert!(stderr.starts_with(&format!("cells: {}: ", out.join("lef").display())), "{stderr}");
-    assert!(snapshot(&out) == before, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
+    refused_at_lef(&scratch, &out);
 }
