@@ -1,7 +1,8 @@
 CARGO ?= cargo
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells views signoff centroid test clean
 
 all: signoff
 
@@ -16,6 +17,10 @@ views: cells
 
 signoff: cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# centroid of every MiM group in the GDS under build/, which this target does not rebuild
+centroid:
+	$(PYTHON_EXE) check/centroid.py build/gds/kcap_half.gds build/gds/kcap_ref.gds build/gds/kcap.gds build/gds/intcap.gds
 
 test:
 	$(CARGO) fmt --all --check

@@ -1,3 +1,5 @@
+pub mod coefficients;
+pub mod intcap;
 pub mod kcap;
 pub mod kwindow;
 pub mod netlist;

@@ -303,6 +303,12 @@ pub fn on_net(node: &str, net: &str) -> bool {
     node == net || node.strip_prefix(&net).is_some_and(|rest| rest.starts_with("__"))
 }
 
+/// The net of a node, which is the node itself or the net that an RC piece
+/// NET__* belongs to.
+pub fn net_of(node: &str) -> &str {
+    node.split("__").next().unwrap_or(node)
+}
+
 /// Capacitance in farads from any piece of the net to any node off it.
 pub fn coupling(subcircuit: &Subcircuit, net: &str) -> f64 {
     subcircuit
@@ -316,7 +322,6 @@ pub fn coupling(subcircuit: &Subcircuit, net: &str) -> f64 {
 /// The capacitance in farads from a net to each other net, with the pieces
 /// of every net gathered under its name.
 pub fn couplings(subcircuit: &Subcircuit, net: &str) -> Vec<(String, f64)> {
-    let base = |node: &str| node.split("__").next().unwrap_or(node).to_string();
     let mut totals: HashMap<String, f64> = HashMap::new();
     for capacitor in &subcircuit.capacitors {
         let [first, second] = &capacitor.nodes;
@@ -325,7 +330,7 @@ pub fn couplings(subcircuit: &Subcircuit, net: &str) -> Vec<(String, f64)> {
             (false, true) => first,
             _ => continue,
         };
-        *totals.entry(base(other)).or_insert(0.0) += capacitor.farads;
+        *totals.entry(net_of(other).to_string()).or_insert(0.0) += capacitor.farads;
     }
     let mut list: Vec<(String, f64)> = totals.into_iter().collect();
     list.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
@@ -381,6 +386,8 @@ mod tests {
         assert!(!on_net("X4P_AB", "X4P_A"));
         assert!(!on_net("X4P_A_1", "X4P_A"));
         assert!(!on_net("X4N_A", "X4P_A"));
+        assert_eq!(net_of("X4P_A__label22xt61"), "X4P_A");
+        assert_eq!(net_of("x4p_a"), "x4p_a");
     }
 
     #[test]

@@ -63,6 +63,18 @@ impl Deck {
         lines.push(".end".to_string());
         lines.join("\n") + "\n"
     }
+
+    /// The deck with a control block in place of the analysis line, for a
+    /// bench that runs several analyses in one process. The block sets one
+    /// thread before its first command.
+    pub fn control(&self, options: &[&str], commands: &[String]) -> String {
+        let mut lines = self.lines.clone();
+        lines.extend(options.iter().map(|option| format!(".options {option}")));
+        lines.extend([".control", "set num_threads=1"].map(String::from));
+        lines.extend(commands.iter().cloned());
+        lines.extend([".endc", ".end"].map(String::from));
+        lines.join("\n") + "\n"
+    }
 }
 
 pub fn write(path: &Path, text: &str) -> Result<()> {
@@ -162,6 +174,16 @@ mod tests {
         let text = deck.text(&["klu", "method=gear"], ".tran 1n 10n");
         let expected = "title\n.include \"/models/header.spice\"\nv1 a 0 1\n.options klu\n.options method=gear\n\
                         .control\nset num_threads=1\n.endc\n.tran 1n 10n\n.end\n";
+        assert_eq!(text, expected);
+    }
+
+    #[test]
+    fn control_deck_sets_one_thread_first() {
+        let mut deck = Deck::new("title");
+        deck.line("v1 a 0 dc 0 ac 1");
+        let text = deck.control(&["klu"], &["ac lin 1 1meg 1meg".to_string(), "print v(a)".to_string()]);
+        let expected = "title\nv1 a 0 dc 0 ac 1\n.options klu\n.control\nset num_threads=1\n\
+                        ac lin 1 1meg 1meg\nprint v(a)\n.endc\n.end\n";
         assert_eq!(text, expected);
     }
 }

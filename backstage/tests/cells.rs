@@ -3,13 +3,16 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const VIEWS: [&str; 9] = [
+const VIEWS: [&str; 12] = [
+    "gds/intcap.gds",
     "gds/kcap.gds",
     "gds/kcap_half.gds",
     "gds/kcap_ref.gds",
+    "lef/intcap.lef",
     "lef/kcap.lef",
     "lef/kcap_half.lef",
     "lef/kcap_ref.lef",
+    "spice/intcap.spice",
     "spice/kcap.spice",
     "spice/kcap_half.spice",
     "spice/kcap_ref.spice",

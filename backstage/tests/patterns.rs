@@ -2,6 +2,7 @@ use std::env;
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use backstage::intcap::INTCAP;
 use backstage::kcap::{half_bank_array, reference_array, HALF_BANK, REFERENCE};
 use binrez::pattern::Pattern;
 
@@ -62,6 +63,11 @@ fn half_bank_pattern_matches_its_golden_file() {
 #[test]
 fn reference_pattern_matches_its_golden_file() {
     check("kcap_ref", &reference_array(&REFERENCE).pattern().unwrap());
+}
+
+#[test]
+fn integrating_array_pattern_matches_its_golden_file() {
+    check("intcap", &INTCAP.pattern().unwrap());
 }
 
 #[test]

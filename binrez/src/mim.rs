@@ -35,6 +35,12 @@ pub enum TopRouting {
     /// Two nets on tracks in alternate column gaps, the first joined on a bus
     /// above the array and the second below it.
     Tracks { up: String, down: String },
+    /// Any number of nets on met4 lanes in the row gaps, each unit reaching
+    /// the gap on the side of the centre (`inner`) or away from it (`outer`).
+    /// The lanes leave on the left for met3 collectors. A row that sends two
+    /// nets into one gap must hold them in separate blocks of columns, the
+    /// net of the nearest lane on the left.
+    Channels { inner: Vec<String>, outer: Vec<String> },
 }
 
 /// A common-centroid array of sky130_fd_pr__cap_mim_m3_1 units with a ring of
@@ -94,6 +100,11 @@ pub mod unit {
     /// Pins start this far outside the guard ring and are this long.
     pub const PIN_GAP: Nm = 300;
     pub const PIN_LENGTH: Nm = 1000;
+    /// Lanes of the row gaps are wide enough for a via3 where they meet their collector.
+    pub const LANE: Nm = 340;
+    pub const LANE_SPACE: Nm = rule::M4_SPACE;
+    /// The met3 collectors of the lanes keep clear of every MiM cap.
+    pub const LANE_COLLECTOR_SETBACK: Nm = 1500;
 
     const _: () = assert!(rule::CAPM_UNRELATED_M3_SPACE - rule::CAPM_M3_ENCLOSURE >= rule::CAPM_PLATE_SPACE);
     const _: () = assert!(VIA2_FROM_CAP >= rule::CAPM_VIA2_SPACE);
@@ -108,12 +119,25 @@ pub mod unit {
     const _: () = assert!(COLLECTOR_PITCH - COLLECTOR >= rule::M2_SPACE);
     const _: () = assert!(RISER_SETBACK >= rule::M4_SPACE);
     const _: () = assert!(RING_CLEARANCE >= rule::M1_SPACE);
+    const _: () = assert!(LANE >= rule::VIA3_SIZE + 2 * rule::M4_VIA3_ENCLOSURE && LANE >= rule::M4_WIDTH);
+    const _: () = assert!(LANE_COLLECTOR_SETBACK >= rule::CAPM_UNRELATED_M3_SPACE);
+    const _: () = assert!(LANE_COLLECTOR_SETBACK - EXTENSION >= rule::M3_SPACE);
+    const _: () = assert!(COLLECTOR >= rule::VIA3_SIZE + 2 * rule::M3_VIA3_ENCLOSURE);
+    const _: () = assert!(COLLECTOR_PITCH - COLLECTOR >= rule::M3_SPACE);
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Role {
     Unit(usize),
     Dummy,
+}
+
+/// The side of a unit's cap on which its met3 plate extends to hold the vias.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Extension {
+    Up,
+    Down,
+    Left,
 }
 
 /// A site of the drawn array. Rows and columns count the dummy ring, so the
@@ -125,25 +149,58 @@ pub struct Site {
     pub col: usize,
     pub cap: Rect,
     pub pad: Rect,
-    pub extension_down: bool,
+    pub extension: Extension,
 }
 
 impl Site {
-    fn extension_point(&self, from_cap: Nm, size: Nm, x: Nm) -> Rect {
-        if self.extension_down {
-            Rect::new(x, self.cap.y0 - from_cap - size, x + size, self.cap.y0 - from_cap)
-        } else {
-            Rect::new(x, self.cap.y1 + from_cap, x + size, self.cap.y1 + from_cap + size)
+    /// A via on the extension, `from_cap` beyond the cap. Along the edge it
+    /// starts `inset` from the left end, or from the right end when `far`
+    /// is set, and a left extension counts from the bottom and the top.
+    fn extension_point(&self, from_cap: Nm, size: Nm, far: bool) -> Rect {
+        let cap = self.cap;
+        let along = |low: Nm, high: Nm| if far { high - unit::VIA_INSET - size } else { low + unit::VIA_INSET };
+        match self.extension {
+            Extension::Up => {
+                let x = along(cap.x0, cap.x1);
+                Rect::new(x, cap.y1 + from_cap, x + size, cap.y1 + from_cap + size)
+            }
+            Extension::Down => {
+                let x = along(cap.x0, cap.x1);
+                Rect::new(x, cap.y0 - from_cap - size, x + size, cap.y0 - from_cap)
+            }
+            Extension::Left => {
+                let y = along(cap.y0, cap.y1);
+                Rect::new(cap.x0 - from_cap - size, y, cap.x0 - from_cap, y + size)
+            }
         }
     }
 
     fn via2(&self) -> Rect {
-        self.extension_point(unit::VIA2_FROM_CAP, rule::VIA2_SIZE, self.cap.x0 + unit::VIA_INSET)
+        self.extension_point(unit::VIA2_FROM_CAP, rule::VIA2_SIZE, false)
     }
 
     fn via3(&self) -> Rect {
-        self.extension_point(unit::VIA3_FROM_CAP, rule::VIA3_SIZE, self.cap.x1 - unit::VIA_INSET - rule::VIA3_SIZE)
+        self.extension_point(unit::VIA3_FROM_CAP, rule::VIA3_SIZE, true)
     }
+
+    /// The met3 plate, the cap's enclosure with the extension.
+    fn plate(&self) -> Rect {
+        let cap = self.cap;
+        let edge = rule::CAPM_M3_ENCLOSURE;
+        match self.extension {
+            Extension::Up => Rect::new(cap.x0 - edge, cap.y0 - edge, cap.x1 + edge, cap.y1 + unit::EXTENSION),
+            Extension::Down => Rect::new(cap.x0 - edge, cap.y0 - unit::EXTENSION, cap.x1 + edge, cap.y1 + edge),
+            Extension::Left => Rect::new(cap.x0 - unit::EXTENSION, cap.y0 - edge, cap.x1 + edge, cap.y1 + edge),
+        }
+    }
+}
+
+/// The top nets of one row gap, each on a lane: those of the row below,
+/// nearest to it first, and those of the row above, nearest to it first.
+#[derive(Clone, Debug, Default)]
+struct Channel {
+    below: Vec<String>,
+    above: Vec<String>,
 }
 
 /// A met4 wire that leaves the array for a pin, from its lower-left corner.
@@ -162,6 +219,7 @@ pub struct Drawing<'a> {
     sites: Vec<Site>,
     reached: Vec<bool>,
     collectors: Vec<(String, Nm, Nm)>,
+    lane_collectors: Vec<(String, Nm, Nm)>,
     right_exits: Vec<Exit>,
     top_exits: Vec<Exit>,
 }
@@ -207,6 +265,27 @@ impl MimArray {
                 if group.top != *net && !left_to_caller.contains(&group.top) {
                     return Err(Error::Layout(format!(
                         "group {} has top net {}, which is neither the grid net {net} nor left to the caller",
+                        group.name, group.top
+                    )));
+                }
+            }
+        }
+        if let TopRouting::Channels { inner, outer } = &self.routing {
+            if !self.rows.is_multiple_of(2) {
+                return Err(Error::Layout("an array routed in channels needs an even number of rows".to_string()));
+            }
+            for net in inner.iter().chain(outer) {
+                if !self.groups.iter().any(|group| group.top == *net) {
+                    return Err(Error::Layout(format!("{net} is given a channel side but is the top net of no group")));
+                }
+                if inner.contains(net) && outer.contains(net) {
+                    return Err(Error::Layout(format!("{net} is given both channel sides")));
+                }
+            }
+            for group in &self.groups {
+                if !inner.contains(&group.top) && !outer.contains(&group.top) {
+                    return Err(Error::Layout(format!(
+                        "group {} has top net {}, which is given no channel side",
                         group.name, group.top
                     )));
                 }
@@ -259,28 +338,116 @@ impl MimArray {
     fn grid_net(&self) -> Option<&str> {
         match &self.routing {
             TopRouting::Grid { net, .. } => Some(net.as_str()),
-            TopRouting::Tracks { .. } => None,
+            TopRouting::Tracks { .. } | TopRouting::Channels { .. } => None,
         }
     }
 
-    /// Sites of the pattern inside a ring of dummies. With grid routing the
-    /// row gaps beside the centre row are widened for the grid's exit.
-    fn place(&self, pattern: &Pattern) -> Vec<Site> {
+    /// Whether a unit of a top net reaches the row gap on the centre's side.
+    fn inner(&self, net: &str) -> bool {
+        match &self.routing {
+            TopRouting::Channels { inner, .. } => inner.iter().any(|name| name == net),
+            _ => false,
+        }
+    }
+
+    /// The lanes of every row gap, gap g lying between drawn rows g and g + 1.
+    fn plan_channels(&self, pattern: &Pattern) -> Result<Vec<Channel>, Error> {
+        let mut channels: Vec<Channel> = (0..=self.rows).map(|_| Channel::default()).collect();
+        for row in 0..self.rows {
+            let below_centre = row < self.rows / 2;
+            let mut sides: [BTreeMap<&str, (usize, usize)>; 2] = [BTreeMap::new(), BTreeMap::new()];
+            for col in 0..self.cols {
+                let Some(group) = pattern.at(pattern::Site { row, col }) else {
+                    return Err(Error::Layout(format!(
+                        "the spare site at row {row} column {col} would put a dummy's tie across the lanes"
+                    )));
+                };
+                let net = self.groups[group].top.as_str();
+                let up = self.inner(net) == below_centre;
+                let span = sides[up as usize].entry(net).or_insert((col, col));
+                span.0 = span.0.min(col);
+                span.1 = span.1.max(col);
+            }
+            for (up, nets) in sides.iter().enumerate() {
+                let mut order: Vec<(&str, (usize, usize))> = nets.iter().map(|(net, span)| (*net, *span)).collect();
+                order.sort_by_key(|(_, (_, last))| *last);
+                for pair in order.windows(2) {
+                    let ((near, (_, near_last)), (far, (far_first, _))) = (pair[0], pair[1]);
+                    if far_first <= near_last {
+                        return Err(Error::Layout(format!(
+                            "row {row} sends {near} and {far} into one gap, but their columns overlap"
+                        )));
+                    }
+                }
+                let nets: Vec<String> = order.iter().map(|(net, _)| net.to_string()).collect();
+                if up == 1 {
+                    channels[row + 1].below = nets;
+                } else {
+                    channels[row].above = nets;
+                }
+            }
+        }
+        Ok(channels)
+    }
+
+    /// Extra height of each row gap over the pitch, for the grid's exit beside
+    /// the centre row or for the lanes of the channels.
+    fn gap_extra(&self, channels: &[Channel]) -> Vec<Nm> {
+        let centre = (self.rows + 2) / 2;
+        match &self.routing {
+            TopRouting::Grid { .. } => {
+                (0..=self.rows).map(|gap| if gap + 1 == centre || gap == centre { unit::EXIT_GAP } else { 0 }).collect()
+            }
+            TopRouting::Tracks { .. } => vec![0; self.rows + 1],
+            TopRouting::Channels { .. } => {
+                let (_, pitch_y) = self.pitch();
+                let (_, via_span) = self.via_span();
+                let pad_inset = (self.unit_length - via_span) / 2 - rule::M4_VIA3_ENCLOSURE;
+                let reach = |extension: bool| if extension { unit::EXTENSION } else { -pad_inset };
+                channels
+                    .iter()
+                    .enumerate()
+                    .map(|(gap, channel)| {
+                        let below = reach(self.extension(gap, 1) == Extension::Up);
+                        let above = reach(self.extension(gap + 1, 1) == Extension::Down);
+                        let room = pitch_y - self.unit_length - below - above - 2 * rule::M4_SPACE;
+                        let lanes = (channel.below.len() + channel.above.len()) as Nm;
+                        let need = lanes * unit::LANE + (lanes - 1).max(0) * unit::LANE_SPACE;
+                        snap_up((need - room).max(0))
+                    })
+                    .collect()
+            }
+        }
+    }
+
+    /// The side of a drawn site's cap that holds its plate's extension. The
+    /// extensions face the centre row. With channels they face outwards,
+    /// so that a row's bottom plates lie beside the lanes of its outer side
+    /// and the inner lanes run clear of every plate, and those of the dummy
+    /// ring's left column face left, so that no dummy's tie lies across a
+    /// lane.
+    fn extension(&self, row: usize, col: usize) -> Extension {
+        let rows = self.rows + 2;
+        let centre = rows / 2;
+        match self.routing {
+            TopRouting::Channels { .. } if col == 0 && row != 0 && row != rows - 1 => Extension::Left,
+            TopRouting::Channels { .. } if row >= centre => Extension::Up,
+            TopRouting::Channels { .. } => Extension::Down,
+            _ if row >= centre => Extension::Down,
+            _ => Extension::Up,
+        }
+    }
+
+    /// Sites of the pattern inside a ring of dummies, each row gap widened by
+    /// its extra height.
+    fn place(&self, pattern: &Pattern, extra: &[Nm]) -> Vec<Site> {
         let (pitch_x, pitch_y) = self.pitch();
         let rows = self.rows + 2;
         let cols = self.cols + 2;
-        let centre = rows / 2;
-        let exit = self.grid_net().is_some();
         let via_span = self.via_span();
         let mut sites = Vec::new();
         for row in 0..rows {
-            let mut y = row as Nm * pitch_y;
-            if exit && row >= centre {
-                y += unit::EXIT_GAP;
-            }
-            if exit && row > centre {
-                y += unit::EXIT_GAP;
-            }
+            let y = row as Nm * pitch_y + extra[..row].iter().sum::<Nm>();
             for col in 0..cols {
                 let x = col as Nm * pitch_x;
                 let active = row >= 1 && row <= self.rows && col >= 1 && col <= self.cols;
@@ -299,25 +466,69 @@ impl MimArray {
                     cap.x1 - (self.unit_width - via_span.0) / 2 + rule::M4_VIA3_ENCLOSURE,
                     cap.y1 - (self.unit_length - via_span.1) / 2 + rule::M4_VIA3_ENCLOSURE,
                 );
-                sites.push(Site { role, row, col, cap, pad, extension_down: row >= centre });
+                sites.push(Site { role, row, col, cap, pad, extension: self.extension(row, col) });
             }
         }
         sites
     }
 
-    /// Draws the array up to its top routing.
+    /// Draws the array up to its top routing, with the common-centroid
+    /// pattern of its groups and pinned sites.
     pub fn draw(&self) -> Result<Drawing<'_>, Error> {
-        let pattern = self.pattern()?;
-        let sites = self.place(&pattern);
+        self.draw_with(self.pattern()?)
+    }
+
+    /// Draws the array with a pattern of the caller's. The pattern is drawn
+    /// as it stands, so a pattern that is not common-centroid gives an array
+    /// that is not, and only a check of the layout finds it.
+    pub fn draw_with(&self, pattern: Pattern) -> Result<Drawing<'_>, Error> {
+        self.check()?;
+        let names: Vec<&str> = self.groups.iter().map(|group| group.name.as_str()).collect();
+        if pattern.rows != self.rows || pattern.cols != self.cols || pattern.groups != names {
+            return Err(Error::Pattern(format!(
+                "the pattern has {} by {} sites of groups {}, and {} needs {} by {} of {}",
+                pattern.rows,
+                pattern.cols,
+                pattern.groups.join(", "),
+                self.name,
+                self.rows,
+                self.cols,
+                names.join(", ")
+            )));
+        }
+        for (index, group) in self.groups.iter().enumerate() {
+            if pattern.count(index) as i64 != group.count {
+                return Err(Error::Pattern(format!(
+                    "the pattern holds {} units of group {}, which has {}",
+                    pattern.count(index),
+                    group.name,
+                    group.count
+                )));
+            }
+        }
+        let channels = match self.routing {
+            TopRouting::Channels { .. } => self.plan_channels(&pattern)?,
+            _ => Vec::new(),
+        };
+        let sites = self.place(&pattern, &self.gap_extra(&channels));
         let cell = Cell::with_ports(&self.name, &self.ports())?;
         let reached = vec![false; sites.len()];
-        let mut drawing =
-            Drawing { array: self, cell, sites, reached, collectors: Vec::new(), right_exits: Vec::new(), top_exits: Vec::new() };
+        let mut drawing = Drawing {
+            array: self,
+            cell,
+            sites,
+            reached,
+            collectors: Vec::new(),
+            lane_collectors: Vec::new(),
+            right_exits: Vec::new(),
+            top_exits: Vec::new(),
+        };
         drawing.draw_units();
         drawing.collect_bottom_plates()?;
         match &self.routing {
             TopRouting::Grid { net, .. } => drawing.route_grid(net)?,
             TopRouting::Tracks { up, down } => drawing.route_tracks(up, down)?,
+            TopRouting::Channels { .. } => drawing.route_channels(&channels)?,
         }
         Ok(drawing)
     }
@@ -374,16 +585,10 @@ impl Drawing<'_> {
         let count_x = MimArray::via_count(array.unit_width);
         let count_y = MimArray::via_count(array.unit_length);
         let pitch = rule::VIA3_SIZE + rule::VIA3_SPACE;
-        let edge = rule::CAPM_M3_ENCLOSURE;
         for (index, site) in self.sites.iter().enumerate() {
             let cell = &mut self.cell;
             cell.add(tech::CAPM, site.cap);
-            let plate = if site.extension_down {
-                Rect::new(site.cap.x0 - edge, site.cap.y0 - unit::EXTENSION, site.cap.x1 + edge, site.cap.y1 + edge)
-            } else {
-                Rect::new(site.cap.x0 - edge, site.cap.y0 - edge, site.cap.x1 + edge, site.cap.y1 + unit::EXTENSION)
-            };
-            cell.add(tech::MET3, plate);
+            cell.add(tech::MET3, site.plate());
             let x0 = site.cap.x0 + (array.unit_width - via_span.0) / 2;
             let y0 = site.cap.y0 + (array.unit_length - via_span.1) / 2;
             for i in 0..count_x {
@@ -404,7 +609,11 @@ impl Drawing<'_> {
                 let piece = via.grow(rule::M4_VIA3_ENCLOSURE);
                 cell.add(tech::MET4, piece);
                 if dummy {
-                    cell.add(tech::MET4, piece.union(&Rect::new(piece.x0, site.pad.y0, piece.x1, site.pad.y1)));
+                    let tie = match site.extension {
+                        Extension::Left => Rect::new(site.pad.x0, piece.y0, site.pad.x1, piece.y1),
+                        Extension::Up | Extension::Down => Rect::new(piece.x0, site.pad.y0, piece.x1, site.pad.y1),
+                    };
+                    cell.add(tech::MET4, piece.union(&tie));
                 }
             }
             if dummy || Some(bottom) != array.grid_net() {
@@ -521,7 +730,8 @@ impl Drawing<'_> {
 
         // bottom plates on the grid reach the neighbour towards the centre row
         for site in self.sites.iter().filter(|s| s.role != Role::Dummy && array.bottom(s.role) == net) {
-            let inner = if site.extension_down { self.site(site.row - 1, site.col) } else { self.site(site.row + 1, site.col) };
+            let down = site.extension == Extension::Down;
+            let inner = if down { self.site(site.row - 1, site.col) } else { self.site(site.row + 1, site.col) };
             if !self.on_top(inner, net) {
                 return Err(Error::Layout(format!(
                     "the unit at row {} column {} has its bottom plate on {net} but its inner neighbour is not on {net}",
@@ -530,7 +740,7 @@ impl Drawing<'_> {
                 )));
             }
             let piece = site.via3().grow(rule::M4_VIA3_ENCLOSURE);
-            let strap = if site.extension_down {
+            let strap = if down {
                 Rect::new(piece.x0, inner.pad.y1, piece.x1, piece.y1)
             } else {
                 Rect::new(piece.x0, piece.y0, piece.x1, inner.pad.y0)
@@ -632,6 +842,81 @@ impl Drawing<'_> {
         Ok(())
     }
 
+    /// Each top plate to the nearest free lane of the row gap on its side, on
+    /// a met4 stub, and each lane out to the left onto the met3 collector of
+    /// its net.
+    fn route_channels(&mut self, channels: &[Channel]) -> Result<(), Error> {
+        let array = self.array;
+        let order: BTreeMap<&str, usize> = array.ports.iter().enumerate().map(|(i, p)| (p.as_str(), i)).collect();
+        let mut nets: Vec<&str> = channels.iter().flat_map(|c| c.below.iter().chain(&c.above)).map(String::as_str).collect();
+        nets.sort_by_key(|net| order[net]);
+        nets.dedup();
+        let ring_left = self.site(0, 0).cap.x0;
+        let collector_x = |net: &str| -> Nm {
+            let k = nets.iter().position(|n| *n == net).unwrap() as Nm;
+            ring_left - unit::LANE_COLLECTOR_SETBACK - unit::COLLECTOR - k * unit::COLLECTOR_PITCH
+        };
+        let pitch = unit::LANE + unit::LANE_SPACE;
+        let mut wires: Vec<(crate::tech::Layer, Rect)> = Vec::new();
+        let mut lowest: BTreeMap<&str, Nm> = BTreeMap::new();
+        for (gap, channel) in channels.iter().enumerate() {
+            let (below, above) = (self.site(gap, 1), self.site(gap + 1, 1));
+            let floor = if below.extension == Extension::Up { below.plate().y1 } else { below.pad.y1 } + rule::M4_SPACE;
+            let ceiling =
+                if above.extension == Extension::Down { above.plate().y0 } else { above.pad.y0 } - rule::M4_SPACE - unit::LANE;
+            let lanes: Vec<(usize, bool, &String, Nm)> = channel
+                .below
+                .iter()
+                .enumerate()
+                .map(|(k, net)| (gap, true, net, floor + k as Nm * pitch))
+                .chain(channel.above.iter().enumerate().map(|(k, net)| (gap + 1, false, net, ceiling - k as Nm * pitch)))
+                .collect();
+            for (row, up, net, y) in lanes {
+                let lane_top = y + unit::LANE;
+                let mut right = None;
+                for col in 1..=array.cols {
+                    let site = self.site(row, col);
+                    if !self.on_top(site, net) {
+                        continue;
+                    }
+                    let x = site.pad.centre().x - unit::LANE / 2;
+                    let stub = if up {
+                        Rect::new(x, site.pad.y1 - unit::OVERLAP, x + unit::LANE, lane_top)
+                    } else {
+                        Rect::new(x, y, x + unit::LANE, site.pad.y0 + unit::OVERLAP)
+                    };
+                    wires.push((tech::MET4, stub));
+                    right = Some(x + unit::LANE);
+                    let index = self.index(row, col);
+                    self.reached[index] = true;
+                }
+                let right = right.ok_or_else(|| Error::Layout(format!("the lane of {net} in gap {gap} reaches no unit")))?;
+                let left = collector_x(net);
+                wires.push((tech::MET4, Rect::new(left, y, right, lane_top)));
+                let via_x = left + unit::COLLECTOR / 2;
+                wires.push((tech::VIA3, Rect::centred(via_x, y + unit::LANE / 2, rule::VIA3_SIZE, rule::VIA3_SIZE)));
+                let low = lowest.entry(net.as_str()).or_insert(y);
+                *low = (*low).min(y);
+            }
+        }
+        for index in 0..self.sites.len() {
+            let site = &self.sites[index];
+            if site.role != Role::Dummy && !self.reached[index] {
+                return Err(Error::Layout(format!(
+                    "the unit at row {} column {} has top net {}, which no lane carries",
+                    site.row - 1,
+                    site.col - 1,
+                    array.top(site.role)
+                )));
+            }
+        }
+        self.lane_collectors = nets.iter().map(|net| (net.to_string(), collector_x(net), lowest[net])).collect();
+        for (layer, rect) in wires {
+            self.cell.add(layer, rect);
+        }
+        Ok(())
+    }
+
     /// The lower edge of a met4 bus above the dummy ring.
     pub fn top_bus(&self) -> Nm {
         self.site(self.array.rows + 1, 0).cap.y1 + unit::BUS_FROM_CAP
@@ -689,6 +974,9 @@ impl Drawing<'_> {
         let collectors_right = collectors_left + unit::COLLECTOR;
         let mut drawn = self.cell.bbox().expect("an array has shapes");
         drawn = drawn.union(&Rect::new(drawn.x0, drawn.y0, collectors_right, drawn.y1));
+        if let Some(left) = self.lane_collectors.iter().map(|(_, x, _)| *x).min() {
+            drawn = drawn.union(&Rect::new(left, drawn.y0, drawn.x1, drawn.y1));
+        }
         let ring = GuardRing::new(&format!("{}_ring", array.name), Kind::PTap, drawn.grow(unit::RING_CLEARANCE), &array.ground);
         let cell = &mut self.cell;
         cell.draw_flat(&ring.build()?)?;
@@ -704,6 +992,12 @@ impl Drawing<'_> {
                 let y = ring.inner.y1 + ring.width / 2;
                 cell.add(tech::VIA1, Rect::centred(x + unit::COLLECTOR / 2, y, rule::VIA1_SIZE, rule::VIA1_SIZE));
             }
+        }
+
+        // lane collectors out through the top of the ring
+        for (net, x, lowest) in &self.lane_collectors {
+            cell.add(tech::MET3, Rect::new(*x, *lowest, x + unit::COLLECTOR, pin_top));
+            cell.add_pin(net, tech::M3, Rect::new(*x, pin_top - unit::PIN_LENGTH, x + unit::COLLECTOR, pin_top))?;
         }
 
         // met4 exits to the right and through the top
@@ -735,4 +1029,8 @@ impl Drawing<'_> {
 
 fn snap(value: Nm) -> Nm {
     value.div_euclid(GRID) * GRID
+}
+
+fn snap_up(value: Nm) -> Nm {
+    -snap(-value)
 }

@@ -90,6 +90,41 @@ impl Pattern {
         text
     }
 
+    /// A pattern written out by hand, top row first, as the groups' names
+    /// separated by spaces and dots for a spare site. Nothing is checked but
+    /// the names and the shape, so the pattern need not be common-centroid.
+    pub fn from_rows(groups: &[&str], rows: &[&str]) -> Result<Pattern, Error> {
+        let mut names = BTreeSet::new();
+        for name in groups {
+            if !names.insert(*name) {
+                return Err(Error::DuplicateGroup(name.to_string()));
+            }
+        }
+        let cols = rows.first().map(|row| row.split_whitespace().count()).unwrap_or(0);
+        if cols == 0 {
+            return Err(Error::Pattern("a pattern needs at least one row and one column".to_string()));
+        }
+        let mut sites = vec![None; rows.len() * cols];
+        for (line, text) in rows.iter().enumerate() {
+            let row = rows.len() - 1 - line;
+            let words: Vec<&str> = text.split_whitespace().collect();
+            if words.len() != cols {
+                return Err(Error::Pattern(format!("row {row} has {} sites and the top row {cols}", words.len())));
+            }
+            for (col, word) in words.iter().enumerate() {
+                if word.chars().all(|c| c == '.') {
+                    continue;
+                }
+                let group = groups
+                    .iter()
+                    .position(|name| name == word)
+                    .ok_or_else(|| Error::Pattern(format!("row {row} column {col} names {word}, which is not a group")))?;
+                sites[row * cols + col] = Some(group);
+            }
+        }
+        Ok(Pattern { rows: rows.len(), cols, groups: groups.iter().map(|name| name.to_string()).collect(), sites })
+    }
+
     /// Places every group about the array's centre. Units of each group go in
     /// point-symmetric pairs, from the centre outwards and interleaved with
     /// the other groups. An odd group takes the centre site or one of two

@@ -161,3 +161,105 @@ fn a_track_array_refuses_a_third_top_net() {
     let error = refused(array);
     assert!(error.to_string().contains("neither"), "{error}");
 }
+
+/// Two rows of four units on three top nets, routed in channels. T1 and T2
+/// share the gap above the bottom row in separate blocks of columns.
+fn channel_array() -> (binrez::mim::MimArray, binrez::pattern::Pattern) {
+    let array = binrez::mim::MimArray {
+        name: "lanes".to_string(),
+        unit_width: 3000,
+        unit_length: 3000,
+        rows: 2,
+        cols: 4,
+        groups: vec![Group::new("a", 2, "T1", "A"), Group::new("b", 2, "T2", "B"), Group::new("c", 4, "T3", "A")],
+        pinned: Vec::new(),
+        routing: TopRouting::Channels { inner: vec!["T1".to_string(), "T2".to_string()], outer: vec!["T3".to_string()] },
+        ground: "VSS".to_string(),
+        ports: ["T1", "T2", "T3", "A", "B", "VSS"].iter().map(|p| p.to_string()).collect(),
+    };
+    let pattern = binrez::pattern::Pattern::from_rows(&["a", "b", "c"], &["c c c c", "a a b b"]).unwrap();
+    (array, pattern)
+}
+
+fn refused_with(array: &binrez::mim::MimArray, pattern: binrez::pattern::Pattern) -> Error {
+    match array.draw_with(pattern) {
+        Ok(drawing) => drawing.finish().expect_err("the array is refused"),
+        Err(error) => error,
+    }
+}
+
+#[test]
+fn channels_reach_every_unit_and_leave_on_met3() {
+    let (array, pattern) = channel_array();
+    let cell = array.draw_with(pattern).unwrap().finish().unwrap();
+    cell.validate().unwrap();
+    assert_eq!(cell.devices.len(), 4 * 6);
+    for net in ["T1", "T2", "T3"] {
+        let pin = cell.pin(net).unwrap_or_else(|| panic!("{net} has a pin"));
+        assert_eq!(pin.metal, binrez::tech::M3, "{net}");
+    }
+    for net in ["A", "B", "VSS"] {
+        assert_eq!(cell.pin(net).unwrap().metal, binrez::tech::M2, "{net}");
+    }
+}
+
+#[test]
+fn two_nets_in_one_gap_must_not_share_columns() {
+    let (array, _) = channel_array();
+    let pattern = binrez::pattern::Pattern::from_rows(&["a", "b", "c"], &["c c c c", "a b a b"]).unwrap();
+    let error = refused_with(&array, pattern);
+    assert!(error.to_string().contains("row 0 sends T1 and T2 into one gap, but their columns overlap"), "{error}");
+}
+
+#[test]
+fn a_spare_site_among_channels_is_refused() {
+    let (mut array, _) = channel_array();
+    array.groups[2].count = 3;
+    let pattern = binrez::pattern::Pattern::from_rows(&["a", "b", "c"], &["c c . c", "a a b b"]).unwrap();
+    let error = refused_with(&array, pattern);
+    assert!(error.to_string().contains("spare site at row 1 column 2"), "{error}");
+}
+
+#[test]
+fn every_top_net_needs_one_channel_side() {
+    let cases: [(&[&str], &[&str], &str); 4] = [
+        (&["T1"], &["T3"], "group b has top net T2, which is given no channel side"),
+        (&["T1", "T2"], &["T3", "T2"], "T2 is given both channel sides"),
+        (&["T1", "T2", "A"], &["T3"], "A is given a channel side but is the top net of no group"),
+        (&["T1", "T2", "NOWHERE"], &["T3"], "NOWHERE is given a channel side"),
+    ];
+    for (inner, outer, says) in cases {
+        let (mut array, pattern) = channel_array();
+        let names = |nets: &[&str]| nets.iter().map(|net| net.to_string()).collect();
+        array.routing = TopRouting::Channels { inner: names(inner), outer: names(outer) };
+        let error = refused_with(&array, pattern);
+        assert!(matches!(error, Error::Layout(_)), "{error}");
+        assert!(error.to_string().contains(says), "{error}");
+    }
+}
+
+#[test]
+fn channels_need_an_even_number_of_rows() {
+    let (mut array, _) = channel_array();
+    array.rows = 3;
+    array.groups[2].count = 8;
+    let pattern = binrez::pattern::Pattern::from_rows(&["a", "b", "c"], &["c c c c", "c c c c", "a a b b"]).unwrap();
+    let error = refused_with(&array, pattern);
+    assert!(error.to_string().contains("even number of rows"), "{error}");
+}
+
+#[test]
+fn a_given_pattern_must_fit_the_groups() {
+    let (array, _) = channel_array();
+    let cases: [(&[&str], &[&str], &str); 3] = [
+        (&["a", "b", "c"], &["c c a a", "a c b b"], "holds 3 units of group a, which has 2"),
+        (&["a", "b", "c"], &["c c c c c", "a a b b c"], "needs 2 by 4"),
+        (&["a", "c", "b"], &["c c c c", "a a b b"], "of groups a, c, b"),
+    ];
+    for (groups, rows, says) in cases {
+        let pattern = binrez::pattern::Pattern::from_rows(groups, rows).unwrap();
+        let error = refused_with(&array, pattern);
+        assert!(matches!(error, Error::Pattern(_)), "{error}");
+        assert!(error.to_string().contains(says), "{error}");
+    }
+}

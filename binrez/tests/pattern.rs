@@ -118,3 +118,36 @@ ref 2 units
 ";
     assert_eq!(pattern.to_text(), expected);
 }
+
+#[test]
+fn rows_read_top_first_with_dots_for_spares() {
+    let pattern = Pattern::from_rows(&["a", "b"], &["a b ..", ". b a"]).unwrap();
+    assert_eq!((pattern.rows, pattern.cols), (2, 3));
+    assert_eq!(pattern.at(Site { row: 1, col: 0 }), Some(0));
+    assert_eq!(pattern.at(Site { row: 1, col: 2 }), None);
+    assert_eq!(pattern.at(Site { row: 0, col: 0 }), None);
+    assert_eq!(pattern.at(Site { row: 0, col: 1 }), Some(1));
+    assert!(pattern.is_common_centroid());
+}
+
+#[test]
+fn rows_off_centre_are_read_as_they_stand() {
+    let pattern = Pattern::from_rows(&["a", "b"], &["a a", "b b"]).unwrap();
+    assert!(!pattern.is_common_centroid());
+}
+
+#[test]
+fn ragged_rows_and_unknown_names_are_refused() {
+    let cases: [(&[&str], &str); 4] = [
+        (&["a b", "b"], "row 0 has 1 sites and the top row 2"),
+        (&["a c", "b a"], "row 1 column 1 names c"),
+        (&[], "at least one row"),
+        (&["", ""], "at least one row"),
+    ];
+    for (rows, says) in cases {
+        let error = Pattern::from_rows(&["a", "b"], rows).unwrap_err();
+        assert!(matches!(error, Error::Pattern(_)), "{error}");
+        assert!(error.to_string().contains(says), "{error}");
+    }
+    assert!(matches!(Pattern::from_rows(&["a", "a"], &["a"]), Err(Error::DuplicateGroup(_))));
+}

@@ -1,3 +1,4 @@
+use backstage::intcap::INTCAP;
 use backstage::kcap::KCAP;
 use binrez::cell::{Cell, Primitive};
 use binrez::tech::Kit;
@@ -10,14 +11,16 @@ const GENERATOR: &str = "backstage/src/bin/cells.rs (make views)";
 
 const USAGE: &str = "usage: cells [OUT]
 
-Writes the GDS, SPICE and LEF views of kcap and its cells into OUT/gds,
-OUT/spice and OUT/lef, replacing those three folders only when every view is
-written. OUT defaults to build.
+Writes the GDS, SPICE and LEF views of kcap with its cells and of intcap
+into OUT/gds, OUT/spice and OUT/lef, replacing those three folders only when
+every view is written. OUT defaults to build.
 ";
 
 fn write(out: &Path, kit: &Kit) -> Result<(), Error> {
-    let top = KCAP.cell()?;
-    let cells: Vec<&Cell> = top.hierarchy()?;
+    let kcap = KCAP.cell()?;
+    let intcap = INTCAP.cell()?;
+    let mut cells: Vec<&Cell> = kcap.hierarchy()?;
+    cells.push(&intcap);
     views::write_all(&cells, out, GENERATOR, kit)?;
     Ok(())
 }

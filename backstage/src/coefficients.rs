@@ -1,0 +1,543 @@
+use std::collections::{BTreeMap, HashMap};
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::kwindow::{greatest, least, plain};
+use crate::netlist::{self, Subcircuit};
+use crate::ngspice::{self, Deck};
+
+/// The cell that the bench measures, as the extracted netlist names it.
+pub const CELL: &str = "intcap";
+
+pub const PORTS: [&str; 27] = [
+    "S1P", "S1N", "X4P", "X4N", "R1P", "R1N", "L1P", "L1N", "L2P", "L2N", "S2P", "S2N", "I2P", "I2N", "R2P", "R2N", "L3P", "L3N",
+    "CM1", "CM2", "RT1", "RT2", "RB1P", "RB1N", "RB2P", "RB2N", "VSS",
+];
+
+/// The kit's unit capacitor. Its first terminal is the top plate.
+pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// The net of both plates of a dummy unit.
+pub const DUMMY_NET: &str = "VSS";
+
+/// The AC analysis runs at one frequency, far below the corner of the
+/// extracted wire resistance with the array's capacitance, so the current
+/// into a held net is that of the capacitance alone.
+pub const FREQUENCY_HZ: f64 = 1e6;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Group {
+    pub name: &'static str,
+    pub top: &'static str,
+    pub bottom: &'static str,
+}
+
+const fn group(name: &'static str, top: &'static str, bottom: &'static str) -> Group {
+    Group { name, top, bottom }
+}
+
+/// The groups of the array, top plate first.
+pub const GROUPS: [Group; 18] = [
+    group("ci1p", "S1P", "X4P"),
+    group("ci1n", "S1N", "X4N"),
+    group("cu1p", "R1P", "L1P"),
+    group("cu1n", "R1N", "L1N"),
+    group("cd1p", "R1P", "L2P"),
+    group("cd1n", "R1N", "L2N"),
+    group("ci2p", "S2P", "I2P"),
+    group("ci2n", "S2N", "I2N"),
+    group("cu2p", "R2P", "L3P"),
+    group("cu2n", "R2N", "L3N"),
+    group("cs1p", "CM1", "X4P"),
+    group("cs1n", "CM1", "X4N"),
+    group("cr1p", "RB1P", "RT1"),
+    group("cr1n", "RB1N", "RT1"),
+    group("cs2p", "CM2", "I2P"),
+    group("cs2n", "CM2", "I2N"),
+    group("cr2p", "RB2P", "RT2"),
+    group("cr2n", "RB2N", "RT2"),
+];
+
+/// An integrator coefficient: the capacitance of an input group over that
+/// of the integrating capacitor of the same integrator and side. In PH2 the
+/// input's top net joins the summing node, so the output's coupling to it
+/// counts with the integrating capacitor.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Coefficient {
+    pub name: &'static str,
+    pub input: &'static str,
+    pub integrating: &'static str,
+    pub integrator: u32,
+}
+
+const fn coefficient(name: &'static str, input: &'static str, integrating: &'static str, integrator: u32) -> Coefficient {
+    Coefficient { name, input, integrating, integrator }
+}
+
+pub const COEFFICIENTS: [Coefficient; 6] = [
+    coefficient("a1p", "cu1p", "ci1p", 1),
+    coefficient("a1n", "cu1n", "ci1n", 1),
+    coefficient("b1p", "cd1p", "ci1p", 1),
+    coefficient("b1n", "cd1n", "ci1n", 1),
+    coefficient("a2p", "cu2p", "ci2p", 2),
+    coefficient("a2n", "cu2n", "ci2n", 2),
+];
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Error {
+    File { path: PathBuf, reason: String },
+    Netlist { path: PathBuf, error: netlist::Error },
+    Ngspice(ngspice::Error),
+    Ports(String),
+    Plates(String),
+    Figure(String),
+    Usage(String),
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Error::File { path, reason } => write!(f, "{}: {reason}", path.display()),
+            Error::Netlist { path, error } => write!(f, "{}: {error}", path.display()),
+            Error::Ngspice(error) => write!(f, "{error}"),
+            Error::Ports(problem) | Error::Plates(problem) | Error::Figure(problem) | Error::Usage(problem) => {
+                f.write_str(problem)
+            }
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<ngspice::Error> for Error {
+    fn from(error: ngspice::Error) -> Self {
+        Error::Ngspice(error)
+    }
+}
+
+impl From<crate::kwindow::Error> for Error {
+    fn from(error: crate::kwindow::Error) -> Self {
+        Error::Figure(error.to_string())
+    }
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+fn group_named(name: &str) -> &'static Group {
+    GROUPS.iter().find(|group| group.name == name).expect("every coefficient names groups of the table")
+}
+
+/// The groups whose capacitance the AC runs measure, in the order of the
+/// table: the inputs and integrating capacitors of the coefficients.
+pub fn measured() -> Vec<&'static Group> {
+    GROUPS
+        .iter()
+        .filter(|group| COEFFICIENTS.iter().any(|coefficient| [coefficient.input, coefficient.integrating].contains(&group.name)))
+        .collect()
+}
+
+/// The held nets whose current a drive of a group's bottom plates is read
+/// at: the group's top net, then every other port for the record.
+pub fn senses(group: &Group) -> Vec<&'static str> {
+    let mut senses = vec![group.top];
+    senses.extend(PORTS.iter().copied().filter(|port| ![group.top, group.bottom].contains(port)));
+    senses
+}
+
+fn net(name: &str) -> String {
+    name.to_ascii_lowercase()
+}
+
+pub fn measure(drive: &str, sense: &str) -> String {
+    format!("c_{}_{}", net(drive), net(sense))
+}
+
+/// The ports of the netlist must be those of the bench, each once, in any
+/// order.
+pub fn check_ports(ports: &[String]) -> Result<()> {
+    let missing: Vec<&str> =
+        PORTS.iter().copied().filter(|port| !ports.iter().any(|given| given.eq_ignore_ascii_case(port))).collect();
+    if !missing.is_empty() {
+        return Err(Error::Ports(format!("{CELL} lacks the ports {}", missing.join(" "))));
+    }
+    let unknown: Vec<&str> =
+        ports.iter().map(String::as_str).filter(|given| !PORTS.iter().any(|port| given.eq_ignore_ascii_case(port))).collect();
+    if !unknown.is_empty() {
+        return Err(Error::Ports(format!("{CELL} has the ports {}, which the bench does not know", unknown.join(" "))));
+    }
+    if ports.len() != PORTS.len() {
+        return Err(Error::Ports(format!("{CELL} names a port twice among {}", ports.join(" "))));
+    }
+    Ok(())
+}
+
+/// The ngspice deck of the bench, around the ports that the netlist gives.
+/// Every port is held at 0 V, and the control block drives one bottom net at
+/// a time with 1 V of AC and reads the current into every other port.
+pub fn deck(header: &Path, netlist: &Path, ports: &[String]) -> Result<String> {
+    check_ports(ports)?;
+
+    let mut deck = Deck::new("intcap: capacitance of each integrator branch");
+    deck.include(header);
+    deck.include(netlist);
+    deck.blank();
+    deck.line(format!("xarray {} {CELL}", ports.iter().map(|port| net(port)).collect::<Vec<_>>().join(" ")));
+    deck.blank();
+
+    // held ports
+    let groups = measured();
+    for port in PORTS {
+        let ac = if groups.iter().any(|group| group.bottom == port) { " ac 0" } else { "" };
+        deck.line(format!("v{0} {0} 0 dc 0{ac}", net(port)));
+    }
+
+    // The capacitance is the current over j 2 pi f times the drive, and its
+    // real part keeps the sign that a reversed connection would give.
+    let mut commands = vec!["set numdgt=10".to_string()];
+    for group in groups {
+        let drive = net(group.bottom);
+        commands.push(format!("alter @v{drive}[acmag]=1"));
+        commands.push(format!("ac lin 1 {FREQUENCY_HZ:e} {FREQUENCY_HZ:e}"));
+        for sense in senses(group) {
+            let name = measure(group.bottom, sense);
+            let sense = net(sense);
+            commands.push(format!("let {name} = real(i(v{sense})/j(2*pi*{FREQUENCY_HZ:e}*v({drive})))"));
+            commands.push(format!("print {name}"));
+        }
+        commands.push(format!("alter @v{drive}[acmag]=0"));
+    }
+    Ok(deck.control(&["klu"], &commands))
+}
+
+/// The drawn plates between one pair of nets.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Plates {
+    pub group: String,
+    pub top: String,
+    pub bottom: String,
+    pub units: u32,
+    pub area_um2: f64,
+    pub perimeter_um: f64,
+}
+
+/// The port that a node is a piece of, or its net where it is no port.
+fn port_of(node: &str) -> String {
+    let net = netlist::net_of(node);
+    PORTS.iter().find(|port| port.eq_ignore_ascii_case(net)).map_or_else(|| net.to_string(), |port| port.to_string())
+}
+
+fn bad_plates<T>(problem: String) -> Result<T> {
+    Err(Error::Plates(problem))
+}
+
+/// The MiM units of the netlist gathered by their pair of nets, the groups
+/// of the table first, then the dummies and then any other pair, which is
+/// named "other". A group without units is an error.
+pub fn plates(cell: &Subcircuit) -> Result<Vec<Plates>> {
+    let mut pairs: BTreeMap<(String, String), Plates> = BTreeMap::new();
+    for instance in cell.instances.iter().filter(|instance| instance.cell.eq_ignore_ascii_case(MIM)) {
+        let [top, bottom] = instance.nodes.as_slice() else {
+            return bad_plates(format!("{} has {} terminals, and {MIM} has two", instance.name, instance.nodes.len()));
+        };
+        let size = |key: &str| match instance.parameter(key) {
+            Some(value) if value > 0.0 => Ok(value),
+            Some(value) => bad_plates(format!("{} has {key}={value}", instance.name)),
+            None => bad_plates(format!("{} has no {key}", instance.name)),
+        };
+        let (width, length) = (size("w")?, size("l")?);
+        let units = instance.parameter("m").unwrap_or(1.0);
+        if units < 1.0 || units.fract() != 0.0 || units > f64::from(u32::MAX) {
+            return bad_plates(format!("{} has m={units}, which is no whole number of units", instance.name));
+        }
+
+        let (top, bottom) = (port_of(top), port_of(bottom));
+        let entry = pairs.entry((top.clone(), bottom.clone())).or_insert_with(|| Plates {
+            group: "other".to_string(),
+            top,
+            bottom,
+            units: 0,
+            area_um2: 0.0,
+            perimeter_um: 0.0,
+        });
+        entry.units += units as u32;
+        entry.area_um2 += width * length * units;
+        entry.perimeter_um += 2.0 * (width + length) * units;
+    }
+
+    let mut list = Vec::new();
+    for group in GROUPS {
+        let Some(found) = pairs.remove(&(group.top.to_string(), group.bottom.to_string())) else {
+            return bad_plates(format!(
+                "group {} has no units: no {MIM} has its top plate on {} and its bottom plate on {}",
+                group.name, group.top, group.bottom
+            ));
+        };
+        list.push(Plates { group: group.name.to_string(), ..found });
+    }
+    if let Some(dummies) = pairs.remove(&(DUMMY_NET.to_string(), DUMMY_NET.to_string())) {
+        list.push(Plates { group: "dummy".to_string(), ..dummies });
+    }
+    list.extend(pairs.into_values());
+    Ok(list)
+}
+
+/// The least and greatest of some values.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Range {
+    pub min: f64,
+    pub max: f64,
+}
+
+pub fn range(values: &[f64]) -> Result<Range> {
+    Ok(Range { min: least(values.iter().copied())?, max: greatest(values.iter().copied())? })
+}
+
+/// One reading: the capacitance in farads from a driven net to a held one.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Reading {
+    pub drive: String,
+    pub sense: String,
+    pub farads: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Figures {
+    pub coefficients: Vec<(&'static str, f64)>,
+    pub coefficient1: Range,
+    pub coefficient2: Range,
+    pub branches: Vec<(&'static str, f64)>,
+    pub readings: Vec<Reading>,
+    pub plates: Vec<Plates>,
+}
+
+/// The figures from the values that ngspice printed and the plates of the
+/// netlist. Each branch is the capacitance from a group's bottom net to its
+/// top net, and a coefficient keeps its sign.
+pub fn figures(values: &HashMap<String, f64>, plates: Vec<Plates>) -> Result<Figures> {
+    let mut readings = Vec::new();
+    let mut branches = Vec::new();
+    for group in measured() {
+        for (index, sense) in senses(group).into_iter().enumerate() {
+            let farads = ngspice::value(values, &measure(group.bottom, sense))?;
+            if index == 0 {
+                branches.push((group.name, farads));
+            }
+            readings.push(Reading { drive: group.bottom.to_string(), sense: sense.to_string(), farads });
+        }
+    }
+    let branch = |name: &str| branches.iter().find(|(group, _)| *group == name).map(|(_, farads)| *farads);
+    let reading = |drive: &str, sense: &str| {
+        readings.iter().find(|reading: &&Reading| reading.drive == drive && reading.sense == sense).map(|reading| reading.farads)
+    };
+
+    let mut coefficients = Vec::new();
+    for coefficient in COEFFICIENTS {
+        let output = group_named(coefficient.integrating).bottom;
+        let joined = group_named(coefficient.input).top;
+        let (Some(input), Some(feedback), Some(coupling)) =
+            (branch(coefficient.input), branch(coefficient.integrating), reading(output, joined))
+        else {
+            return Err(Error::Figure(format!("no branch readings for {}", coefficient.name)));
+        };
+        let integrating = feedback + coupling;
+        if integrating <= 0.0 {
+            let group = group_named(coefficient.integrating);
+            return Err(Error::Figure(format!(
+                "{} reads {} fF from {} to {}, so {} has no integrating capacitor",
+                group.name,
+                plain(integrating * 1e15),
+                group.bottom,
+                group.top,
+                coefficient.name
+            )));
+        }
+        coefficients.push((coefficient.name, input / integrating));
+    }
+
+    let of = |integrator: u32| -> Vec<f64> {
+        COEFFICIENTS
+            .iter()
+            .zip(&coefficients)
+            .filter(|(coefficient, _)| coefficient.integrator == integrator)
+            .map(|(_, (_, value))| *value)
+            .collect()
+    };
+    Ok(Figures { coefficient1: range(&of(1))?, coefficient2: range(&of(2))?, coefficients, branches, readings, plates })
+}
+
+/// The figures as signoff reads them, by name.
+pub fn report(figures: &Figures) -> Vec<(String, f64)> {
+    let mut lines = vec![
+        ("coefficient1_min".to_string(), figures.coefficient1.min),
+        ("coefficient1_max".to_string(), figures.coefficient1.max),
+        ("coefficient2_min".to_string(), figures.coefficient2.min),
+        ("coefficient2_max".to_string(), figures.coefficient2.max),
+    ];
+    lines.extend(figures.coefficients.iter().map(|(name, value)| (name.to_string(), *value)));
+    lines.extend(figures.branches.iter().map(|(name, farads)| (format!("c_ff_{name}"), farads * 1e15)));
+
+    let mut other = 0;
+    for plates in &figures.plates {
+        if plates.group == "other" {
+            other += plates.units;
+            continue;
+        }
+        lines.push((format!("units_{}", plates.group), f64::from(plates.units)));
+        lines.push((format!("area_um2_{}", plates.group), plates.area_um2));
+        lines.push((format!("perimeter_um_{}", plates.group), plates.perimeter_um));
+    }
+    lines.push(("units_other".to_string(), f64::from(other)));
+    lines
+}
+
+fn existing(path: &Path) -> Result<PathBuf> {
+    fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
+}
+
+/// Reads the subcircuit of the bench's cell from a netlist file.
+pub fn read_cell(netlist: &Path) -> Result<Subcircuit> {
+    let text =
+        fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
+    netlist::read_netlist(&text, CELL).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
+}
+
+fn write(path: PathBuf, text: String) -> Result<()> {
+    fs::write(&path, text).map_err(|error| Error::File { path, reason: error.to_string() })
+}
+
+/// The whole bench: read the netlist and its plates, write the deck in the
+/// folder, run it, work out the figures and keep the tables beside them.
+pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
+    let header = existing(header)?;
+    let netlist = existing(netlist)?;
+    let folder = existing(folder)?;
+    let cell = read_cell(&netlist)?;
+    check_ports(&cell.ports)?;
+    let plates = plates(&cell)?;
+
+    let path = folder.join("intcap.sp");
+    ngspice::write(&path, &deck(&header, &netlist, &cell.ports)?)?;
+    let output = ngspice::run(&path, &folder.join("intcap.log"))?;
+    let figures = figures(&ngspice::printed(&output), plates)?;
+
+    // plates and readings, for the record
+    let mut table = String::from("group,top,bottom,units,area_um2,perimeter_um\n");
+    for plates in &figures.plates {
+        table.push_str(&format!(
+            "{},{},{},{},{},{}\n",
+            plates.group,
+            plates.top,
+            plates.bottom,
+            plates.units,
+            plain(plates.area_um2),
+            plain(plates.perimeter_um)
+        ));
+    }
+    write(folder.join("intcap_plates.csv"), table)?;
+    let mut table = String::from("drive,sense,capacitance_ff\n");
+    for reading in &figures.readings {
+        table.push_str(&format!("{},{},{}\n", reading.drive, reading.sense, plain(reading.farads * 1e15)));
+    }
+    write(folder.join("intcap_capacitances.csv"), table)?;
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn range_in_both_orders() {
+        for values in [[0.998, 1.004, 1.001], [1.004, 0.998, 1.001], [1.001, 1.004, 0.998]] {
+            assert_eq!(range(&values).unwrap(), Range { min: 0.998, max: 1.004 });
+        }
+        assert!(range(&[]).is_err());
+        assert!(range(&[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn ports_are_checked_by_name() {
+        let mut ports: Vec<String> = PORTS.iter().rev().map(|port| port.to_ascii_lowercase()).collect();
+        assert!(check_ports(&ports).is_ok());
+        ports.push("S1P".to_string());
+        assert!(check_ports(&ports).unwrap_err().to_string().contains("twice"));
+        ports.pop();
+        ports.retain(|port| port != "rb2n");
+        assert!(check_ports(&ports).unwrap_err().to_string().contains("lacks the ports RB2N"));
+        ports.push("RB2X".to_string());
+        let error = check_ports(&ports).unwrap_err().to_string();
+        assert!(error.contains("RB2N") && !error.contains("RB2X"), "{error}");
+        ports.push("RB2N".to_string());
+        assert!(check_ports(&ports).unwrap_err().to_string().contains("RB2X"));
+    }
+
+    #[test]
+    fn every_port_but_the_drive_is_read_top_net_first() {
+        for group in measured() {
+            let senses = senses(group);
+            assert_eq!(senses[0], group.top);
+            assert_eq!(senses.len(), PORTS.len() - 1);
+            assert!(!senses.contains(&group.bottom) && senses[1..].iter().all(|sense| *sense != group.top));
+        }
+    }
+
+    #[test]
+    fn every_measured_group_has_its_own_drive() {
+        let groups = measured();
+        assert_eq!(groups.len(), 10);
+        for (index, group) in groups.iter().enumerate() {
+            assert!(groups[index + 1..].iter().all(|other| other.bottom != group.bottom), "{}", group.name);
+        }
+    }
+
+    fn values(scale: [f64; 10]) -> HashMap<String, f64> {
+        let mut values = HashMap::new();
+        for (group, scale) in measured().into_iter().zip(scale) {
+            for sense in senses(group) {
+                let farads = if sense == group.top { 160e-15 * scale } else { 0.0 };
+                values.insert(measure(group.bottom, sense), farads);
+            }
+        }
+        values
+    }
+
+    #[test]
+    fn coefficients_keep_their_sign_and_order() {
+        // ci1p ci1n cu1p cu1n cd1p cd1n ci2p ci2n cu2p cu2n
+        let found = figures(&values([1.0, 1.0, 1.002, 0.999, 1.0, 1.003, 1.0, 2.0, -1.0, 2.01]), Vec::new()).unwrap();
+        let by_name: HashMap<&str, f64> = found.coefficients.iter().copied().collect();
+        assert!((by_name["a1p"] - 1.002).abs() < 1e-12);
+        assert!((by_name["b1n"] - 1.003).abs() < 1e-12);
+        assert!((by_name["a2p"] + 1.0).abs() < 1e-12);
+        assert!((by_name["a2n"] - 1.005).abs() < 1e-12);
+        assert!((found.coefficient1.min - 0.999).abs() < 1e-12 && (found.coefficient1.max - 1.003).abs() < 1e-12);
+        assert!((found.coefficient2.min + 1.0).abs() < 1e-12 && (found.coefficient2.max - 1.005).abs() < 1e-12);
+        assert_eq!(found.readings.len(), 10 * (PORTS.len() - 1));
+
+        let error = figures(&values([1.0, -1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]), Vec::new()).unwrap_err();
+        assert!(error.to_string().contains("ci1n reads -160"), "{error}");
+    }
+
+    #[test]
+    fn the_output_coupling_to_the_input_plate_counts_with_c_i() {
+        let mut values = values([1.0; 10]);
+        values.insert(measure("X4P", "R1P"), 1.6e-15);
+        values.insert(measure("L1P", "S1P"), 5.0e-15);
+        let found = figures(&values, Vec::new()).unwrap();
+        let by_name: HashMap<&str, f64> = found.coefficients.iter().copied().collect();
+        assert!((by_name["a1p"] - 160.0 / 161.6).abs() < 1e-12, "{}", by_name["a1p"]);
+        assert!((by_name["b1p"] - 160.0 / 161.6).abs() < 1e-12, "{}", by_name["b1p"]);
+        assert!((by_name["a1n"] - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_reading_is_an_error() {
+        let mut missing = values([1.0; 10]);
+        missing.remove("c_l3n_r2n");
+        assert!(figures(&missing, Vec::new()).unwrap_err().to_string().contains("c_l3n_r2n"));
+        let mut garbled = values([1.0; 10]);
+        garbled.insert("c_x4p_s1p".to_string(), f64::NAN);
+        assert!(figures(&garbled, Vec::new()).unwrap_err().to_string().contains("c_x4p_s1p"));
+    }
+}

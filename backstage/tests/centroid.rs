@@ -1,0 +1,233 @@
+use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
+use binrez::geom::{Nm, Placement, Point, Rect};
+use binrez::mim::{Group, MimArray, TopRouting};
+use binrez::tech::{self, rule};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::rc::Rc;
+
+const SIDE: Nm = 2000;
+const PITCH: Nm = 4480;
+const WIRE: Nm = 500;
+
+/// A scratch folder, removed when the test ends.
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(name: &str) -> Scratch {
+        let path = std::env::temp_dir().join(format!("centroid-test-{}-{name}", std::process::id()));
+        let _ = fs::remove_dir_all(&path);
+        fs::create_dir_all(&path).unwrap();
+        Scratch(path)
+    }
+
+    fn write(&self, file: &str, cell: &Cell) -> PathBuf {
+        let path = self.0.join(file);
+        fs::write(&path, binrez::gds::bytes(cell).unwrap()).unwrap();
+        path
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.0);
+    }
+}
+
+struct Run {
+    status: Option<i32>,
+    stdout: String,
+    stderr: String,
+}
+
+impl Run {
+    fn last_line(&self) -> &str {
+        self.stdout.lines().last().unwrap_or("")
+    }
+
+    /// Cell, top net, bottom net and offset of every group line.
+    fn groups(&self) -> Vec<(String, String, String, f64)> {
+        let lines = self.stdout.lines().skip(1).take_while(|line| !line.starts_with("worst: "));
+        let columns = lines.map(|line| line.split_whitespace().map(str::to_string).collect::<Vec<String>>());
+        columns.map(|words| (words[1].clone(), words[2].clone(), words[3].clone(), words[7].parse().unwrap())).collect()
+    }
+
+    fn worst(&self) -> &str {
+        self.stdout.lines().find(|line| line.starts_with("worst: ")).unwrap_or("")
+    }
+}
+
+fn check(files: &[&Path]) -> Run {
+    let python = std::env::var("PYTHON_EXE").ok().filter(|value| !value.is_empty());
+    let python = python.unwrap_or_else(|| "/opt/eda/bin/python3".to_string());
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("../check/centroid.py");
+    let output =
+        Command::new(&python).arg(&script).args(files).output().unwrap_or_else(|error| panic!("cannot run {python}: {error}"));
+    let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).into_owned();
+    Run { status: output.status.code(), stdout: text(&output.stdout), stderr: text(&output.stderr) }
+}
+
+fn assert_passes(run: &Run) {
+    assert_eq!(run.status, Some(0), "{}{}", run.stdout, run.stderr);
+    assert!(run.last_line().starts_with("centroid: PASS"), "{}", run.stdout);
+}
+
+/// A refusal names its cause on stderr and never passes.
+fn assert_refused(run: &Run, cause: &str) {
+    assert!(run.status.is_some_and(|status| status != 0), "{:?}", run.status);
+    assert!(!run.stdout.contains("PASS"), "{}", run.stdout);
+    assert!(run.stderr.contains(cause), "{}", run.stderr);
+}
+
+/// Four units in a row, A B B A by bottom plate, all with their top plates
+/// on TOP. The first B unit stands `shift` right of its site, which moves
+/// group B by half of it and leaves group A and the array's centre in place.
+fn row(name: &str, shift: Nm) -> Cell {
+    let ports: Vec<Port> = ["TOP", "A", "B"].iter().map(|port| Port::new(port, Direction::Inout, Usage::Signal)).collect();
+    let mut cell = Cell::with_ports(name, &ports).unwrap();
+    let mut plates = Vec::new();
+    for site in 0..4 {
+        let x = site * PITCH + if site == 1 { shift } else { 0 };
+        let cap = Rect::new(x, 0, x + SIDE, SIDE);
+        let via = Rect::centred(x + SIDE / 2, SIDE / 2, rule::VIA3_SIZE, rule::VIA3_SIZE);
+        let plate = cap.grow(rule::CAPM_M3_ENCLOSURE);
+        cell.add(tech::CAPM, cap);
+        cell.add(tech::MET3, plate);
+        cell.add(tech::VIA3, via);
+        cell.add(tech::MET4, via.grow(rule::M4_VIA3_ENCLOSURE));
+        plates.push(plate);
+    }
+
+    // top plates on one met4 strap, B plates side by side, A plates on a bar below
+    let middle = SIDE / 2;
+    cell.add_pin("TOP", tech::M4, Rect::new(0, middle - WIRE / 2, plates[3].x1, middle + WIRE / 2)).unwrap();
+    cell.add_pin("B", tech::M3, Rect::new(plates[1].x0, middle - WIRE / 2, plates[2].x1, middle + WIRE / 2)).unwrap();
+    let bar = Rect::new(plates[0].x0, -3 * WIRE, plates[3].x1, -2 * WIRE);
+    cell.add_pin("A", tech::M3, bar).unwrap();
+    for plate in [plates[0], plates[3]] {
+        cell.add(tech::MET3, Rect::new(plate.x0, bar.y0, plate.x0 + WIRE, plate.y0 + WIRE));
+    }
+    cell
+}
+
+#[test]
+fn a_symmetric_array_passes() {
+    let array = MimArray {
+        name: "tracks".to_string(),
+        unit_width: 3000,
+        unit_length: 3000,
+        rows: 2,
+        cols: 4,
+        groups: vec![Group::new("p", 4, "UP", "P"), Group::new("n", 4, "DOWN", "N")],
+        pinned: Vec::new(),
+        routing: TopRouting::Tracks { up: "UP".to_string(), down: "DOWN".to_string() },
+        ground: "VSS".to_string(),
+        ports: ["UP", "DOWN", "P", "N", "VSS"].iter().map(|port| port.to_string()).collect(),
+    };
+    let scratch = Scratch::new("symmetric");
+    let run = check(&[&scratch.write("tracks.gds", &array.cell().unwrap())]);
+    assert_passes(&run);
+    let mut pairs: Vec<(String, String)> = run.groups().iter().map(|(_, top, bottom, _)| (top.clone(), bottom.clone())).collect();
+    pairs.sort();
+    let expected = [("DOWN", "N"), ("UP", "P"), ("VSS", "VSS")];
+    assert_eq!(pairs, expected.map(|(top, bottom)| (top.to_string(), bottom.to_string())), "{}", run.stdout);
+    assert!(run.groups().iter().all(|group| group.3 == 0.0), "{}", run.stdout);
+}
+
+#[test]
+fn a_group_past_the_tolerance_fails() {
+    let scratch = Scratch::new("past");
+    let run = check(&[&scratch.write("row.gds", &row("row", 50))]);
+    assert_eq!(run.status, Some(1), "{}{}", run.stdout, run.stderr);
+    assert!(run.last_line().starts_with("centroid: FAIL, row top TOP bottom B in "), "{}", run.stdout);
+    assert!(run.last_line().contains(" lies 25.0 nm "), "{}", run.stdout);
+    let mut groups = run.groups();
+    groups.sort_by(|a, b| a.2.cmp(&b.2));
+    assert_eq!((groups[0].2.as_str(), groups[0].3), ("A", 0.0), "{}", run.stdout);
+    assert_eq!((groups[1].2.as_str(), groups[1].3), ("B", 25.0), "{}", run.stdout);
+}
+
+#[test]
+fn a_group_inside_the_tolerance_passes() {
+    let scratch = Scratch::new("inside");
+    let run = check(&[&scratch.write("row.gds", &row("row", 30))]);
+    assert_passes(&run);
+    assert!(run.worst().starts_with("worst: row top TOP bottom B in "), "{}", run.stdout);
+    assert!(run.worst().ends_with("offset 15.0 nm"), "{}", run.stdout);
+}
+
+#[test]
+fn the_worst_group_does_not_depend_on_the_order() {
+    let scratch = Scratch::new("order");
+    let near = scratch.write("near.gds", &row("near", 10));
+    let far = scratch.write("far.gds", &row("far", 30));
+    let worst = check(&[&near, &far]).worst().to_string();
+    assert!(worst.starts_with("worst: far top TOP bottom B in "), "{worst}");
+    assert_eq!(check(&[&far, &near]).worst(), worst);
+
+    // a tie goes to the first cell by name
+    let beta = scratch.write("one.gds", &row("beta", 30));
+    let alpha = scratch.write("two.gds", &row("alpha", 30));
+    let worst = check(&[&beta, &alpha]).worst().to_string();
+    assert!(worst.starts_with("worst: alpha top TOP bottom B in "), "{worst}");
+    assert_eq!(check(&[&alpha, &beta]).worst(), worst);
+}
+
+#[test]
+fn a_cell_placed_twice_is_checked_once() {
+    let scratch = Scratch::new("placed");
+    let near = Rc::new(row("near", 10));
+    let far = Rc::new(row("far", 30));
+    let mut parent = Cell::new("parent");
+    let nets = [("TOP", "TOP"), ("A", "A"), ("B", "B")];
+    for (index, child) in [&near, &near, &far].into_iter().enumerate() {
+        let at = Point::new(0, index as Nm * 4 * PITCH);
+        parent.add_instance(&format!("X{index}"), child.clone(), Placement::at(at), &nets).unwrap();
+    }
+    let run = check(&[&scratch.write("parent.gds", &parent)]);
+    assert_passes(&run);
+    let cells: Vec<String> = run.groups().into_iter().map(|group| group.0).collect();
+    assert_eq!(cells, ["far", "far", "near", "near"], "{}", run.stdout);
+}
+
+#[test]
+fn a_missing_file_fails() {
+    let scratch = Scratch::new("missing");
+    let present = scratch.write("row.gds", &row("row", 0));
+    let missing = scratch.0.join("absent.gds");
+    assert_refused(&check(&[&present, &missing]), "absent.gds does not exist");
+}
+
+#[test]
+fn a_file_without_mim_units_fails() {
+    let scratch = Scratch::new("empty");
+    let mut cell = Cell::new("wire");
+    cell.add(tech::MET3, Rect::new(0, 0, 5000, 500));
+    let run = check(&[&scratch.write("wire.gds", &cell)]);
+    assert_refused(&run, "wire.gds holds no sky130_fd_pr__cap_mim_m3_1 unit");
+}
+
+#[test]
+fn a_garbled_file_fails() {
+    let scratch = Scratch::new("garbled");
+
+    // random bytes, the same on every run
+    let mut state: u32 = 0x2545_f491;
+    let bytes: Vec<u8> = (0..4096)
+        .map(|_| {
+            state ^= state << 13;
+            state ^= state >> 17;
+            state ^= state << 5;
+            state as u8
+        })
+        .collect();
+    let garbled = scratch.0.join("garbled.gds");
+    fs::write(&garbled, &bytes).unwrap();
+    assert_refused(&check(&[&garbled]), "garbled.gds is not a GDS file");
+
+    // behind a GDS header, the bytes reach KLayout's reader
+    let headed = scratch.0.join("headed.gds");
+    fs::write(&headed, [&[0, 6, 0, 2][..], &bytes].concat()).unwrap();
+    assert_refused(&check(&[&headed]), "cannot read");
+}

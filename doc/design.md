@@ -96,12 +96,12 @@ The unit is a 3 µm × 3 µm sky130_fd_pr__cap_mim_m3_1. With the kit's area cap
 | Integrator input, each | 8 | 158.8 fF | integrating-capacitor array |
 | C_X, each side | 37 | 734.3 fF | kcap_ref |
 | K half-bank, node A | 110 (C_B 4, m0 20, trim 15, m_d 71) | | kcap_half, four of them |
-| CMFB sensing, each | 2 | 39.7 fF | beside its OTA |
-| CMFB refresh, each | 1 | 19.8 fF | beside its OTA |
+| CMFB sensing, each | 2 | 39.7 fF | integrating-capacitor array |
+| CMFB refresh, each | 2 | 39.7 fF | integrating-capacitor array |
 
-C_I and the input capacitors are 8 units each, for integrator coefficients of 1. The first integrator has two inputs and the second one, so the integrating-capacitor array holds 80 units for both integrators and both sides, in one common-centroid pattern inside a dummy ring.
+C_I and the input capacitors are 8 units each, for integrator coefficients of 1. The first integrator has two inputs and the second one, which makes 80 units for both integrators and both sides. The sensing and refresh capacitors of both OTAs' switched-capacitor CMFB add 16 units. All 96 lie in one common-centroid array inside a dummy ring, the cell intcap ("Integrating-capacitor array").
 
-The CMFB's sensing and refresh capacitors need no common centroid. Their ratio sets only the speed of the common-mode refresh, not a signal coefficient or the common-mode level. This matters because the pattern generator places at most three odd groups in one array, so these capacitors stay out of the integrating-capacitor array and are placed as plain units beside each OTA.
+The ratio of refresh to sensing capacitance sets only the speed of the common-mode refresh, not a signal coefficient or the common-mode level. A refresh capacitor of one unit would be a group of one unit, which only the centre site holds on the array's centre, and the array has four of them. The refresh capacitors therefore have 2 units like the sensing capacitors, so that every group of the array can be held to its centre. Each refresh then takes half of the common-mode error instead of a third.
 
 ## OTA and bias
 
@@ -132,16 +132,15 @@ Rows 3 and 6, current and area, are budgeted part by part.
 | Area | Estimate |
 |---|---|
 | K bank's capacitor arrays (kcap, drawn) | 25,876 µm² |
-| Integrating-capacitor array | 3,500 µm² |
+| Integrating-capacitor array (intcap, drawn, CMFB capacitors included) | 5,577 µm² |
 | OTAs | 3,000 µm² |
 | Switches and logic | 2,000 µm² |
 | Bias | 800 µm² |
-| CMFB capacitors | 500 µm² |
 | Routing | 5,000 µm² |
-| Total | 40,676 µm² |
+| Total | 42,253 µm² |
 | Limit, row 6, bounding box of the back stage | 50,000 µm² |
 
-The K bank's figure is signoff's area of the drawn kcap ("K bank capacitor arrays", section Cells). It is larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings.
+The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kcap and intcap ("K bank capacitor arrays", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings.
 
 ## Benches
 
@@ -150,6 +149,7 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 | Bench | Kind | Cell | Figures | State |
 |---|---|---|---|---|
 | kwindow | command, ideal switches in the bench | kcap | k_code0, k_code15, step_max, step_min, c_unit_ff, and p of each half-bank | built, binding rows of the project |
+| intcap | command, AC charge ratios of the extracted array | intcap | coefficient1_min, coefficient1_max, coefficient2_min, coefficient2_max | built, stretch rows of the project |
 | trim | command, calibrator and loop model | the K bank with its switches, then the K bank inside the back stage | k_error, k_code0, k_code15, step_max, step_min, k_check_dk, notch_dk | planned |
 | kpath | deck, the back stage clocked for several cycles with unequal inputs | backstage | signed K charge per cycle against the loop model | planned |
 | ota | deck, AC and DC with a sub-hertz differential servo | ota | dc_gain_db, pm_deg, psrr_db, offset_mv | planned |
@@ -165,7 +165,7 @@ The ota bench closes a differential servo with its pole below 1 Hz, because the 
 
 ## Faults
 
-Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. The first is built. The others come with the parts that they test.
+Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed and centroid_broken are built. The others come with the parts that they test.
 
 | Fault | Planted as | Must fail |
 |---|---|---|
@@ -178,6 +178,6 @@ Each fault entry is planted in a copy of the project and must turn a passing row
 | CMFB refresh phase | the CMFB's refresh switches wired to the wrong phase | the stage bench's start-up run |
 | ota_pair_shrunk | the OTA's input pair shrunk to a size shown to fail | dc_gain, and settle1 where it fails too |
 | guard_ring_deleted | the guard ring of one device group removed | the guard-ring check |
-| centroid_broken | the pattern of the integrating-capacitor array broken | the centroid check |
+| centroid_broken | one C_I unit of the integrating-capacitor array swapped with the input unit beside it | the centroid check |
 
 A fault that only moves K within the trim range can pass every row, because the trim absorbs it. "Design review table", section Survivors of the fault draw, records one such fault of the capacitor arrays.
