@@ -1,9 +1,8 @@
 use std::collections::{BTreeMap, HashMap};
-use std::fmt;
-use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
-use crate::kwindow::{greatest, least, plain};
+use crate::bench::{existing, greatest, least, plain, write};
+pub use crate::bench::{Error, Result};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
 
@@ -83,46 +82,6 @@ pub const COEFFICIENTS: [Coefficient; 6] = [
     coefficient("a2p", "cu2p", "ci2p", 2),
     coefficient("a2n", "cu2n", "ci2n", 2),
 ];
-
-#[derive(Clone, Debug, PartialEq)]
-pub enum Error {
-    File { path: PathBuf, reason: String },
-    Netlist { path: PathBuf, error: netlist::Error },
-    Ngspice(ngspice::Error),
-    Ports(String),
-    Plates(String),
-    Figure(String),
-    Usage(String),
-}
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        match self {
-            Error::File { path, reason } => write!(f, "{}: {reason}", path.display()),
-            Error::Netlist { path, error } => write!(f, "{}: {error}", path.display()),
-            Error::Ngspice(error) => write!(f, "{error}"),
-            Error::Ports(problem) | Error::Plates(problem) | Error::Figure(problem) | Error::Usage(problem) => {
-                f.write_str(problem)
-            }
-        }
-    }
-}
-
-impl std::error::Error for Error {}
-
-impl From<ngspice::Error> for Error {
-    fn from(error: ngspice::Error) -> Self {
-        Error::Ngspice(error)
-    }
-}
-
-impl From<crate::kwindow::Error> for Error {
-    fn from(error: crate::kwindow::Error) -> Self {
-        Error::Figure(error.to_string())
-    }
-}
-
-pub type Result<T> = std::result::Result<T, Error>;
 
 fn group_named(name: &str) -> &'static Group {
     GROUPS.iter().find(|group| group.name == name).expect("every coefficient names groups of the table")
@@ -228,7 +187,7 @@ fn port_of(node: &str) -> String {
 }
 
 fn bad_plates<T>(problem: String) -> Result<T> {
-    Err(Error::Plates(problem))
+    Err(Error::Cell(problem))
 }
 
 /// The MiM units of the netlist gathered by their pair of nets, the groups
@@ -391,19 +350,9 @@ pub fn report(figures: &Figures) -> Vec<(String, f64)> {
     lines
 }
 
-fn existing(path: &Path) -> Result<PathBuf> {
-    fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
-}
-
 /// Reads the subcircuit of the bench's cell from a netlist file.
 pub fn read_cell(netlist: &Path) -> Result<Subcircuit> {
-    let text =
-        fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
-    netlist::read_netlist(&text, CELL).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
-}
-
-fn write(path: PathBuf, text: String) -> Result<()> {
-    fs::write(&path, text).map_err(|error| Error::File { path, reason: error.to_string() })
+    crate::bench::read_cell(netlist, CELL)
 }
 
 /// The whole bench: read the netlist and its plates, write the deck in the

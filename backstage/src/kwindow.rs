@@ -1,8 +1,8 @@
 use std::collections::HashMap;
-use std::fmt;
-use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
+use crate::bench::{existing, fail, greatest, least, plain, write};
+pub use crate::bench::{Error, Result};
 use crate::kcap::{HALF_BANK, HALVES, UNIT};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
@@ -63,67 +63,6 @@ const _: () = {
     assert!(STEP_UP_NS + RAMP_NS < STEP_AFTER_NS && STEP_AFTER_NS < STEP_DOWN_NS);
     assert!(STEP_DOWN_NS + RAMP_NS < PH2_OPEN_NS);
 };
-
-#[derive(Clone, Debug, PartialEq)]
-pub enum Error {
-    File { path: PathBuf, reason: String },
-    Netlist { path: PathBuf, error: netlist::Error },
-    Ngspice(ngspice::Error),
-    Ports { given: Vec<String>, wanted: Vec<String> },
-    Figure(String),
-    Usage(String),
-}
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        match self {
-            Error::File { path, reason } => write!(f, "{}: {reason}", path.display()),
-            Error::Netlist { path, error } => write!(f, "{}: {error}", path.display()),
-            Error::Ngspice(error) => write!(f, "{error}"),
-            Error::Ports { given, wanted } => {
-                write!(f, "the ports of {CELL} are {}, and the bench needs {}", given.join(" "), wanted.join(" "))
-            }
-            Error::Figure(problem) | Error::Usage(problem) => f.write_str(problem),
-        }
-    }
-}
-
-impl std::error::Error for Error {}
-
-impl From<ngspice::Error> for Error {
-    fn from(error: ngspice::Error) -> Self {
-        Error::Ngspice(error)
-    }
-}
-
-pub type Result<T> = std::result::Result<T, Error>;
-
-fn fail<T>(problem: String) -> Result<T> {
-    Err(Error::Figure(problem))
-}
-
-/// The greatest of some values; none, or a NaN among them, is an error.
-pub fn greatest(values: impl IntoIterator<Item = f64>) -> Result<f64> {
-    pick(values, "greatest", |value, best| value > best)
-}
-
-/// The least of some values; none, or a NaN among them, is an error.
-pub fn least(values: impl IntoIterator<Item = f64>) -> Result<f64> {
-    pick(values, "least", |value, best| value < best)
-}
-
-fn pick(values: impl IntoIterator<Item = f64>, what: &str, better: impl Fn(f64, f64) -> bool) -> Result<f64> {
-    let mut best: Option<f64> = None;
-    for value in values {
-        if value.is_nan() {
-            return fail(format!("a NaN among the values of which the {what} is taken"));
-        }
-        if best.is_none_or(|best| better(value, best)) {
-            best = Some(value);
-        }
-    }
-    best.ok_or_else(|| Error::Figure(format!("no values to take the {what} of")))
-}
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Window {
@@ -291,7 +230,11 @@ pub fn deck(header: &Path, netlist: &Path, ports: &[String]) -> Result<String> {
     let missing = wanted.iter().any(|port| !given.contains(&net(port)));
     let unknown = ports.iter().any(|port| !wanted.iter().any(|want| port.eq_ignore_ascii_case(want)));
     if missing || unknown || given.len() != wanted.len() {
-        return Err(Error::Ports { given: ports.to_vec(), wanted });
+        return Err(Error::Ports(format!(
+            "the ports of {CELL} are {}, and the bench needs {}",
+            ports.join(" "),
+            wanted.join(" ")
+        )));
     }
 
     let plan = schedule();
@@ -475,12 +418,6 @@ pub fn report(figures: &Figures) -> Vec<(String, f64)> {
     lines
 }
 
-/// A number in plain notation with seven significant digits.
-pub fn plain(value: f64) -> String {
-    let magnitude = if value == 0.0 { 0 } else { value.abs().log10().floor() as i32 };
-    format!("{value:.0$}", (6 - magnitude).max(0) as usize)
-}
-
 /// The simulated and the netlist's node-A parasitic must agree.
 pub fn agreement(figures: &Figures) -> Result<()> {
     let apart: Vec<String> = figures
@@ -496,15 +433,9 @@ pub fn agreement(figures: &Figures) -> Result<()> {
     }
 }
 
-fn existing(path: &Path) -> Result<PathBuf> {
-    fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
-}
-
 /// Reads the subcircuit of the bench's cell from a netlist file.
 pub fn read_cell(netlist: &Path) -> Result<Subcircuit> {
-    let text =
-        fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
-    netlist::read_netlist(&text, CELL).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
+    crate::bench::read_cell(netlist, CELL)
 }
 
 /// The whole bench: read the netlist, write the deck in the folder, run it
@@ -527,32 +458,13 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
             table.push_str(&format!("{},{code},{}\n", half.name, plain(*k)));
         }
     }
-    let path = folder.join("kwindow.csv");
-    fs::write(&path, table).map_err(|error| Error::File { path, reason: error.to_string() })?;
+    write(folder.join("kwindow.csv"), table)?;
     Ok(figures)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn greatest_and_least_in_both_orders() {
-        assert_eq!(greatest([1.0, 3.0]).unwrap(), 3.0);
-        assert_eq!(greatest([3.0, 1.0]).unwrap(), 3.0);
-        assert_eq!(least([1.0, 3.0]).unwrap(), 1.0);
-        assert_eq!(least([3.0, 1.0]).unwrap(), 1.0);
-        assert_eq!(greatest([-2.0, -5.0]).unwrap(), -2.0);
-        assert_eq!(least([-2.0, -5.0]).unwrap(), -5.0);
-    }
-
-    #[test]
-    fn empty_or_nan_values_are_errors() {
-        assert!(greatest([]).is_err());
-        assert!(least([]).is_err());
-        assert!(greatest([1.0, f64::NAN]).is_err());
-        assert!(least([f64::NAN, 1.0]).is_err());
-    }
 
     #[test]
     fn window_picks_worst_half_in_both_orders() {

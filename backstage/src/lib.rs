@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod coefficients;
 pub mod intcap;
 pub mod kcap;

@@ -1,19 +1,12 @@
-use std::env;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::ExitCode;
 
-use backstage::coefficients::{self, Error};
-use backstage::kwindow::plain;
+use backstage::bench::{self, plain, Result};
+use backstage::coefficients;
 use backstage::netlist;
 
-fn variable(name: &str) -> Result<PathBuf, Error> {
-    env::var_os(name).map(PathBuf::from).ok_or_else(|| Error::Usage(format!("{name} is not set; signoff runs this bench")))
-}
-
-fn bench() -> Result<(), Error> {
-    let header = variable("SIGNOFF_HEADER")?;
-    let netlist = variable("SIGNOFF_NETLIST")?;
-    let folder = variable("SIGNOFF_DIR")?;
+fn run() -> Result<()> {
+    let (header, netlist, folder) = bench::signoff_inputs()?;
     let figures = coefficients::run(&header, &netlist, &folder)?;
     for (name, value) in coefficients::report(&figures) {
         println!("{name} = {}", plain(value));
@@ -23,7 +16,7 @@ fn bench() -> Result<(), Error> {
 
 /// Prints the extracted coupling of each driven bottom net to every other
 /// net, for the hand check of the coefficients.
-fn couplings(path: &Path) -> Result<(), Error> {
+fn couplings(path: &Path) -> Result<()> {
     let cell = coefficients::read_cell(path)?;
     for group in coefficients::measured() {
         for (other, farads) in netlist::couplings(&cell, group.bottom) {
@@ -33,20 +26,6 @@ fn couplings(path: &Path) -> Result<(), Error> {
     Ok(())
 }
 
-const USAGE: &str = "usage: intcap (under signoff run), or intcap --couplings NETLIST";
-
 fn main() -> ExitCode {
-    let arguments: Vec<String> = env::args().skip(1).collect();
-    let result = match arguments.as_slice() {
-        [] => bench(),
-        [flag, path] if flag == "--couplings" => couplings(Path::new(path)),
-        _ => Err(Error::Usage(format!("unknown arguments {}\n{USAGE}", arguments.join(" ")))),
-    };
-    match result {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(error) => {
-            eprintln!("intcap: {error}");
-            ExitCode::FAILURE
-        }
-    }
+    bench::main("intcap", run, couplings)
 }

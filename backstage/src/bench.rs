@@ -1,0 +1,146 @@
+use std::env;
+use std::fmt;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use crate::netlist::{self, Subcircuit};
+use crate::ngspice;
+
+/// What stops a bench of the project, which signoff runs as a command.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Error {
+    File { path: PathBuf, reason: String },
+    Netlist { path: PathBuf, error: netlist::Error },
+    Ngspice(ngspice::Error),
+    Ports(String),
+    Cell(String),
+    Figure(String),
+    Usage(String),
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Error::File { path, reason } => write!(f, "{}: {reason}", path.display()),
+            Error::Netlist { path, error } => write!(f, "{}: {error}", path.display()),
+            Error::Ngspice(error) => write!(f, "{error}"),
+            Error::Ports(problem) | Error::Cell(problem) | Error::Figure(problem) | Error::Usage(problem) => f.write_str(problem),
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<ngspice::Error> for Error {
+    fn from(error: ngspice::Error) -> Self {
+        Error::Ngspice(error)
+    }
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+pub fn fail<T>(problem: String) -> Result<T> {
+    Err(Error::Figure(problem))
+}
+
+/// The greatest of some values; none, or a NaN among them, is an error.
+pub fn greatest(values: impl IntoIterator<Item = f64>) -> Result<f64> {
+    pick(values, "greatest", |value, best| value > best)
+}
+
+/// The least of some values; none, or a NaN among them, is an error.
+pub fn least(values: impl IntoIterator<Item = f64>) -> Result<f64> {
+    pick(values, "least", |value, best| value < best)
+}
+
+fn pick(values: impl IntoIterator<Item = f64>, what: &str, better: impl Fn(f64, f64) -> bool) -> Result<f64> {
+    let mut best: Option<f64> = None;
+    for value in values {
+        if value.is_nan() {
+            return fail(format!("a NaN among the values of which the {what} is taken"));
+        }
+        if best.is_none_or(|best| better(value, best)) {
+            best = Some(value);
+        }
+    }
+    best.ok_or_else(|| Error::Figure(format!("no values to take the {what} of")))
+}
+
+/// A value with seven significant digits and no exponent, as signoff reads
+/// printed figures.
+pub fn plain(value: f64) -> String {
+    let magnitude = if value == 0.0 { 0 } else { value.abs().log10().floor() as i32 };
+    format!("{value:.0$}", (6 - magnitude).max(0) as usize)
+}
+
+pub fn existing(path: &Path) -> Result<PathBuf> {
+    fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
+}
+
+/// Reads one subcircuit from a netlist file.
+pub fn read_cell(netlist: &Path, cell: &str) -> Result<Subcircuit> {
+    let text =
+        fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
+    netlist::read_netlist(&text, cell).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
+}
+
+pub fn write(path: PathBuf, text: String) -> Result<()> {
+    fs::write(&path, text).map_err(|error| Error::File { path, reason: error.to_string() })
+}
+
+/// The header, netlist and work folder that signoff gives a command bench.
+pub fn signoff_inputs() -> Result<(PathBuf, PathBuf, PathBuf)> {
+    let variable = |name: &str| {
+        env::var_os(name).map(PathBuf::from).ok_or_else(|| Error::Usage(format!("{name} is not set; signoff runs this bench")))
+    };
+    Ok((variable("SIGNOFF_HEADER")?, variable("SIGNOFF_NETLIST")?, variable("SIGNOFF_DIR")?))
+}
+
+/// The main program of a bench: with no arguments it runs under signoff,
+/// and with `--couplings NETLIST` it lists the couplings of a netlist.
+pub fn main(name: &str, run: impl FnOnce() -> Result<()>, couplings: impl FnOnce(&Path) -> Result<()>) -> ExitCode {
+    let arguments: Vec<String> = env::args().skip(1).collect();
+    let result = match arguments.as_slice() {
+        [] => run(),
+        [flag, path] if flag == "--couplings" => couplings(Path::new(path)),
+        _ => Err(Error::Usage(format!(
+            "unknown arguments {}\nusage: {name} (under signoff run), or {name} --couplings NETLIST",
+            arguments.join(" ")
+        ))),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("{name}: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn greatest_and_least_in_both_orders() {
+        assert_eq!(greatest([1.0, 3.0, 2.0]).unwrap(), 3.0);
+        assert_eq!(greatest([3.0, 1.0, 2.0]).unwrap(), 3.0);
+        assert_eq!(least([1.0, 3.0, -2.0]).unwrap(), -2.0);
+        assert_eq!(least([-2.0, 3.0, 1.0]).unwrap(), -2.0);
+    }
+
+    #[test]
+    fn no_values_or_a_nan_is_an_error() {
+        assert!(greatest([]).is_err());
+        assert!(least([1.0, f64::NAN]).is_err());
+        assert!(greatest([f64::NAN, 1.0]).is_err());
+    }
+
+    #[test]
+    fn plain_keeps_seven_digits_without_an_exponent() {
+        assert_eq!(plain(0.019638103), "0.01963810");
+        assert_eq!(plain(167.21851), "167.2185");
+        assert_eq!(plain(0.0), "0.000000");
+    }
+}
