@@ -11,8 +11,8 @@ rated here on the same scale. Its fourth case does not hold and is described
 after the table, together with the one fault of a random fault draw that
 survived.
 
-Only the K bank's capacitor arrays are built so far, so most rows name the part
-that will carry the check. The rows, fault names and corners are those of the
+Only the K bank's capacitor arrays and the integrating-capacitor array are
+built so far, so most rows name the part that will carry the check. The rows, fault names and corners are those of the
 specification's limits.
 
 Findings and cases
@@ -115,7 +115,10 @@ Findings and cases
        Budgets and Faults).
      - Not built yet. The ota bench carries dc_gain, the stage bench carries
        settle1 and settle2, and the fault entry ota_pair_shrunk comes with the
-       OTA.
+       OTA. The integrating capacitors that load the OTAs are drawn in intcap,
+       and its coefficient bench (intcap) reads every integrator branch at
+       tt, ss and ff, 167.2 fF for C_I of the first integrator at tt
+       ("Integrating-capacitor array", section Coefficients).
    * - 7
      - Model loading, a stage transient of about 65 s per point, a trim bench
        with one deck per level and the RC extraction brought 43 points on 2
@@ -127,8 +130,9 @@ Findings and cases
        landing records the wall time of the run and its slowest bench
        ("Binrez design", section Benches).
      - The CI run of every landing, whose wall time and slowest bench go into
-       the project's run record. The stage and trim benches, which set most of
-       the time, are not built yet.
+       the project's run record ("Run times"). The stage and trim benches,
+       which set most of the time, are not built yet. intcap adds 140 MiM
+       devices to the extraction and about 1 s per corner of bench time.
    * - 8
      - The loop was fed the same extracted K that its notch was compared with.
        With MSB and LSB exchanged, the calibrator asks for code 7, the bank
@@ -186,7 +190,10 @@ Findings and cases
        switches to the wrong phase and must fail the start-up run ("Binrez
        design", sections Benches and Faults).
      - Not built yet. The stage bench carries the start-up run, and the fault
-       entry comes with the CMFB.
+       entry comes with the CMFB. The CMFB's sensing and refresh capacitors
+       are drawn in intcap, 2 units each, on the nets CM, RT and RB that the
+       CMFB's switches will join ("Integrating-capacitor array", section
+       Groups).
    * - S3
      - Every K figure comes from the K bank extracted alone, while the X4, I2
        and SUM wires between the bank, the integrators and the ports exist
@@ -202,6 +209,36 @@ Findings and cases
        that run. The summing-node wires stay shielded with VCM at the top
        level too ("Binrez design", sections K bank and Benches).
      - Not built yet. The trim bench on the extracted back stage carries it.
+
+Layout checks
+-------------
+
+Beside the review's cases, the specification's fault table asks for two layout
+checks on the built GDS. The centroid check is built and covers its fault. The
+guard-ring check comes with the MOS primitives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Fault of the specification
+     - Check
+     - Covered by
+   * - Centroid broken in the integrating-capacitor array
+     - check/centroid.py, run by ``make centroid`` in CI on kcap_half,
+       kcap_ref, kcap and intcap
+     - The fault entry centroid_broken swaps a C_I unit of intcap with the
+       input unit beside it and must fail the check, which it did at 560 nm
+       in the CI run at commit 9cd048d. The tests in
+       backstage/tests/centroid.rs: a_symmetric_array_passes,
+       a_group_past_the_tolerance_fails, a_group_inside_the_tolerance_passes,
+       the_worst_group_does_not_depend_on_the_order,
+       a_cell_placed_twice_is_checked_once, a_missing_file_fails,
+       a_file_without_mim_units_fails and a_garbled_file_fails
+       ("Integrating-capacitor array", section Centroid check).
+   * - Guard ring deleted
+     - the guard-ring check
+     - Not built yet. It comes with the MOS primitives and their fault entry.
 
 Survivors of the fault draw
 ---------------------------

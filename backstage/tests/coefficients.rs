@@ -66,8 +66,8 @@ fn branch_ff(figures: &Figures, name: &str) -> f64 {
     figures.branches.iter().find(|(found, _)| *found == name).map(|(_, farads)| farads * 1e15).unwrap()
 }
 
-/// The branches of the stand-in by hand: 8 units each, with the couplings
-/// that join a branch's own two nets.
+/// The branches of the stand-in from its capacitor values: 8 units each,
+/// with the couplings that join a branch's own two nets.
 fn hand_ff(name: &str) -> f64 {
     let coupling = match name {
         "ci1p" => 0.6,

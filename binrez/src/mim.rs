@@ -153,9 +153,9 @@ pub struct Site {
 }
 
 impl Site {
-    /// A via on the extension, `from_cap` beyond the cap. Along the edge it
-    /// starts `inset` from the left end, or from the right end when `far`
-    /// is set, and a left extension counts from the bottom and the top.
+    /// A via on the extension, `from_cap` beyond the cap. Along the cap's
+    /// edge it lies VIA_INSET from the left or lower end, or from the right
+    /// or upper end when `far` is set.
     fn extension_point(&self, from_cap: Nm, size: Nm, far: bool) -> Rect {
         let cap = self.cap;
         let along = |low: Nm, high: Nm| if far { high - unit::VIA_INSET - size } else { low + unit::VIA_INSET };

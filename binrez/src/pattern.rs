@@ -90,7 +90,7 @@ impl Pattern {
         text
     }
 
-    /// A pattern written out by hand, top row first, as the groups' names
+    /// A pattern given as text, top row first, as the groups' names
     /// separated by spaces and dots for a spare site. Nothing is checked but
     /// the names and the shape, so the pattern need not be common-centroid.
     pub fn from_rows(groups: &[&str], rows: &[&str]) -> Result<Pattern, Error> {

@@ -68,7 +68,70 @@ The tolerance is 20 nm, `TOLERANCE_NM` in the check, against a unit pitch of 448
 
 backstage/tests/centroid.rs draws small arrays with the library into a temporary folder and runs the check on them. A symmetric array passes. A group 25 nm off fails and one 15 nm off passes. Two arrays with unequal offsets, given in both orders, name the same worst group. A parent cell that places one array twice and another once has each array checked once. A missing file, a file without MiM units, random bytes and random bytes behind a GDS header each fail with their cause.
 
+In the CI run at commit 9cd048d every group of the five arrays lay within the tolerance. Every group of intcap and kcap_ref lies on the centre. kcap_half has two groups off it, its spares with the dummy ring by 10.2 nm and its m_d units by 8.5 nm, both along the columns. The half-bank's pattern places its odd set of spares as a triplet whose centroid is the centre when counted in rows and columns, two sites above the centre row and one below. The drawn rows are not evenly spaced, because the gaps beside the centre row are 0.6 µm wider for node A's exit, so the triplet lies 600 nm over the 59 dummy sites off the centre, and its mirror of m_d units 600 nm over 71 sites. The offset is within the tolerance, and a gradient of 1 % across the array would move those groups' mean by less than 3 parts in a million. A triplet with one site on the centre row, one above and one below would remove it, at the cost of a new extraction of the K window.
+
+| Array | Groups | Worst group | Offset |
+|---|---|---|---|
+| intcap | 19 | every group | 0.0 nm |
+| kcap_ref | 3 | every group | 0.0 nm |
+| kcap_half | 8 | spares and dummy ring, VSS on both plates | 10.2 nm |
+
+The check groups units by the names of their nets, so two separate nets with one label would count as one group, and a net with two labels carries both names. It counts every unit alike and does not weigh units of different sizes. A capm shape that is not a rectangle, two capm shapes that touch, and a unit with no met3 under its centre are refused with a message, not measured.
+
 The fault centroid_broken swaps the C_I unit at the left end of the row below the centre with the cu1p unit beside it, which moves both groups 560 nm off the centre. Its entry in the configuration rebuilds the cells and must make `make centroid` print `centroid: FAIL`.
+
+## Coefficients
+
+An integrator coefficient is the charge that an input capacitor delivers to the summing node over the charge that C_I takes for the same step of the output. In PH2 the right plate R of the inputs joins the summing node S while the output moves, so the output's coupling to R counts with C_I:
+
+    a1 = C(L1 -> R1) / (C(X4 -> S1) + C(X4 -> R1))
+    b1 = C(L2 -> R1) / (C(X4 -> S1) + C(X4 -> R1))
+    a2 = C(L3 -> R2) / (C(I2 -> S2) + C(I2 -> R2))
+
+for each half, where C(A -> B) is all the capacitance between nets A and B, the units and every extracted coupling. Each is 8 units over 8 units, for a coefficient of 1. A coupling from an input's left plate to S, such as C(L1 -> S1), takes charge into the summing node in both phases and adds only a first difference of the input, so it leaves the coefficient alone.
+
+The command bench `intcap` measures them on the extracted netlist of intcap at tt, ss and ff. It holds every port at 0 V through a source of its own and runs one ngspice process on one thread with KLU. A control block drives one bottom net at a time with 1 V of AC at 1 MHz and reads the current into every other port. The capacitance between the driven net and a held net is the real part of I / (j 2π f V), so a reversed connection reads negative. Because every other net is held, a reading holds the units between the two nets and the couplings between them, and nothing else. The bench fails on a missing or unreadable netlist, a missing or repeated port, a group without units, an ngspice error, a missing or unparsed reading and an integrating branch of zero or less.
+
+| Figure | Meaning |
+|---|---|
+| coefficient1_min, coefficient1_max | least and greatest of a1 and b1 over both halves |
+| coefficient2_min, coefficient2_max | least and greatest of a2 over both halves |
+| a1p, a1n, b1p, b1n, a2p, a2n | each coefficient |
+| c_ff_ci1p and the like | capacitance of each branch from its bottom net to its top net, in fF |
+| units_, area_um2_ and perimeter_um_ of each group and of the dummies | drawn units, area and perimeter of the netlist's MiM instances on each pair of nets |
+
+The run folder also holds intcap_capacitances.csv with every reading and intcap_plates.csv with the plates of every pair of nets. `target/release/intcap --couplings NETLIST` lists the extracted capacitors from each driven net to every other net.
+
+The rows intcap_coefficient1_low, intcap_coefficient1_high, intcap_coefficient2_low and intcap_coefficient2_high of the configuration are stretch rows of the project that hold every coefficient between 0.99 and 1.01. The window is wide because the back stage's unity STF does not depend on the coefficients. With U = X + 2 I1 + I2 and the integrators' gains a1 and a2, the stage gives Y = X + E / (1 + 2 a1 H + a1 a2 H²), H = z^-1 / (1 - z^-1), so a coefficient only scales the in-band NTF of the back stage. Its effect on the K path, which reads X4 and I2, is trimmed with K.
+
+### Results
+
+The table is from `bash .ci/run` at commit 9cd048d, whose `signoff run signoff/backstage.toml` printed the figures. Every group of the array has 72 µm² and 96 µm of drawn area and perimeter in 8 units, and every CMFB group 18 µm² and 24 µm in 2 units.
+
+| Corner | Unit | a1p | a1n | b1p | b1n | a2p | a2n |
+|---|---|---|---|---|---|---|---|
+| tt | 19.845 fF | 0.99629 | 0.99688 | 0.99677 | 0.99736 | 0.99786 | 0.99788 |
+| ss, cap high | 23.482 fF | 0.99683 | 0.99734 | 0.99725 | 0.99775 | 0.99818 | 0.99819 |
+| ff, cap low | 16.613 fF | 0.99561 | 0.99631 | 0.99618 | 0.99688 | 0.99747 | 0.99749 |
+| Limit, stretch rows | | 0.99 to 1.01 | | | | | |
+
+Every coefficient lies 0.2 % to 0.45 % below 1, furthest at cap low, where the fixed couplings weigh most against the smaller unit. C_I's side carries 0.89 fF of coupling from X4P to R1P that the input's side does not. It comes from the R1P lane, which runs 0.4 µm from the plate extensions of the C_I units at three sites of each row, and from the fringe between neighbouring units. Two drafts of the layout before commit 9cd048d, run with the same bench on a scratch configuration, gave a1p at tt of 0.99318 with the lanes over the plate extensions and the three groups in turn along each row, and 0.99497 with the lanes moved off the extensions.
+
+### Hand check
+
+Signoff loads the kit's combined continuous models, in which the unit is C = sw_cap_mim_ca wc lc with wc = w + sw_cap_mim_dw and lc = l + sw_cap_mim_dw, without a perimeter term. The corner files parameters_cap_nom.spice, parameters_cap_high.spice and parameters_cap_low.spice of libs.tech/combined/continuous give the values.
+
+| Corner | sw_cap_mim_ca | sw_cap_mim_dw | wc = lc | Unit |
+|---|---|---|---|---|
+| tt | 2.00 fF/µm² | 0.150 µm | 3.150 µm | 2.00 × 3.150² = 19.845 fF |
+| ss, cap high | 2.23 fF/µm² | 0.245 µm | 3.245 µm | 2.23 × 3.245² = 23.482 fF |
+| ff, cap low | 1.78 fF/µm² | 0.055 µm | 3.055 µm | 1.78 × 3.055² = 16.613 fF |
+
+At tt, 8 units are 158.76 fF. `intcap --couplings` on the extracted netlist of that run lists 8.727 fF of coupling between L1P and R1P, 8.459 fF between X4P and S1P and 0.893 fF between X4P and R1P. Then
+
+    a1p = (158.76 + 8.727) / (158.76 + 8.459 + 0.893) = 167.487 / 168.111 = 0.99629
+
+against the bench's 0.9962852. A factor of two in the units would give 0.99809 or 0.99296, and the output's coupling to R1P counted with the input instead of C_I 1.00694.
 
 ## Abstract
 
