@@ -857,13 +857,18 @@ impl Drawing<'_> {
             ring_left - unit::LANE_COLLECTOR_SETBACK - unit::COLLECTOR - k * unit::COLLECTOR_PITCH
         };
         let pitch = unit::LANE + unit::LANE_SPACE;
-        let mut wires: Vec<(crate::tech::Layer, Rect)> = Vec::new();
+        let mut wires: Vec<(tech::Layer, Rect)> = Vec::new();
         let mut lowest: BTreeMap<&str, Nm> = BTreeMap::new();
         for (gap, channel) in channels.iter().enumerate() {
             let (below, above) = (self.site(gap, 1), self.site(gap + 1, 1));
             let floor = if below.extension == Extension::Up { below.plate().y1 } else { below.pad.y1 } + rule::M4_SPACE;
             let ceiling =
                 if above.extension == Extension::Down { above.plate().y0 } else { above.pad.y0 } - rule::M4_SPACE - unit::LANE;
+            let lower_top = floor + channel.below.len() as Nm * pitch - unit::LANE_SPACE;
+            let upper_bottom = ceiling + unit::LANE - channel.above.len() as Nm * pitch + unit::LANE_SPACE;
+            if !channel.below.is_empty() && !channel.above.is_empty() && upper_bottom - lower_top < unit::LANE_SPACE {
+                return Err(Error::Layout(format!("the lanes of gap {gap} overlap")));
+            }
             let lanes: Vec<(usize, bool, &String, Nm)> = channel
                 .below
                 .iter()

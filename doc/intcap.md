@@ -48,7 +48,7 @@ Each pair of rows about the centre holds one part of the block as point images o
 
 The bottom plates reach met1 tracks under their row through a via2 and a met2 stub, and the tracks end on met2 collectors right of the array, as in the K bank's arrays ("K bank capacitor arrays", section Layout). The top plates run on met4 lanes in the row gaps, a routing of the library's MiM array called channels. Each unit sends its top plate on a met4 stub to the gap beside it, on the side of the centre for the summing and CM nodes and away from it for the others. The lanes leave on the left, where a via3 lands each lane on the met3 collector of its net, and the collectors rise to the pins.
 
-A stub may only cross a gap's nearer lanes beyond their ends, so a row that sends two nets into one gap holds them in separate blocks of columns, and the library refuses a pattern that does not. This is why the CMFB capacitors sit at the end of their rows. The plates' extensions, which hold the vias of the bottom plates, face away from the centre, so the summing-node lanes run clear of every bottom plate. The lanes keep the met4 space from the extensions, and the gaps are widened for up to five lanes.
+A stub may only cross a gap's nearer lanes beyond their ends, so a row that sends two nets into one gap holds them in separate blocks of columns, and the library refuses a pattern that does not. This is why the CMFB capacitors sit at the end of their rows. The plates' extensions, which hold the vias of the bottom plates, face away from the centre, so a row's summing-node lane lies on its side without extensions. Every lane keeps the met4 space from the extensions, and the gaps are widened for up to five lanes.
 
 The dummies of the ring keep their plate extensions, with the via3 that ties the top plate to the bottom plate, away from the lanes. Those of the top and bottom rows face outwards and those of the left column face left. The library refuses a spare site inside an array routed in channels, because its tie would cross a lane.
 
@@ -115,7 +115,7 @@ The table is from `bash .ci/run` at commit 9cd048d, whose `signoff run signoff/b
 | ff, cap low | 16.613 fF | 0.99561 | 0.99631 | 0.99618 | 0.99688 | 0.99747 | 0.99749 |
 | Limit, stretch rows | | 0.99 to 1.01 | | | | | |
 
-Every coefficient lies 0.2 % to 0.45 % below 1, furthest at cap low, where the fixed couplings weigh most against the smaller unit. C_I's side carries 0.89 fF of coupling from X4P to R1P that the input's side does not. It comes from the R1P lane, which runs 0.4 µm from the plate extensions of the C_I units at three sites of each row, and from the fringe between neighbouring units. Two drafts of the layout before commit 9cd048d, run with the same bench on a scratch configuration, gave a1p at tt of 0.99318 with the lanes over the plate extensions and the three groups in turn along each row, and 0.99497 with the lanes moved off the extensions.
+Every coefficient lies 0.18 % to 0.44 % below 1, furthest at cap low, where the fixed couplings weigh most against the smaller unit. The coupling from X4P to R1P, 0.89 fF, counts with C_I and has no counterpart on the input's side. It comes from the R1P lane, which runs 0.4 µm from the plate extensions of the C_I units at three sites of each row, and from the fringe between neighbouring units. Two drafts of the layout before commit 9cd048d, run with the same bench on a scratch configuration, gave a1p at tt of 0.99318 with the lanes over the plate extensions and the three groups in turn along each row, and 0.99497 with the lanes moved off the extensions.
 
 ### Hand check
 
