@@ -74,7 +74,7 @@ pub fn plain(value: f64) -> String {
     format!("{value:.0$}", (6 - magnitude).max(0) as usize)
 }
 
-pub fn existing(path: &Path) -> Result<PathBuf> {
+fn existing(path: &Path) -> Result<PathBuf> {
     fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
 }
 
@@ -83,6 +83,21 @@ pub fn read_cell(netlist: &Path, cell: &str) -> Result<Subcircuit> {
     let text =
         fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
     netlist::read_netlist(&text, cell).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
+}
+
+/// The header, netlist and work folder of a run, each as an absolute path,
+/// and the bench's cell read from the netlist.
+pub struct Inputs {
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub folder: PathBuf,
+    pub cell: Subcircuit,
+}
+
+pub fn open(header: &Path, netlist: &Path, folder: &Path, cell: &str) -> Result<Inputs> {
+    let netlist = existing(netlist)?;
+    let cell = read_cell(&netlist, cell)?;
+    Ok(Inputs { header: existing(header)?, netlist, folder: existing(folder)?, cell })
 }
 
 pub fn write(path: PathBuf, text: String) -> Result<()> {

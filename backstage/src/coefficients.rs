@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
-use crate::bench::{existing, greatest, least, plain, write};
+use crate::bench::{greatest, least, open, plain, write, Inputs};
 pub use crate::bench::{Error, Result};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
@@ -350,18 +350,10 @@ pub fn report(figures: &Figures) -> Vec<(String, f64)> {
     lines
 }
 
-/// Reads the subcircuit of the bench's cell from a netlist file.
-pub fn read_cell(netlist: &Path) -> Result<Subcircuit> {
-    crate::bench::read_cell(netlist, CELL)
-}
-
 /// The whole bench: read the netlist and its plates, write the deck in the
 /// folder, run it, work out the figures and keep the tables beside them.
 pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
-    let header = existing(header)?;
-    let netlist = existing(netlist)?;
-    let folder = existing(folder)?;
-    let cell = read_cell(&netlist)?;
+    let Inputs { header, netlist, folder, cell } = open(header, netlist, folder, CELL)?;
     check_ports(&cell.ports)?;
     let plates = plates(&cell)?;
 

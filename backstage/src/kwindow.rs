@@ -1,7 +1,7 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use crate::bench::{existing, fail, greatest, least, plain, write};
+use crate::bench::{fail, greatest, least, open, plain, write, Inputs};
 pub use crate::bench::{Error, Result};
 use crate::kcap::{HALF_BANK, HALVES, UNIT};
 use crate::netlist::{self, Subcircuit};
@@ -433,18 +433,10 @@ pub fn agreement(figures: &Figures) -> Result<()> {
     }
 }
 
-/// Reads the subcircuit of the bench's cell from a netlist file.
-pub fn read_cell(netlist: &Path) -> Result<Subcircuit> {
-    crate::bench::read_cell(netlist, CELL)
-}
-
 /// The whole bench: read the netlist, write the deck in the folder, run it
 /// and work out the figures.
 pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
-    let header = existing(header)?;
-    let netlist = existing(netlist)?;
-    let folder = existing(folder)?;
-    let cell = read_cell(&netlist)?;
+    let Inputs { header, netlist, folder, cell } = open(header, netlist, folder, CELL)?;
 
     let path = folder.join("kwindow.sp");
     ngspice::write(&path, &deck(&header, &netlist, &cell.ports)?)?;

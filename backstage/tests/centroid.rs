@@ -1,7 +1,10 @@
+mod common;
+
 use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
 use binrez::geom::{Nm, Placement, Point, Rect};
 use binrez::mim::{Group, MimArray, TopRouting};
 use binrez::tech::{self, rule};
+use common::Scratch;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -11,28 +14,11 @@ const SIDE: Nm = 2000;
 const PITCH: Nm = 4480;
 const WIRE: Nm = 500;
 
-/// A scratch folder, removed when the test ends.
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new(name: &str) -> Scratch {
-        let path = std::env::temp_dir().join(format!("centroid-test-{}-{name}", std::process::id()));
-        let _ = fs::remove_dir_all(&path);
-        fs::create_dir_all(&path).unwrap();
-        Scratch(path)
-    }
-
-    fn write(&self, file: &str, cell: &Cell) -> PathBuf {
-        let path = self.0.join(file);
-        fs::write(&path, binrez::gds::bytes(cell).unwrap()).unwrap();
-        path
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = fs::remove_dir_all(&self.0);
-    }
+/// Writes a cell's GDS into a scratch folder.
+fn write(scratch: &Scratch, file: &str, cell: &Cell) -> PathBuf {
+    let path = scratch.0.join(file);
+    fs::write(&path, binrez::gds::bytes(cell).unwrap()).unwrap();
+    path
 }
 
 struct Run {
@@ -126,7 +112,7 @@ fn a_symmetric_array_passes() {
         ports: ["UP", "DOWN", "P", "N", "VSS"].iter().map(|port| port.to_string()).collect(),
     };
     let scratch = Scratch::new("symmetric");
-    let run = check(&[&scratch.write("tracks.gds", &array.cell().unwrap())]);
+    let run = check(&[&write(&scratch, "tracks.gds", &array.cell().unwrap())]);
     assert_passes(&run);
     let mut pairs: Vec<(String, String)> = run.groups().iter().map(|(_, top, bottom, _)| (top.clone(), bottom.clone())).collect();
     pairs.sort();
@@ -138,7 +124,7 @@ fn a_symmetric_array_passes() {
 #[test]
 fn a_group_past_the_tolerance_fails() {
     let scratch = Scratch::new("past");
-    let run = check(&[&scratch.write("row.gds", &row("row", 50))]);
+    let run = check(&[&write(&scratch, "row.gds", &row("row", 50))]);
     assert_eq!(run.status, Some(1), "{}{}", run.stdout, run.stderr);
     assert!(run.last_line().starts_with("centroid: FAIL, row top TOP bottom B in "), "{}", run.stdout);
     assert!(run.last_line().contains(" lies 25.0 nm "), "{}", run.stdout);
@@ -151,7 +137,7 @@ fn a_group_past_the_tolerance_fails() {
 #[test]
 fn a_group_inside_the_tolerance_passes() {
     let scratch = Scratch::new("inside");
-    let run = check(&[&scratch.write("row.gds", &row("row", 30))]);
+    let run = check(&[&write(&scratch, "row.gds", &row("row", 30))]);
     assert_passes(&run);
     assert!(run.worst().starts_with("worst: row top TOP bottom B in "), "{}", run.stdout);
     assert!(run.worst().ends_with("offset 15.0 nm"), "{}", run.stdout);
@@ -160,15 +146,15 @@ fn a_group_inside_the_tolerance_passes() {
 #[test]
 fn the_worst_group_does_not_depend_on_the_order() {
     let scratch = Scratch::new("order");
-    let near = scratch.write("near.gds", &row("near", 10));
-    let far = scratch.write("far.gds", &row("far", 30));
+    let near = write(&scratch, "near.gds", &row("near", 10));
+    let far = write(&scratch, "far.gds", &row("far", 30));
     let worst = check(&[&near, &far]).worst().to_string();
     assert!(worst.starts_with("worst: far top TOP bottom B in "), "{worst}");
     assert_eq!(check(&[&far, &near]).worst(), worst);
 
     // a tie goes to the first cell by name
-    let beta = scratch.write("one.gds", &row("beta", 30));
-    let alpha = scratch.write("two.gds", &row("alpha", 30));
+    let beta = write(&scratch, "one.gds", &row("beta", 30));
+    let alpha = write(&scratch, "two.gds", &row("alpha", 30));
     let worst = check(&[&beta, &alpha]).worst().to_string();
     assert!(worst.starts_with("worst: alpha top TOP bottom B in "), "{worst}");
     assert_eq!(check(&[&alpha, &beta]).worst(), worst);
@@ -185,7 +171,7 @@ fn a_cell_placed_twice_is_checked_once() {
         let at = Point::new(0, index as Nm * 4 * PITCH);
         parent.add_instance(&format!("X{index}"), child.clone(), Placement::at(at), &nets).unwrap();
     }
-    let run = check(&[&scratch.write("parent.gds", &parent)]);
+    let run = check(&[&write(&scratch, "parent.gds", &parent)]);
     assert_passes(&run);
     let cells: Vec<String> = run.groups().into_iter().map(|group| group.0).collect();
     assert_eq!(cells, ["far", "far", "near", "near"], "{}", run.stdout);
@@ -194,7 +180,7 @@ fn a_cell_placed_twice_is_checked_once() {
 #[test]
 fn a_missing_file_fails() {
     let scratch = Scratch::new("missing");
-    let present = scratch.write("row.gds", &row("row", 0));
+    let present = write(&scratch, "row.gds", &row("row", 0));
     let missing = scratch.0.join("absent.gds");
     assert_refused(&check(&[&present, &missing]), "absent.gds does not exist");
 }
@@ -204,7 +190,7 @@ fn a_file_without_mim_units_fails() {
     let scratch = Scratch::new("empty");
     let mut cell = Cell::new("wire");
     cell.add(tech::MET3, Rect::new(0, 0, 5000, 500));
-    let run = check(&[&scratch.write("wire.gds", &cell)]);
+    let run = check(&[&write(&scratch, "wire.gds", &cell)]);
     assert_refused(&run, "wire.gds holds no sky130_fd_pr__cap_mim_m3_1 unit");
 }
 

@@ -324,7 +324,7 @@ fn command_prints_figures_and_fails_clearly() {
 
     // a measure that ngspice did not print, or printed as nan
     let log = fs::read_to_string(work.join("intcap.log")).unwrap();
-    let cell = coefficients::read_cell(&case("intcap.spice")).unwrap();
+    let cell = backstage::bench::read_cell(&case("intcap.spice"), CELL).unwrap();
     let plates = coefficients::plates(&cell).unwrap();
     let values = |log: String| -> HashMap<String, f64> { ngspice::printed(&log) };
     let missing: String = log.lines().filter(|line| !line.starts_with("c_l2n_r1n ")).map(|line| format!("{line}\n")).collect();

@@ -17,7 +17,7 @@ fn run() -> Result<()> {
 /// Prints the extracted coupling of each driven bottom net to every other
 /// net, for the hand check of the coefficients.
 fn couplings(path: &Path) -> Result<()> {
-    let cell = coefficients::read_cell(path)?;
+    let cell = bench::read_cell(path, coefficients::CELL)?;
     for group in coefficients::measured() {
         for (other, farads) in netlist::couplings(&cell, group.bottom) {
             println!("{} {other} {:.4}", group.bottom, farads * 1e15);

@@ -19,7 +19,7 @@ fn run() -> Result<()> {
 /// Prints the coupling of each node A and summing node of an extracted
 /// netlist to every other net, for the K bank's report.
 fn couplings(path: &Path) -> Result<()> {
-    let cell = kwindow::read_cell(path)?;
+    let cell = bench::read_cell(path, kwindow::CELL)?;
     let mut nets: Vec<String> = backstage::kcap::HALVES.iter().map(|(half, _)| format!("{half}_A")).collect();
     nets.extend(kwindow::SUMMING.map(String::from));
     for net in nets {
