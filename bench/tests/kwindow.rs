@@ -3,9 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use backstage::kcap::{kcap_ports, HALF_BANK, HALVES, REFERENCE};
-use backstage::kwindow::{self, CELL, CODES};
-use backstage::netlist::{self, coupling, read_netlist};
-use backstage::ngspice;
+use bench::kwindow::{self, CELL, CODES};
+use bench::netlist::{self, coupling, read_netlist};
+use bench::ngspice;
 
 const PARASITICS_FF: [(&str, f64); 4] = [("x4p", 10.5), ("x4n", 25.0), ("i2p", 5.0), ("i2n", 40.0)];
 const UNIT_FF: f64 = 19.845;

@@ -1,11 +1,11 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use crate::bench::{fail, greatest, least, open, plain, write, Inputs};
-pub use crate::bench::{Error, Result};
-use crate::kcap::{HALF_BANK, HALVES, UNIT};
+use crate::command::{fail, greatest, least, open, plain, write, Inputs};
+pub use crate::command::{Error, Result};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
+use backstage::kcap::{HALF_BANK, HALVES, UNIT};
 
 /// The cell that the bench clocks, as the extracted netlist names it.
 pub const CELL: &str = "kcap";
@@ -225,7 +225,7 @@ fn pulses(plan: &Schedule, drive: &Drive) -> Vec<(usize, f64)> {
 
 /// The ngspice deck of the bench, around the ports that the netlist gives.
 pub fn deck(header: &Path, netlist: &Path, ports: &[String]) -> Result<String> {
-    let wanted = crate::kcap::kcap_ports();
+    let wanted = backstage::kcap::kcap_ports();
     let given: Vec<String> = ports.iter().map(|port| net(port)).collect();
     let missing = wanted.iter().any(|port| !given.contains(&net(port)));
     let unknown = ports.iter().any(|port| !wanted.iter().any(|want| port.eq_ignore_ascii_case(want)));

@@ -1,12 +1,12 @@
 use std::path::Path;
 use std::process::ExitCode;
 
-use backstage::bench::{self, plain, Result};
-use backstage::kwindow;
-use backstage::netlist;
+use bench::command::{self, plain, Result};
+use bench::kwindow;
+use bench::netlist;
 
 fn run() -> Result<()> {
-    let (header, netlist, folder) = bench::signoff_inputs()?;
+    let (header, netlist, folder) = command::signoff_inputs()?;
     let figures = kwindow::run(&header, &netlist, &folder)?;
     for (name, value) in kwindow::report(&figures) {
         println!("{name} = {}", plain(value));
@@ -19,7 +19,7 @@ fn run() -> Result<()> {
 /// Prints the coupling of each node A and summing node of an extracted
 /// netlist to every other net, for the K bank's report.
 fn couplings(path: &Path) -> Result<()> {
-    let cell = bench::read_cell(path, kwindow::CELL)?;
+    let cell = command::read_cell(path, kwindow::CELL)?;
     let mut nets: Vec<String> = backstage::kcap::HALVES.iter().map(|(half, _)| format!("{half}_A")).collect();
     nets.extend(kwindow::SUMMING.map(String::from));
     for net in nets {
@@ -31,5 +31,5 @@ fn couplings(path: &Path) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    bench::main("kwindow", run, couplings)
+    command::main("kwindow", run, couplings)
 }

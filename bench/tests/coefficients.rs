@@ -3,10 +3,10 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use backstage::coefficients::{self, Figures, CELL, PORTS};
 use backstage::intcap::INTCAP;
-use backstage::netlist::read_netlist;
-use backstage::ngspice;
+use bench::coefficients::{self, Figures, CELL, PORTS};
+use bench::netlist::read_netlist;
+use bench::ngspice;
 
 /// The stand-in header's unit, 2 fF/um2 over 3.15 um by 3.15 um.
 const UNIT_FF: f64 = 19.845;
@@ -324,7 +324,7 @@ fn command_prints_figures_and_fails_clearly() {
 
     // a measure that ngspice did not print, or printed as nan
     let log = fs::read_to_string(work.join("intcap.log")).unwrap();
-    let cell = backstage::bench::read_cell(&case("intcap.spice"), CELL).unwrap();
+    let cell = bench::command::read_cell(&case("intcap.spice"), CELL).unwrap();
     let plates = coefficients::plates(&cell).unwrap();
     let values = |log: String| -> HashMap<String, f64> { ngspice::printed(&log) };
     let missing: String = log.lines().filter(|line| !line.starts_with("c_l2n_r1n ")).map(|line| format!("{line}\n")).collect();

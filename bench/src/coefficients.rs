@@ -1,8 +1,8 @@
 use std::collections::{BTreeMap, HashMap};
 use std::path::Path;
 
-use crate::bench::{greatest, least, open, plain, write, Inputs};
-pub use crate::bench::{Error, Result};
+use crate::command::{greatest, least, open, plain, write, Inputs};
+pub use crate::command::{Error, Result};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
 

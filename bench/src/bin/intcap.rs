@@ -1,12 +1,12 @@
 use std::path::Path;
 use std::process::ExitCode;
 
-use backstage::bench::{self, plain, Result};
-use backstage::coefficients;
-use backstage::netlist;
+use bench::coefficients;
+use bench::command::{self, plain, Result};
+use bench::netlist;
 
 fn run() -> Result<()> {
-    let (header, netlist, folder) = bench::signoff_inputs()?;
+    let (header, netlist, folder) = command::signoff_inputs()?;
     let figures = coefficients::run(&header, &netlist, &folder)?;
     for (name, value) in coefficients::report(&figures) {
         println!("{name} = {}", plain(value));
@@ -17,7 +17,7 @@ fn run() -> Result<()> {
 /// Prints the extracted coupling of each driven bottom net to every other
 /// net, for the hand check of the coefficients.
 fn couplings(path: &Path) -> Result<()> {
-    let cell = bench::read_cell(path, coefficients::CELL)?;
+    let cell = command::read_cell(path, coefficients::CELL)?;
     for group in coefficients::measured() {
         for (other, farads) in netlist::couplings(&cell, group.bottom) {
             println!("{} {other} {:.4}", group.bottom, farads * 1e15);
@@ -27,5 +27,5 @@ fn couplings(path: &Path) -> Result<()> {
 }
 
 fn main() -> ExitCode {
-    bench::main("intcap", run, couplings)
+    command::main("intcap", run, couplings)
 }

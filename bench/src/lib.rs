@@ -1,0 +1,5 @@
+pub mod coefficients;
+pub mod command;
+pub mod kwindow;
+pub mod netlist;
+pub mod ngspice;

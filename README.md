@@ -21,10 +21,13 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 
 ## Layout
 
+The three crates follow the flow of the work. `binrez` draws the primitives, `backstage` builds the block's cells from them, and `bench` measures the cells' extracted netlists under signoff.
+
 | Folder | Contents |
 |---|---|
 | binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MiM unit array `mim` and the `guard` ring. A new primitive goes in a module of its own here and implements `cell::Primitive`. |
-| backstage/ | The block's cells (`kcap`, `intcap`), the program `cells` that writes their views, the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the common parts of a command bench `bench` that the benches share, the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). A new cell of the block goes here and implements the same trait. |
+| backstage/ | The block's cells (`kcap`, `intcap`) and the program `cells` that writes their views. A new cell of the block goes here and implements the same trait. |
+| bench/ | The benches that signoff runs on the extracted cells, one binary each: the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). The crate also holds the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the parts that every command bench shares (`command`: the error type, file helpers, the pick of greatest and least, and the main program). A bench whose deck has no per-code structure is a plain ngspice deck under bench/decks/, which its binary fills with the extracted netlist and the corner. |
 | spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
 | check/ | Layout checks in KLayout Python that read the built GDS, such as the centroid check. |
