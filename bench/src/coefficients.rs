@@ -360,7 +360,7 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
     let path = folder.join("intcap.sp");
     ngspice::write(&path, &deck(&header, &netlist, &cell.ports)?)?;
     let output = ngspice::run(&path, &folder.join("intcap.log"))?;
-    let figures = figures(&ngspice::printed(&output), plates)?;
+    let figures = figures(&ngspice::printed(&output)?, plates)?;
 
     // plates and readings, for the record
     let mut table = String::from("group,top,bottom,units,area_um2,perimeter_um\n");

@@ -1,3 +1,4 @@
+use std::collections::HashSet;
 use std::env;
 use std::fmt;
 use std::fs;
@@ -44,12 +45,14 @@ pub fn fail<T>(problem: String) -> Result<T> {
     Err(Error::Figure(problem))
 }
 
-/// The greatest of some values; none, or a NaN among them, is an error.
+/// The greatest of some values; none, or a value that is not finite among
+/// them, is an error.
 pub fn greatest(values: impl IntoIterator<Item = f64>) -> Result<f64> {
     pick(values, "greatest", |value, best| value > best)
 }
 
-/// The least of some values; none, or a NaN among them, is an error.
+/// The least of some values; none, or a value that is not finite among them,
+/// is an error.
 pub fn least(values: impl IntoIterator<Item = f64>) -> Result<f64> {
     pick(values, "least", |value, best| value < best)
 }
@@ -57,8 +60,8 @@ pub fn least(values: impl IntoIterator<Item = f64>) -> Result<f64> {
 fn pick(values: impl IntoIterator<Item = f64>, what: &str, better: impl Fn(f64, f64) -> bool) -> Result<f64> {
     let mut best: Option<f64> = None;
     for value in values {
-        if value.is_nan() {
-            return fail(format!("a NaN among the values of which the {what} is taken"));
+        if !value.is_finite() {
+            return fail(format!("{value} among the values of which the {what} is taken"));
         }
         if best.is_none_or(|best| better(value, best)) {
             best = Some(value);
@@ -74,6 +77,24 @@ pub fn plain(value: f64) -> String {
     format!("{value:.0$}", (6 - magnitude).max(0) as usize)
 }
 
+/// Prints the figures as 'name = value' for signoff. Every figure must be
+/// finite and named once, and nothing is printed unless all of them are.
+pub fn print(figures: &[(String, f64)]) -> Result<()> {
+    let mut names = HashSet::new();
+    for (name, value) in figures {
+        if !value.is_finite() {
+            return fail(format!("the figure {name} is {value}"));
+        }
+        if !names.insert(name.as_str()) {
+            return fail(format!("the figure {name} is given twice"));
+        }
+    }
+    for (name, value) in figures {
+        println!("{name} = {}", plain(*value));
+    }
+    Ok(())
+}
+
 fn existing(path: &Path) -> Result<PathBuf> {
     fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
 }
@@ -83,6 +104,23 @@ pub fn read_cell(netlist: &Path, cell: &str) -> Result<Subcircuit> {
     let text =
         fs::read_to_string(netlist).map_err(|error| Error::File { path: netlist.to_path_buf(), reason: error.to_string() })?;
     netlist::read_netlist(&text, cell).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })
+}
+
+/// Lists the extracted capacitance in fF from each of the nets to every other
+/// net of a cell, for a hand check. Nothing is printed unless every net is in
+/// the cell with couplings of its own.
+pub fn print_couplings(netlist: &Path, cell: &str, nets: &[String]) -> Result<()> {
+    let subcircuit = read_cell(netlist, cell)?;
+    let mut lines = Vec::new();
+    for net in nets {
+        let found =
+            netlist::couplings(&subcircuit, net).map_err(|error| Error::Netlist { path: netlist.to_path_buf(), error })?;
+        lines.extend(found.into_iter().map(|(other, farads)| format!("{net} {other} {:.4}", farads * 1e15)));
+    }
+    for line in lines {
+        println!("{line}");
+    }
+    Ok(())
 }
 
 /// The header, netlist and work folder of a run, each as an absolute path,
@@ -146,10 +184,25 @@ mod tests {
     }
 
     #[test]
-    fn no_values_or_a_nan_is_an_error() {
+    fn no_values_or_one_that_is_not_finite_is_an_error() {
         assert!(greatest([]).is_err());
         assert!(least([1.0, f64::NAN]).is_err());
         assert!(greatest([f64::NAN, 1.0]).is_err());
+        for value in [f64::INFINITY, f64::NEG_INFINITY] {
+            assert!(greatest([1.0, value]).unwrap_err().to_string().contains("inf"));
+            assert!(least([value, 1.0]).unwrap_err().to_string().contains("inf"));
+        }
+    }
+
+    #[test]
+    fn figures_that_are_not_finite_or_named_twice_are_refused() {
+        let figure = |name: &str, value: f64| (name.to_string(), value);
+        assert!(print(&[figure("a1", 0.99), figure("b1", 1.0)]).is_ok());
+        for value in [f64::INFINITY, f64::NEG_INFINITY, f64::NAN] {
+            let error = print(&[figure("a1", 0.99), figure("coefficient1_max", value)]).unwrap_err();
+            assert!(error.to_string().contains("coefficient1_max"), "{error}");
+        }
+        assert!(print(&[figure("a1", 0.99), figure("a1", 0.98)]).unwrap_err().to_string().contains("twice"));
     }
 
     #[test]

@@ -393,7 +393,7 @@ pub fn figures(values: &HashMap<String, f64>, cell: &Subcircuit) -> Result<Figur
             k,
             p_units,
             p_ff: p_units * c_unit_ff,
-            p_netlist_ff: netlist::coupling(cell, &format!("{half}_A")) * 1e15,
+            p_netlist_ff: netlist::coupling(cell, &format!("{half}_A")).map_err(|error| Error::Cell(error.to_string()))? * 1e15,
         });
     }
     let curves: Vec<Vec<f64>> = halves.iter().map(|half| half.k.clone()).collect();
@@ -441,7 +441,7 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path) -> Result<Figures> {
     let path = folder.join("kwindow.sp");
     ngspice::write(&path, &deck(&header, &netlist, &cell.ports)?)?;
     let output = ngspice::run(&path, &folder.join("kwindow.log"))?;
-    let figures = figures(&ngspice::printed(&output), &cell)?;
+    let figures = figures(&ngspice::printed(&output)?, &cell)?;
 
     // K of every code, for the record
     let mut table = String::from("half,code,k\n");

@@ -7,6 +7,8 @@ pub enum Error {
     Statement { line: usize, problem: String, text: String },
     Unended { subcircuit: String },
     Undefined { subcircuit: String },
+    NoNet { subcircuit: String, net: String },
+    NoCapacitor { subcircuit: String, net: String },
 }
 
 impl fmt::Display for Error {
@@ -16,6 +18,10 @@ impl fmt::Display for Error {
             Error::Statement { line, problem, text } => write!(f, "line {line}: {problem}: '{text}'"),
             Error::Unended { subcircuit } => write!(f, "subcircuit {subcircuit} has no .ends"),
             Error::Undefined { subcircuit } => write!(f, "the netlist defines no subcircuit {subcircuit}"),
+            Error::NoNet { subcircuit, net } => write!(f, "{subcircuit} has no net {net}"),
+            Error::NoCapacitor { subcircuit, net } => {
+                write!(f, "{subcircuit} has no capacitor on the net {net}, so the netlist holds none of its couplings")
+            }
         }
     }
 }
@@ -309,32 +315,53 @@ pub fn net_of(node: &str) -> &str {
     node.split("__").next().unwrap_or(node)
 }
 
+impl Subcircuit {
+    /// Whether a port, an instance or a capacitor of the subcircuit is on the
+    /// net or one of its pieces.
+    pub fn has_net(&self, net: &str) -> bool {
+        let nodes = self.ports.iter().chain(self.instances.iter().flat_map(|instance| &instance.nodes));
+        nodes.chain(self.capacitors.iter().flat_map(|capacitor| &capacitor.nodes)).any(|node| on_net(node, net))
+    }
+
+    /// The capacitors with one node on the net and the other off it, each
+    /// with that other node. A net that the subcircuit lacks, or one without
+    /// such a capacitor, is an error, because a sum over none of them would
+    /// read as no coupling at all.
+    fn coupled(&self, net: &str) -> Result<Vec<(&str, f64)>> {
+        if !self.has_net(net) {
+            return Err(Error::NoNet { subcircuit: self.name.clone(), net: net.to_string() });
+        }
+        let mut found = Vec::new();
+        for capacitor in &self.capacitors {
+            let [first, second] = &capacitor.nodes;
+            match (on_net(first, net), on_net(second, net)) {
+                (true, false) => found.push((second.as_str(), capacitor.farads)),
+                (false, true) => found.push((first.as_str(), capacitor.farads)),
+                _ => {}
+            }
+        }
+        if found.is_empty() {
+            return Err(Error::NoCapacitor { subcircuit: self.name.clone(), net: net.to_string() });
+        }
+        Ok(found)
+    }
+}
+
 /// Capacitance in farads from any piece of the net to any node off it.
-pub fn coupling(subcircuit: &Subcircuit, net: &str) -> f64 {
-    subcircuit
-        .capacitors
-        .iter()
-        .filter(|capacitor| on_net(&capacitor.nodes[0], net) != on_net(&capacitor.nodes[1], net))
-        .map(|capacitor| capacitor.farads)
-        .sum()
+pub fn coupling(subcircuit: &Subcircuit, net: &str) -> Result<f64> {
+    Ok(subcircuit.coupled(net)?.iter().map(|(_, farads)| farads).sum())
 }
 
 /// The capacitance in farads from a net to each other net, with the pieces
-/// of every net gathered under its name.
-pub fn couplings(subcircuit: &Subcircuit, net: &str) -> Vec<(String, f64)> {
+/// of every net gathered under its name, largest first.
+pub fn couplings(subcircuit: &Subcircuit, net: &str) -> Result<Vec<(String, f64)>> {
     let mut totals: HashMap<String, f64> = HashMap::new();
-    for capacitor in &subcircuit.capacitors {
-        let [first, second] = &capacitor.nodes;
-        let other = match (on_net(first, net), on_net(second, net)) {
-            (true, false) => second,
-            (false, true) => first,
-            _ => continue,
-        };
-        *totals.entry(net_of(other).to_string()).or_insert(0.0) += capacitor.farads;
+    for (other, farads) in subcircuit.coupled(net)? {
+        *totals.entry(net_of(other).to_string()).or_insert(0.0) += farads;
     }
     let mut list: Vec<(String, f64)> = totals.into_iter().collect();
     list.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
-    list
+    Ok(list)
 }
 
 #[cfg(test)]
@@ -405,6 +432,30 @@ mod tests {
             let text = format!(".subckt top a b\n{bad}\n.ends\n");
             assert!(matches!(read_netlist(&text, "top"), Err(Error::Statement { line: 2, .. })), "{bad} was read");
         }
+    }
+
+    #[test]
+    fn couplings_of_a_net_by_its_pieces() {
+        let text = ".subckt top a b\nC1 a__1 b 1f\nC2 a b__2 2f\nC3 a a__1 5f\nC4 b 0 3f\n.ends\n";
+        let cell = read_netlist(text, "top").unwrap();
+        let found = couplings(&cell, "A").unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].0, "b");
+        assert!((found[0].1 - 3e-15).abs() < 1e-27, "{found:?}");
+        assert!((coupling(&cell, "b").unwrap() - 6e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn a_net_that_is_missing_or_has_no_capacitor_is_an_error() {
+        let text = ".subckt top a b c\nC1 a b 1f\nX1 c b inner\n.ends\n";
+        let cell = read_netlist(text, "top").unwrap();
+        let absent = Error::NoNet { subcircuit: "top".to_string(), net: "d".to_string() };
+        assert_eq!(couplings(&cell, "d"), Err(absent.clone()));
+        assert_eq!(coupling(&cell, "d"), Err(absent));
+        let bare = Error::NoCapacitor { subcircuit: "top".to_string(), net: "c".to_string() };
+        assert_eq!(couplings(&cell, "c"), Err(bare.clone()));
+        assert_eq!(coupling(&cell, "c"), Err(bare));
+        assert!(couplings(&cell, "a").is_ok());
     }
 
     #[test]

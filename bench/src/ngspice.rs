@@ -12,6 +12,8 @@ pub enum Error {
     Log { line: String, log: PathBuf },
     Missing { measure: String },
     NotFinite { measure: String, value: f64 },
+    Unreadable { measure: String, line: String },
+    Repeated { measure: String, lines: Vec<String> },
 }
 
 impl fmt::Display for Error {
@@ -23,6 +25,12 @@ impl fmt::Display for Error {
             Error::Log { line, log } => write!(f, "ngspice: {line}; see {}", log.display()),
             Error::Missing { measure } => write!(f, "ngspice printed no value for the measure {measure}"),
             Error::NotFinite { measure, value } => write!(f, "the measure {measure} is {value}"),
+            Error::Unreadable { measure, line } => {
+                write!(f, "the value of the measure {measure} could not be read from '{line}'")
+            }
+            Error::Repeated { measure, lines } => {
+                write!(f, "ngspice printed the measure {measure} {} times: '{}'", lines.len(), lines.join("', '"))
+            }
         }
     }
 }
@@ -105,19 +113,31 @@ pub fn run(deck: &Path, log: &Path) -> Result<String> {
 }
 
 /// The values that ngspice printed as 'name = value', by lower-case name.
-pub fn printed(output: &str) -> HashMap<String, f64> {
-    let mut values = HashMap::new();
+/// A name printed twice, or a value that is not a number, makes the whole
+/// output worthless, since either could stand in for the value a figure reads.
+pub fn printed(output: &str) -> Result<HashMap<String, f64>> {
+    let mut lines: HashMap<String, Vec<&str>> = HashMap::new();
     for line in output.lines() {
-        let Some((name, rest)) = line.split_once('=') else { continue };
+        let Some((name, _)) = line.split_once('=') else { continue };
         let name = name.trim();
         if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             continue;
         }
-        if let Some(Ok(value)) = rest.split_whitespace().next().map(str::parse::<f64>) {
-            values.insert(name.to_ascii_lowercase(), value);
-        }
+        lines.entry(name.to_ascii_lowercase()).or_default().push(line.trim());
     }
-    values
+
+    let mut values = HashMap::new();
+    for (measure, found) in lines {
+        let [line] = found.as_slice() else {
+            return Err(Error::Repeated { measure, lines: found.iter().map(|line| line.to_string()).collect() });
+        };
+        let (_, rest) = line.split_once('=').expect("every line kept holds '='");
+        let Some(Ok(value)) = rest.split_whitespace().next().map(str::parse::<f64>) else {
+            return Err(Error::Unreadable { measure, line: line.to_string() });
+        };
+        values.insert(measure, value);
+    }
+    Ok(values)
 }
 
 /// One printed value, which must be there and be finite.
@@ -129,6 +149,22 @@ pub fn value(values: &HashMap<String, f64>, name: &str) -> Result<f64> {
     }
 }
 
+/// Phrases of ngspice's messages, in lower case, that make a run's results
+/// worthless wherever they stand in a line. ngspice writes some of them with
+/// and some without a closing exclamation mark, and a stepping failure may be
+/// followed by a run that goes on, so each is matched on its own.
+const ERRORS: [&str; 9] = [
+    "fatal error",
+    "unknown subckt",
+    "circuit not parsed",
+    "stepping failed",
+    "simulation(s) aborted",
+    "simulation interrupted",
+    "timestep too small",
+    "no simulations run",
+    "instance line, ignored",
+];
+
 /// The lines of an ngspice log that make its results worthless.
 pub fn errors(output: &str) -> Vec<String> {
     output
@@ -137,9 +173,9 @@ pub fn errors(output: &str) -> Vec<String> {
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
             lower.starts_with("error")
-                || lower.contains("simulation(s) aborted")
-                || lower.contains("timestep too small")
                 || lower.ends_with("failed!")
+                || lower.ends_with("failed")
+                || ERRORS.iter().any(|phrase| lower.contains(phrase))
         })
         .map(str::to_string)
         .collect()
@@ -151,8 +187,9 @@ mod tests {
 
     #[test]
     fn printed_values_and_missing_ones() {
-        let output = "Doing analysis at TEMP = 27.000000\nq_a                 =  -6.0e-15 at=  1.0e-09\nbad                 =  nan\nx = 1 = 2\n";
-        let values = printed(output);
+        let output =
+            "Doing analysis at TEMP = 27.000000\nq_a                 =  -6.0e-15 at=  1.0e-09\nbad                 =  nan\n";
+        let values = printed(output).unwrap();
         assert_eq!(value(&values, "q_a").unwrap(), -6.0e-15);
         assert!(value(&values, "bad").unwrap_err().to_string().contains("bad"));
         assert!(value(&values, "absent").unwrap_err().to_string().contains("absent"));
@@ -160,10 +197,50 @@ mod tests {
     }
 
     #[test]
+    fn a_name_printed_twice_is_an_error() {
+        let output = "c_x4p_s1p = 1.6e-13\nc_x4p_r1p = 8.9e-16\nc_x4p_s1p = 1.0e-13\n";
+        let error = printed(output).unwrap_err();
+        assert!(matches!(&error, Error::Repeated { measure, lines } if measure == "c_x4p_s1p" && lines.len() == 2), "{error}");
+        assert!(error.to_string().contains("1.0e-13") && error.to_string().contains("1.6e-13"), "{error}");
+
+        // names differ in case only
+        assert!(matches!(printed("Q_A = 1\nq_a = 1\n"), Err(Error::Repeated { .. })));
+    }
+
+    #[test]
+    fn an_unreadable_value_names_its_line() {
+        for line in ["c_unit_ff = 19.8x45", "c_unit_ff =", "c_unit_ff = failed"] {
+            let error = printed(&format!("Circuit: x\n{line}\n")).unwrap_err();
+            assert!(matches!(&error, Error::Unreadable { measure, .. } if measure == "c_unit_ff"), "{line}: {error}");
+            let message = error.to_string();
+            assert!(message.contains("could not be read") && message.contains(line), "{message}");
+        }
+    }
+
+    #[test]
     fn error_lines_of_a_log() {
         let output = "Circuit: x\nError: no such vector v(b)\n .meas tran x find v(b) at=1n failed!\nWarning: fine\n";
         assert_eq!(errors(output).len(), 2);
-        assert!(errors("Circuit: x\nWarning: fine\n").is_empty());
+        assert!(errors("Circuit: x\nWarning: fine\nNo. of Data Rows : 1\n").is_empty());
+    }
+
+    #[test]
+    fn error_lines_without_an_exclamation_mark() {
+        let lines = [
+            "ERROR: fatal error in ngspice, exit(1)",
+            "Fatal error: out of memory",
+            "Error: unknown subckt: x1 a 0 nosuch",
+            "    Simulation interrupted due to error!",
+            "Circuit not parsed.",
+            "Warning: Dynamic gmin stepping failed",
+            "Warning: gmin stepping failed",
+            "Warning: source stepping failed",
+            "Warning: 'r1 a 0' is not a valid resistor instance line, ignored!",
+            "no simulations run!",
+        ];
+        for line in lines {
+            assert_eq!(errors(&format!("Circuit: x\n{line}\nDone\n")), [line.trim()], "{line}");
+        }
     }
 
     #[test]

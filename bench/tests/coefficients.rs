@@ -152,7 +152,7 @@ fn a_coefficient_just_past_and_just_inside_the_upper_limit() {
         // signoff judges the printed figure
         let done = command(&work, &netlist, &case("header.spice"));
         assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout))["coefficient2_max"];
+        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap()["coefficient2_max"];
         assert!((printed - target).abs() < 1e-6, "{name}: printed {printed}");
         assert_eq!(printed > limit, name == "past", "{name}: printed {printed}");
     }
@@ -169,7 +169,7 @@ fn a_coefficient_just_past_and_just_inside_the_lower_limit() {
         let netlist = stand_in(&work, adding(&format!("Climit X4P S1P {coupling_ff:.9}f")));
         let done = command(&work, &netlist, &case("header.spice"));
         assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
+        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap();
         assert!((printed["b1p"] - target).abs() < 1e-6, "{name}: b1p {}", printed["b1p"]);
         assert_eq!(printed["coefficient1_min"], printed["b1p"], "{name}");
         assert_eq!(printed["coefficient1_min"] < limit, name == "past", "{name}: printed {}", printed["coefficient1_min"]);
@@ -304,7 +304,7 @@ fn command_prints_figures_and_fails_clearly() {
     let work = folder("coefficients-command");
     let done = command(&work, &case("intcap.spice"), &case("header.spice"));
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-    let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
+    let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap();
     let mut names: Vec<String> =
         ["coefficient1_min", "coefficient1_max", "coefficient2_min", "coefficient2_max", "units_dummy", "units_other"]
             .map(String::from)
@@ -326,7 +326,7 @@ fn command_prints_figures_and_fails_clearly() {
     let log = fs::read_to_string(work.join("intcap.log")).unwrap();
     let cell = bench::command::read_cell(&case("intcap.spice"), CELL).unwrap();
     let plates = coefficients::plates(&cell).unwrap();
-    let values = |log: String| -> HashMap<String, f64> { ngspice::printed(&log) };
+    let values = |log: String| -> HashMap<String, f64> { ngspice::printed(&log).unwrap() };
     let missing: String = log.lines().filter(|line| !line.starts_with("c_l2n_r1n ")).map(|line| format!("{line}\n")).collect();
     let error = coefficients::figures(&values(missing), plates.clone()).unwrap_err();
     assert!(error.to_string().contains("c_l2n_r1n"), "{error}");

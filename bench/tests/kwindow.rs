@@ -77,7 +77,7 @@ fn reader_sums_every_piece_of_node_a() {
     assert_eq!(cell.ports, kcap_ports());
     let expected = [("X4P_A", 4.5), ("X4N_A", 21.5), ("I2P_A", 6.0), ("I2N_A", 4.5)];
     for (net, femtofarads) in expected {
-        let found = coupling(&cell, net) * 1e15;
+        let found = coupling(&cell, net).unwrap() * 1e15;
         assert!((found - femtofarads).abs() < 1e-9, "{net}: {found} fF, not {femtofarads} fF");
     }
 }
@@ -85,7 +85,7 @@ fn reader_sums_every_piece_of_node_a() {
 #[test]
 fn couplings_gather_the_pieces_of_each_net() {
     let cell = read("pieces.spice").unwrap();
-    let couplings = netlist::couplings(&cell, "X4N_A");
+    let couplings = netlist::couplings(&cell, "X4N_A").unwrap();
     let total: f64 = couplings.iter().map(|(_, farads)| farads).sum();
     assert!((total * 1e15 - 21.5).abs() < 1e-9, "{couplings:?}");
     assert!(couplings.iter().all(|(net, _)| !net.contains("__") && net != "X4N_A"), "{couplings:?}");
@@ -153,13 +153,13 @@ fn bench_recovers_k_and_p_of_the_stand_in() {
     let cell = read_netlist(&fs::read_to_string(&netlist).unwrap(), CELL).unwrap();
     let missing: String =
         log.lines().filter(|line| !line.starts_with("x4n_t1_down_sump_b ")).map(|line| format!("{line}\n")).collect();
-    let error = kwindow::figures(&ngspice::printed(&missing), &cell).unwrap_err();
+    let error = kwindow::figures(&ngspice::printed(&missing).unwrap(), &cell).unwrap_err();
     assert!(error.to_string().contains("x4n_t1_down_sump_b"), "{error}");
     let garbled: String = log
         .lines()
         .map(|line| if line.starts_with("c_unit_ff ") { "c_unit_ff = nan\n".to_string() } else { format!("{line}\n") })
         .collect();
-    let error = kwindow::figures(&ngspice::printed(&garbled), &cell).unwrap_err();
+    let error = kwindow::figures(&ngspice::printed(&garbled).unwrap(), &cell).unwrap_err();
     assert!(error.to_string().contains("c_unit_ff"), "{error}");
 }
 
@@ -212,7 +212,7 @@ fn command_prints_figures_and_fails_on_disagreement() {
     };
     let done = run(&netlist, &case("header.spice"));
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-    let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
+    let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap();
     let mut names =
         vec!["k_code0", "k_code15", "step_max", "step_min", "c_unit_ff"].into_iter().map(String::from).collect::<Vec<_>>();
     for (half, _) in PARASITICS_FF {
