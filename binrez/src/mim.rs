@@ -484,12 +484,12 @@ impl MimArray {
     pub fn draw_with(&self, pattern: Pattern) -> Result<Drawing<'_>, Error> {
         self.check()?;
         let names: Vec<&str> = self.groups.iter().map(|group| group.name.as_str()).collect();
-        if pattern.rows != self.rows || pattern.cols != self.cols || pattern.groups != names {
+        if pattern.rows() != self.rows || pattern.cols() != self.cols || pattern.groups() != names {
             return Err(Error::Pattern(format!(
                 "the pattern has {} by {} sites of groups {}, and {} needs {} by {} of {}",
-                pattern.rows,
-                pattern.cols,
-                pattern.groups.join(", "),
+                pattern.rows(),
+                pattern.cols(),
+                pattern.groups().join(", "),
                 self.name,
                 self.rows,
                 self.cols,

@@ -9,13 +9,14 @@ pub struct Site {
 }
 
 /// Units of each named group placed on a grid of sites. A site holds a group
-/// index or nothing (a spare site, drawn as a dummy).
+/// index or nothing (a spare site, drawn as a dummy). Every constructor
+/// checks that the sites fill the grid and name declared groups only.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Pattern {
-    pub rows: usize,
-    pub cols: usize,
-    pub groups: Vec<String>,
-    pub sites: Vec<Option<usize>>,
+    rows: usize,
+    cols: usize,
+    groups: Vec<String>,
+    sites: Vec<Option<usize>>,
 }
 
 /// A site given to a group (or left spare with `None`) before the rest is filled.
@@ -26,6 +27,43 @@ pub struct Pin {
 }
 
 impl Pattern {
+    /// A pattern of `rows` by `cols` sites, bottom row first and each row
+    /// from the left, each holding an index into `groups` or `None` when spare.
+    pub fn new(rows: usize, cols: usize, groups: &[&str], sites: Vec<Option<usize>>) -> Result<Pattern, Error> {
+        distinct(groups)?;
+        if rows == 0 || cols == 0 {
+            return Err(Error::Pattern(format!("a pattern needs at least one row and one column, not {rows} by {cols}")));
+        }
+        if rows.checked_mul(cols) != Some(sites.len()) {
+            return Err(Error::Pattern(format!("{} sites do not fill {rows} rows of {cols} columns", sites.len())));
+        }
+        for (index, site) in sites.iter().enumerate() {
+            if let Some(group) = *site {
+                if group >= groups.len() {
+                    return Err(Error::Pattern(format!(
+                        "the site at row {} column {} holds group {group}, but the pattern has only {} groups",
+                        index / cols,
+                        index % cols,
+                        groups.len()
+                    )));
+                }
+            }
+        }
+        Ok(Pattern { rows, cols, groups: groups.iter().map(|name| name.to_string()).collect(), sites })
+    }
+
+    pub fn rows(&self) -> usize {
+        self.rows
+    }
+
+    pub fn cols(&self) -> usize {
+        self.cols
+    }
+
+    pub fn groups(&self) -> &[String] {
+        &self.groups
+    }
+
     pub fn at(&self, site: Site) -> Option<usize> {
         self.sites[site.row * self.cols + site.col]
     }
@@ -94,12 +132,7 @@ impl Pattern {
     /// separated by spaces and dots for a spare site. Nothing is checked but
     /// the names and the shape, so the pattern need not be common-centroid.
     pub fn from_rows(groups: &[&str], rows: &[&str]) -> Result<Pattern, Error> {
-        let mut names = BTreeSet::new();
-        for name in groups {
-            if !names.insert(*name) {
-                return Err(Error::DuplicateGroup(name.to_string()));
-            }
-        }
+        distinct(groups)?;
         let cols = rows.first().map(|row| row.split_whitespace().count()).unwrap_or(0);
         if cols == 0 {
             return Err(Error::Pattern("a pattern needs at least one row and one column".to_string()));
@@ -122,7 +155,7 @@ impl Pattern {
                 sites[row * cols + col] = Some(group);
             }
         }
-        Ok(Pattern { rows: rows.len(), cols, groups: groups.iter().map(|name| name.to_string()).collect(), sites })
+        Pattern::new(rows.len(), cols, groups, sites)
     }
 
     /// Places every group about the array's centre. Units of each group go in
@@ -351,6 +384,16 @@ fn triplet(rows: usize, cols: usize, taken: &[bool], outer: bool) -> Option<[Sit
         }
     }
     best.map(|(_, points)| points.map(|(x, y)| free(x, y).unwrap()))
+}
+
+fn distinct(groups: &[&str]) -> Result<(), Error> {
+    let mut names = BTreeSet::new();
+    for name in groups {
+        if !names.insert(*name) {
+            return Err(Error::DuplicateGroup(name.to_string()));
+        }
+    }
+    Ok(())
 }
 
 fn doubled(index: usize, size: usize) -> i64 {

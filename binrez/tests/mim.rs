@@ -263,3 +263,36 @@ fn a_given_pattern_must_fit_the_groups() {
         assert!(error.to_string().contains(says), "{error}");
     }
 }
+
+/// The sites of a pattern in the order that `Pattern::new` takes them.
+fn sites(pattern: &binrez::pattern::Pattern) -> Vec<Option<usize>> {
+    (0..pattern.rows())
+        .flat_map(|row| (0..pattern.cols()).map(move |col| binrez::pattern::Site { row, col }))
+        .map(|site| pattern.at(site))
+        .collect()
+}
+
+#[test]
+fn a_pattern_written_out_site_by_site_is_checked_before_drawing() {
+    let array = common::small_array();
+    let pattern = array.pattern().unwrap();
+    let groups = ["a", "b", "c"];
+
+    // units only, 21 sites for 25
+    let units: Vec<Option<usize>> = sites(&pattern).into_iter().filter(Option::is_some).collect();
+    let error = binrez::pattern::Pattern::new(5, 5, &groups, units).unwrap_err();
+    assert!(matches!(error, Error::Pattern(_)), "{error}");
+    assert!(error.to_string().contains("21 sites do not fill 5 rows of 5 columns"), "{error}");
+
+    // a spare site given group 7 of 3
+    let mut stray = sites(&pattern);
+    let spare = stray.iter().position(Option::is_none).unwrap();
+    stray[spare] = Some(7);
+    let error = binrez::pattern::Pattern::new(5, 5, &groups, stray).unwrap_err();
+    assert!(matches!(error, Error::Pattern(_)), "{error}");
+    assert!(error.to_string().contains("holds group 7, but the pattern has only 3 groups"), "{error}");
+
+    let copy = binrez::pattern::Pattern::new(5, 5, &groups, sites(&pattern)).unwrap();
+    assert_eq!(copy, pattern);
+    array.draw_with(copy).unwrap().finish().unwrap();
+}

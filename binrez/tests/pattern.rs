@@ -2,7 +2,7 @@ use binrez::pattern::{Pattern, Pin, Site};
 use binrez::Error;
 
 fn check_centred(pattern: &Pattern) {
-    for (group, name) in pattern.groups.iter().enumerate() {
+    for (group, name) in pattern.groups().iter().enumerate() {
         assert_eq!(pattern.moment(Some(group)), (0, 0), "group {name} is off centre");
     }
     assert_eq!(pattern.moment(None), (0, 0), "the spare sites are off centre");
@@ -98,12 +98,8 @@ fn bad_counts_and_names_are_refused() {
 
 #[test]
 fn text_shows_the_top_row_first_and_a_legend() {
-    let pattern = Pattern {
-        rows: 3,
-        cols: 3,
-        groups: vec!["x".to_string(), "ref".to_string()],
-        sites: vec![Some(1), Some(0), None, Some(0), Some(0), Some(0), None, Some(0), Some(1)],
-    };
+    let sites = vec![Some(1), Some(0), None, Some(0), Some(0), Some(0), None, Some(0), Some(1)];
+    let pattern = Pattern::new(3, 3, &["x", "ref"], sites).unwrap();
     assert!(pattern.is_common_centroid());
 
     // The padded x at the end of the middle row is trimmed.
@@ -122,7 +118,7 @@ ref 2 units
 #[test]
 fn rows_read_top_first_with_dots_for_spares() {
     let pattern = Pattern::from_rows(&["a", "b"], &["a b ..", ". b a"]).unwrap();
-    assert_eq!((pattern.rows, pattern.cols), (2, 3));
+    assert_eq!((pattern.rows(), pattern.cols()), (2, 3));
     assert_eq!(pattern.at(Site { row: 1, col: 0 }), Some(0));
     assert_eq!(pattern.at(Site { row: 1, col: 2 }), None);
     assert_eq!(pattern.at(Site { row: 0, col: 0 }), None);
@@ -150,4 +146,64 @@ fn ragged_rows_and_unknown_names_are_refused() {
         assert!(error.to_string().contains(says), "{error}");
     }
     assert!(matches!(Pattern::from_rows(&["a", "a"], &["a"]), Err(Error::DuplicateGroup(_))));
+}
+
+fn refused_pattern(rows: usize, cols: usize, groups: &[&str], sites: Vec<Option<usize>>) -> String {
+    let error = Pattern::new(rows, cols, groups, sites).unwrap_err();
+    assert!(matches!(error, Error::Pattern(_)), "{error}");
+    error.to_string()
+}
+
+#[test]
+fn sites_must_fill_the_grid() {
+    let groups = ["a", "b", "c"];
+    for count in [21, 24, 26] {
+        let message = refused_pattern(5, 5, &groups, vec![Some(0); count]);
+        assert!(message.contains(&format!("{count} sites do not fill 5 rows of 5 columns")), "{message}");
+    }
+    let message = refused_pattern(usize::MAX, 2, &groups, vec![Some(0); 4]);
+    assert!(message.contains("4 sites do not fill"), "{message}");
+
+    let pattern = Pattern::new(5, 5, &groups, vec![Some(0); 25]).unwrap();
+    assert_eq!(pattern.count(0), 25);
+}
+
+#[test]
+fn a_site_names_only_a_declared_group() {
+    let mut sites = vec![Some(0), Some(1), Some(2), None];
+    for group in [7, 3] {
+        sites[2] = Some(group);
+        let message = refused_pattern(2, 2, &["a", "b", "c"], sites.clone());
+        assert!(
+            message.contains(&format!("the site at row 1 column 0 holds group {group}, but the pattern has only 3 groups")),
+            "{message}"
+        );
+    }
+    let message = refused_pattern(1, 1, &[], vec![Some(0)]);
+    assert!(message.contains("only 0 groups"), "{message}");
+
+    sites[2] = Some(2);
+    let pattern = Pattern::new(2, 2, &["a", "b", "c"], sites).unwrap();
+    assert_eq!(pattern.at(Site { row: 1, col: 0 }), Some(2));
+    assert_eq!(pattern.to_text().lines().next(), Some("c ."));
+}
+
+#[test]
+fn a_pattern_of_no_rows_or_no_columns_is_refused() {
+    for (rows, cols) in [(0, 5), (5, 0), (0, 0)] {
+        let message = refused_pattern(rows, cols, &["a"], Vec::new());
+        assert!(message.contains(&format!("at least one row and one column, not {rows} by {cols}")), "{message}");
+    }
+    let pattern = Pattern::new(1, 1, &["a"], vec![None]).unwrap();
+    assert_eq!(pattern.sites_of(None), vec![Site { row: 0, col: 0 }]);
+}
+
+#[test]
+fn a_group_named_twice_is_refused() {
+    for groups in [["a", "b", "a"], ["b", "a", "a"]] {
+        let error = Pattern::new(1, 3, &groups, vec![Some(0), Some(1), Some(2)]).unwrap_err();
+        assert!(matches!(&error, Error::DuplicateGroup(name) if name == "a"), "{error}");
+        assert!(error.to_string().contains("group name a is used twice"), "{error}");
+    }
+    Pattern::new(1, 3, &["a", "b", "c"], vec![Some(0), Some(1), Some(2)]).unwrap();
 }
