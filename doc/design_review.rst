@@ -243,26 +243,55 @@ guard-ring check comes with the MOS primitives.
 Survivors of the fault draw
 ---------------------------
 
-Six single-unit faults of the K bank's capacitor arrays were drawn at random
-with seed 4471. Five were caught, by the pattern generator, by LVS or by the
-K-window rows. One survived: m_d reduced from 71 to 70.
+Two random draws of six single-unit faults of the capacitor arrays are
+recorded here. In both, the one fault that survived was m_d reduced from 71 to
+70 (``HalfBank::md`` in backstage/src/kcap.rs), and it is harmful.
 
-m_d = 70 survives because the trim absorbs it. The bank still covers the
-window, its best code comes within 0.00036 of K = 0.027 at ff, inside the
-0.0006 of k_error, and its largest step is 0.000993, under the 0.001 of
-kwindow_step. These figures come from ``signoff sim signoff/backstage.toml
-kwindow --corner ff`` at commit 159e8ab with ``HalfBank::md`` set to 70. The
-0.00036 is the worst over the four halves, I2N at code 7, from the per-code K
-of that run. The K-window bench now reads both summing nodes, and with it the
-fault gives a best code within 0.00024 of K = 0.027 and a largest step of
-0.000998 at ff, so it still passes every K-window row ("K bank capacitor
-arrays", section Choice of m_d).
+The first draw, with seed 4471, took its faults from the K bank's capacitor
+arrays. Five were caught, by the pattern generator, by LVS or by the K-window
+rows. The survivor was recorded here as benign, because the trim absorbs it.
+The bank still covers the window, its best code came within 0.00036 of
+K = 0.027 at ff, inside the 0.0006 of k_error, and its largest step was
+0.000993, under the 0.001 of kwindow_step. These figures came from ``signoff
+sim signoff/backstage.toml kwindow --corner ff`` at commit 159e8ab with
+``HalfBank::md`` set to 70. The 0.00036 is the worst over the four halves, I2N
+at code 7, from the per-code K of that run. The K-window bench now reads both
+summing nodes, and with it the fault gives a best code within 0.00024 of
+K = 0.027 and a largest step of 0.000998 at ff, so it still passes every
+K-window row.
 
-The fault is itself a valid sizing with less room for mismatch. Under the kit's
-mismatch model its tightest step margin at tt is 2.22 standard deviations,
-against 5.71 for the design, so k_step_mc over 40 samples of the trim bench
-would likely catch it, while the K-window rows, which run without mismatch, do
-not. No fault entry names it.
+That verdict was wrong. The largest step of m_d = 70 lies only 0.2 % to 0.4 %
+under the limit, which is 1.6 to 2.4 standard deviations of the kit's unit
+mismatch. The steps from an even code switch T0 alone and fail together within
+a half, and the steps from 1 to 2, 5 to 6, 9 to 10 and 13 to 14 add to them,
+so about 8 % of dies at tt and 20 % at ff fail k_step. The design's m_d = 71
+keeps at least 5.5 standard deviations at every corner ("K bank capacitor
+arrays", sections Mismatch and Choice of m_d, from ``signoff sim
+signoff/backstage.toml kwindow`` at tt, ss and ff at commit e3270d3, with
+``HalfBank::md`` set to 70 for the fault and set back afterwards).
+
+The K-window rows run no mismatch samples, so they cannot see the fault. The
+row that must catch it is the specification's k_step_mc, which the trim bench
+runs over 40 mismatch samples at tt. With 8 % of dies failing at tt, all 40
+samples pass with a chance of about 4 %. The samples have fixed seeds, so the
+first run of that row on the fault settles whether it catches it. The trim
+bench is not built yet, and signoff/pending lists the fault as
+miss:md_70_survivor until k_step_mc exists and fails it. No fault entry names
+it yet.
+
+The second draw, with seed 9127, was made outside the project and reported to
+it. It took its faults from the unit swaps and count changes of intcap and the
+K bank. It reported five faults caught, two by kwindow_high, one by
+kwindow_step together with kwindow_monotonic, and two by the centroid check,
+and m_d reduced from 71 to 70 as the survivor. It also reported that the
+survivor passes every K-window row, that its tightest step margin falls to
+about 1.6 standard deviations at ff, and that about one die in five fails
+k_step. The runs above reproduce these three findings. They did not plant the
+five caught faults again. Two of the draw's other figures differ here. The
+steps from an even code fail in 4.4 % to 5.2 % of samples in X4P, X4N and I2P
+and in 0.06 % in I2N, so one die in five fails only with the steps from 1 to 2
+counted too, and the design's tightest margin at ff is 5.58 standard
+deviations.
 
 Mismatch across alterparam and reset
 ------------------------------------

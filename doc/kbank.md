@@ -118,27 +118,44 @@ A step from code c to c + 1 switches on the groups that c + 1 adds and switches 
 
     sigma = 0.00149 × w × sqrt(n)
 
-where w = (K(15) - K(0)) / 15 of the half, 0.000983 to 0.000984 at tt. The margin to the largest-step limit is (0.001 - step) / sigma, and the margin to the smallest-step limit is (step - 0.0005) / sigma. The table takes the per-code K of the four halves at tt from the run named under K window. For each step it gives the half with the least margin to 0.001, and the least margin to 0.0005 over the four halves. Steps with the same groups switching have the same figures to the digits shown.
+where w = (K(15) - K(0)) / 15 of the half, 0.000983 to 0.000984 at each corner. The margin to the largest-step limit is (0.001 - step) / sigma, and the margin to the smallest-step limit is (step - 0.0005) / sigma.
 
-| Step | Units switching | Step of the worst half | Sigma | Margin to 0.001 | Margin to 0.0005 |
-|---|---|---|---|---|---|
-| 3 to 4, 11 to 12 | 7 (3 off, 4 on) | 0.0009779 (I2N) | 0.00000387 | 5.71 sigma | 123 sigma |
-| 1 to 2, 5 to 6, 9 to 10, 13 to 14 | 3 (1 off, 2 on) | 0.0009854 (X4N) | 0.00000254 | 5.77 sigma | 191 sigma |
-| 7 to 8 | 15 (7 off, 8 on) | 0.0009621 (I2N) | 0.00000567 | 6.69 sigma | 81 sigma |
-| 0 to 1 and every step from an even code | 1 (on) | 0.0009877 (X4N) | 0.00000147 | 8.39 sigma | 332 sigma |
+The table takes the per-code K of the four halves from the kwindow.csv files of `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) at commit e3270d3. At tt these give the K-window table to all its digits. Steps with the same groups switching share a row, and each margin is the least over the steps of its row. For each row the table gives the half with the least margin to 0.001, which is the same half at all three corners, with its step and sigma at tt and its margin at each corner. The last column is the least margin to 0.0005 over the four halves and the three corners.
+
+| Step | Units switching | Worst half | Step at tt | Sigma at tt | Margin to 0.001 at tt | At ss | At ff | Least margin to 0.0005 |
+|---|---|---|---|---|---|---|---|---|
+| 3 to 4, 11 to 12 | 7 (3 off, 4 on) | I2N | 0.0009779 | 0.00000387 | 5.71 sigma | 5.53 sigma | 5.93 sigma | 122 sigma |
+| 1 to 2, 5 to 6, 9 to 10, 13 to 14 | 3 (1 off, 2 on) | X4N | 0.0009854 | 0.00000254 | 5.77 sigma | 5.92 sigma | 5.58 sigma | 191 sigma |
+| 7 to 8 | 15 (7 off, 8 on) | I2N | 0.0009621 | 0.00000567 | 6.69 sigma | 6.15 sigma | 7.34 sigma | 80 sigma |
+| 0 to 1 and every step from an even code | 1 (on) | X4N | 0.0009877 | 0.00000147 | 8.39 sigma | 8.90 sigma | 7.76 sigma | 331 sigma |
 
 For the step from 3 to 4 of I2N, T0 and T1 switch off and T2 switches on, so n = 3 + 4 = 7. K(0) = 0.01963406 and K(15) = 0.03437833 give w = 0.000983, so sigma = 0.00149 × 0.000983 × sqrt(7) = 0.00000387. The step is 0.02356855 - 0.02259067 = 0.00097788, and its margin is (0.001 - 0.00097788) / 0.00000387 = 5.71 standard deviations.
 
-The tightest steps are therefore 3 to 4 and 1 to 2, at about 5.7 standard deviations, and not the largest step from 0 to 1, which switches a single unit. The smallest-step limit is never near. The mismatch of C_B, C_X and m_d scales every step of a half by one common factor and is left out of sigma. C_B's four units are the largest of these, 0.075 % of a step, and would take the margin of the step from 3 to 4 from 5.71 to 5.61 standard deviations. The couplings of C_X to the opposite summing node cost about one standard deviation of these margins, since a reading of the half's own summing node alone gives 6.68 for the step from 3 to 4. The junction capacitance of the bank's switches on node A is not in these figures.
+The tightest steps are therefore 3 to 4 and 1 to 2, at 5.5 to 5.9 standard deviations at every corner. The least margin is 5.53 for the step from 3 to 4 at ss, and at ff it is 5.58 for the step from 1 to 2. The largest steps, those from an even code, switch a single unit and keep at least 7.76. The smallest-step limit is never near.
+
+A die fails k_step when any step of any of its four halves passes 0.001. The steps of one row switch the same units, so within a half they fail together, with the chance Q(m) of the row's least margin m, where Q is the upper tail of the normal distribution. Every two rows of a half are negatively correlated, because each step from an odd code switches off every group that a smaller row switches on, and that group holds more units than the groups that both rows switch off. A half therefore fails with at most the sum of its rows' chances, and with at least that sum less the products of its pairs. The four halves have their own units and fail independently. With the margins of the table a die fails in fewer than one in 10^7 at each corner.
+
+The mismatch of C_B, C_X and m_d scales every step of a half by one common factor and is left out of sigma. C_B's four units are the largest of these, 0.075 % of a step, and would take the margin of the step from 3 to 4 at tt from 5.71 to 5.61 standard deviations. The couplings of C_X to the opposite summing node cost about one standard deviation of these margins, since a reading of the half's own summing node alone gives 6.68 for the step from 3 to 4 at tt. The junction capacitance of the bank's switches on node A is not in these figures.
 
 ## Choice of m_d
 
-| m_d | K(0) | K(15) | Largest step | Tightest margin at tt | Status |
-|---|---|---|---|---|---|
-| 70 | 0.019818 to 0.019823 | 0.034686 to 0.034692 | 0.000996 to 0.000998 | 2.22 sigma, steps 1 to 2, 5 to 6, 9 to 10 and 13 to 14 | holds the window, with too little room for mismatch |
-| 71 | 0.019635 to 0.019640 | 0.034376 to 0.034381 | 0.000987 to 0.000989 | 5.71 sigma, steps 3 to 4 and 11 to 12 | the design |
+The design has m_d = 71, which keeps the largest step about 1.2 % under the limit, against the 1.5 % that "Binrez design", section K bank, aims for, with C_X at 37 units. The K-window bench was also run with m_d = 70, one attenuation unit fewer, which is the fault that survived the fault draws. Each row gives the greatest K(0) and the least K(15) over the four halves, the largest step, and the tightest margin to 0.001 and the share of dies that fail k_step under mismatch, both worked out as under Mismatch.
 
-The ranges are over tt, ss and ff. The row for m_d = 70 comes from `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) on a copy of the working tree that became commit cba98cf, with `HalfBank::md` set to 70, and its margin is computed as under Mismatch. The row for m_d = 71 is the K-window table. m_d = 71 keeps the largest step about 1.2 % under the limit, against the 1.5 % that "Binrez design", section K bank, aims for, and C_X stays at 37 units. Because m_d = 70 passes every K-window row, a bank that has lost one attenuation unit is not caught by them ("Design review table", section Survivors of the fault draw).
+| m_d | Corner | K(0) | K(15) | Largest step | Tightest margin to 0.001 | Dies that fail k_step |
+|---|---|---|---|---|---|---|
+| 71 | tt | 0.019638 | 0.034378 | 0.000988 | 5.71 sigma, step 3 to 4 of I2N | under 10^-7 |
+| 71 | ss | 0.019640 | 0.034381 | 0.000987 | 5.53 sigma, step 3 to 4 of I2N | under 10^-7 |
+| 71 | ff | 0.019635 | 0.034376 | 0.000989 | 5.58 sigma, step 1 to 2 of X4N | under 10^-7 |
+| 70 | tt | 0.019821 | 0.034689 | 0.000997 | 2.22 sigma, step 5 to 6 of X4N | 8.0 % |
+| 70 | ss | 0.019823 | 0.034692 | 0.000996 | 2.37 sigma, step 1 to 2 of X4N | 4.1 % |
+| 70 | ff | 0.019818 | 0.034686 | 0.000998 | 1.63 sigma, steps from an even code of X4N | 20.0 % |
+| Limit | | at most 0.020 | at least 0.034 | at most 0.001 | | |
+
+All rows come from `signoff sim signoff/backstage.toml kwindow --corner tt` (and ss, ff) at commit e3270d3. For the rows of m_d = 70, `HalfBank::md` in backstage/src/kcap.rs was set to 70 before `make cells` and the runs, and set back afterwards. The rows of m_d = 71 agree with the K-window table.
+
+At ff, X4N with m_d = 70 has K(0) = 0.01981825, K(1) = 0.02081584 and K(15) = 0.03470255. This gives w = 0.01488430 / 15 = 0.00099229, and the step from 0 to 1, which switches T0 alone, has sigma = 0.00149 × 0.00099229 = 0.00000148. The step is 0.00099759, and its margin is (0.001 - 0.00099759) / 0.00000148 = 1.63 standard deviations, so it passes 0.001 in Q(1.63) = 5.2 % of samples. Every step of X4N from an even code is 0.00099759 and switches the same T0, so the eight of them fail together in those 5.2 %. The steps from 1 to 2, 5 to 6, 9 to 10 and 13 to 14 add 2.1 % at 2.03 standard deviations, and the other steps add nothing to the digits shown, so X4N fails in 7.3 %. X4P and I2P fail in 6.2 % each and I2N in 1.9 %. A die passes with 0.927 × 0.938 × 0.938 × 0.981 = 0.800, so 20.0 % of dies fail k_step at ff.
+
+m_d = 70 passes every K-window row at every corner, with its largest step 0.2 % to 0.4 % under the limit. That room is only 1.6 to 2.4 standard deviations of mismatch, so a bank that has lost one attenuation unit fails k_step in about one die in twelve at tt and one in five at ff. The K-window rows run no mismatch samples and cannot see it. The specification's row k_step_mc, run by the trim bench over 40 mismatch samples at tt, is the row that must catch it, and 40 samples all pass at tt with a chance of 0.920^40 = 3.6 % ("Design review table", section Survivors of the fault draw). These figures are for the bare arrays, and the switches' junction capacitance will move them when m_d is chosen again.
 
 ## Still open
 
