@@ -57,8 +57,8 @@ def flat_copy(layout, cell, db):
     return flat, top
 
 
-def extract(layout, cell, db):
-    """Nets of a cell and its children, flattened so that every probe lands in one circuit."""
+def extract(path, layout, cell, db):
+    """Nets of a cell and its children with their labels, flattened so that every probe lands in one circuit."""
     flat, top = flat_copy(layout, cell, db)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
     layers = {}
@@ -91,18 +91,61 @@ def extract(layout, cell, db):
     l2n.connect(via3_capm, layers["met4"])
 
     # labels
+    texts = []
     for name, (number, _) in METALS.items():
         for datatype in LABEL_DATATYPES:
             text = l2n.make_text_layer(flat.layer(number, datatype), f"{name}_text_{datatype}")
             l2n.connect(layers[name], text)
+            texts.append(l2n.layer_index(f"{name}_text_{datatype}"))
 
     l2n.extract_netlist()
-    return l2n, layers
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"the extraction of {cell.name} in {path} gives no circuit of that name")
+    return l2n, layers, circuit, texts
+
+
+def place(x, y, dbu):
+    return f"({x * dbu:.3f}, {y * dbu:.3f}) µm"
+
+
+def labels_of(path, cell, l2n, circuit, texts, dbu):
+    """The label of every labelled net by its cluster, once every label names one net and every net one label."""
+    found = {}
+    for net in circuit.each_net():
+        points = {}
+        for index in texts:
+            for text in l2n.texts_of_net(net, index, True).each():
+                points.setdefault(text.string, []).append((text.trans.disp.x, text.trans.disp.y))
+        if points:
+            found[net.cluster_id] = {text: min(at) for text, at in points.items()}
+
+    # one net for each label
+    nets = {}
+    for points in found.values():
+        for text, at in points.items():
+            nets.setdefault(text, []).append(at)
+    for text in sorted(nets):
+        if len(nets[text]) > 1:
+            places = [f"at {place(*at, dbu)}" for at in sorted(nets[text])]
+            raise CheckError(
+                f"label {text} of {cell.name} in {path} names {len(places)} separate nets, "
+                f"{', '.join(places[:-1])} and {places[-1]}"
+            )
+
+    # one label for each net
+    for points in sorted(found.values(), key=lambda points: min(points.values())):
+        if len(points) > 1:
+            labels = [f"{text} at {place(*at, dbu)}" for text, at in sorted(points.items(), key=lambda item: item[1])]
+            raise CheckError(
+                f"a net of {cell.name} in {path} carries {len(labels)} labels, {', '.join(labels[:-1])} and {labels[-1]}"
+            )
+    return {cluster: next(iter(points)) for cluster, points in found.items()}
 
 
 def net_at(l2n, layer, point, db):
     net = l2n.probe_net(layer, db.Point(point[0], point[1]))
-    return None if net is None else net.expanded_name()
+    return None if net is None else net.cluster_id
 
 
 def check_cell(path, layout, cell, boxes, db):
@@ -113,19 +156,25 @@ def check_cell(path, layout, cell, boxes, db):
     if region.merged().count() != len(boxes):
         raise CheckError(f"capm shapes of {cell.name} in {path} touch or overlap, so its units cannot be told apart")
 
-    l2n, layers = extract(layout, cell, db)
+    l2n, layers, circuit, texts = extract(path, layout, cell, db)
+    labels = labels_of(path, cell, l2n, circuit, texts, layout.dbu)
     groups = {}
-    for box in boxes:
+    for box in sorted(boxes, key=lambda box: (box.bottom, box.left)):
         # doubled centres keep the arithmetic on whole database units
         centre = (box.left + box.right, box.bottom + box.top)
         probe = (centre[0] // 2, centre[1] // 2)
+        unit = f"the unit at {place(centre[0] / 2, centre[1] / 2, layout.dbu)} of {cell.name} in {path}"
         top = net_at(l2n, layers["capm"], probe, db)
         bottom = net_at(l2n, layers["met3"], probe, db)
         if top is None:
-            raise CheckError(f"the capm unit at {box} of {cell.name} in {path} is on no net")
+            raise CheckError(f"{unit} is on no net")
         if bottom is None:
-            raise CheckError(f"the capm unit at {box} of {cell.name} in {path} has no met3 under it")
-        groups.setdefault((top, bottom), []).append(centre)
+            raise CheckError(f"{unit} has no met3 under it")
+        if top not in labels:
+            raise CheckError(f"the top plate of {unit} is on a net with no label")
+        if bottom not in labels:
+            raise CheckError(f"the met3 under {unit} is on a net with no label")
+        groups.setdefault((labels[top], labels[bottom]), []).append(centre)
 
     # array centre and group offsets, in nm
     every = region.bbox()

@@ -1,6 +1,6 @@
 mod common;
 
-use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
+use binrez::cell::{Cell, Direction, Primitive, Usage};
 use binrez::geom::{Nm, Placement, Point, Rect};
 use binrez::mim::{Group, MimArray, TopRouting};
 use binrez::tech::{self, rule};
@@ -66,12 +66,28 @@ fn assert_refused(run: &Run, cause: &str) {
     assert!(run.stderr.contains(cause), "{}", run.stderr);
 }
 
+/// Wires of the three nets of a row, where their pins go.
+struct Wires {
+    top: Rect,
+    a: Rect,
+    b: Vec<Rect>,
+}
+
+/// Adds a pin, and the port first if the cell lacks it.
+fn label(cell: &mut Cell, port: &str, metal: tech::Metal, rect: Rect) {
+    if !cell.has_port(port) {
+        cell.add_port(port, Direction::Inout, Usage::Signal).unwrap();
+    }
+    cell.add_pin(port, metal, rect).unwrap();
+}
+
 /// Four units in a row, A B B A by bottom plate, all with their top plates
-/// on TOP. The first B unit stands `shift` right of its site, which moves
-/// group B by half of it and leaves group A and the array's centre in place.
-fn row(name: &str, shift: Nm) -> Cell {
-    let ports: Vec<Port> = ["TOP", "A", "B"].iter().map(|port| Port::new(port, Direction::Inout, Usage::Signal)).collect();
-    let mut cell = Cell::with_ports(name, &ports).unwrap();
+/// on one strap and no label on any net. The first B unit stands `shift`
+/// right of its site, which moves group B by half of it and leaves group A
+/// and the array's centre in place. The B plates lie on one wire, or with
+/// `split` on none, so that each is a net of its own.
+fn drawn(name: &str, shift: Nm, split: bool) -> (Cell, Wires) {
+    let mut cell = Cell::new(name);
     let mut plates = Vec::new();
     for site in 0..4 {
         let x = site * PITCH + if site == 1 { shift } else { 0 };
@@ -85,15 +101,34 @@ fn row(name: &str, shift: Nm) -> Cell {
         plates.push(plate);
     }
 
-    // top plates on one met4 strap, B plates side by side, A plates on a bar below
+    // top plates on one met4 strap
     let middle = SIDE / 2;
-    cell.add_pin("TOP", tech::M4, Rect::new(0, middle - WIRE / 2, plates[3].x1, middle + WIRE / 2)).unwrap();
-    cell.add_pin("B", tech::M3, Rect::new(plates[1].x0, middle - WIRE / 2, plates[2].x1, middle + WIRE / 2)).unwrap();
-    let bar = Rect::new(plates[0].x0, -3 * WIRE, plates[3].x1, -2 * WIRE);
-    cell.add_pin("A", tech::M3, bar).unwrap();
-    for plate in [plates[0], plates[3]] {
-        cell.add(tech::MET3, Rect::new(plate.x0, bar.y0, plate.x0 + WIRE, plate.y0 + WIRE));
+    let top = Rect::new(0, middle - WIRE / 2, plates[3].x1, middle + WIRE / 2);
+    cell.add(tech::MET4, top);
+
+    // B plates side by side
+    let mut b = vec![plates[1], plates[2]];
+    if !split {
+        let wire = Rect::new(plates[1].x0, middle - WIRE / 2, plates[2].x1, middle + WIRE / 2);
+        cell.add(tech::MET3, wire);
+        b = vec![wire];
     }
+
+    // A plates on a bar below
+    let a = Rect::new(plates[0].x0, -3 * WIRE, plates[3].x1, -2 * WIRE);
+    cell.add(tech::MET3, a);
+    for plate in [plates[0], plates[3]] {
+        cell.add(tech::MET3, Rect::new(plate.x0, a.y0, plate.x0 + WIRE, plate.y0 + WIRE));
+    }
+    (cell, Wires { top, a, b })
+}
+
+/// The row of `drawn` with its B plates on one wire and the pins TOP, A and B.
+fn row(name: &str, shift: Nm) -> Cell {
+    let (mut cell, wires) = drawn(name, shift, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "A", tech::M3, wires.a);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
     cell
 }
 
@@ -216,4 +251,136 @@ fn a_garbled_file_fails() {
     let headed = scratch.0.join("headed.gds");
     fs::write(&headed, [&[0, 6, 0, 2][..], &bytes].concat()).unwrap();
     assert_refused(&check(&[&headed]), "cannot read");
+}
+
+/// A refusal of a unit that cannot be grouped, with exit status 2.
+fn assert_ungrouped(run: &Run, cause: &str) {
+    assert_eq!(run.status, Some(2), "{}{}", run.stdout, run.stderr);
+    assert!(run.stdout.is_empty(), "{}", run.stdout);
+    assert!(run.stderr.starts_with("centroid: ERROR, "), "{}", run.stderr);
+    assert!(run.stderr.contains(cause), "{}", run.stderr);
+}
+
+#[test]
+fn a_unit_net_without_a_label_fails() {
+    let scratch = Scratch::new("unlabelled");
+
+    // bar of the A plates, whose lowest left unit is at site 0
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
+    let run = check(&[&write(&scratch, "bar.gds", &cell)]);
+    assert_ungrouped(&run, "the met3 under the unit at (1.000, 1.000) µm of row in ");
+    assert!(run.stderr.contains("bar.gds is on a net with no label"), "{}", run.stderr);
+
+    // top strap
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "A", tech::M3, wires.a);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
+    let run = check(&[&write(&scratch, "strap.gds", &cell)]);
+    assert_ungrouped(&run, "the top plate of the unit at (1.000, 1.000) µm of row in ");
+    assert!(run.stderr.contains("strap.gds is on a net with no label"), "{}", run.stderr);
+}
+
+/// The two B plates are separate nets, each labelled B and a pitch from the
+/// centre on either side, so that together they would lie on it. Their
+/// labels are drawn in both orders.
+#[test]
+fn two_separate_nets_with_one_label_fail() {
+    let scratch = Scratch::new("split");
+    for reversed in [false, true] {
+        let (mut cell, mut wires) = drawn("row", 0, true);
+        if reversed {
+            wires.b.reverse();
+        }
+        label(&mut cell, "TOP", tech::M4, wires.top);
+        label(&mut cell, "A", tech::M3, wires.a);
+        for plate in &wires.b {
+            label(&mut cell, "B", tech::M3, *plate);
+        }
+        let run = check(&[&write(&scratch, "split.gds", &cell)]);
+        assert_ungrouped(&run, "label B of row in ");
+        let places = " names 2 separate nets, at (5.480, 1.000) µm and at (9.960, 1.000) µm";
+        assert!(run.stderr.contains(places), "{}", run.stderr);
+    }
+}
+
+/// Group A carries the label B as well, so that both groups, each on the
+/// centre, would join into one.
+#[test]
+fn two_groups_with_one_label_fail() {
+    let scratch = Scratch::new("relabelled");
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "B", tech::M3, wires.a);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
+    let run = check(&[&write(&scratch, "relabelled.gds", &cell)]);
+    assert_ungrouped(&run, "label B of row in ");
+    assert!(run.stderr.contains(" names 2 separate nets, at (7.720, -1.250) µm and at (7.720, 1.000) µm"), "{}", run.stderr);
+}
+
+#[test]
+fn a_net_with_two_labels_fails() {
+    let scratch = Scratch::new("two-labels");
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "A", tech::M3, wires.a);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
+    label(&mut cell, "C", tech::M3, wires.a);
+    let run = check(&[&write(&scratch, "two.gds", &cell)]);
+    assert_ungrouped(&run, "a net of row in ");
+    assert!(run.stderr.contains(" carries 2 labels, A at (7.720, -1.250) µm and C at (7.720, -1.250) µm"), "{}", run.stderr);
+}
+
+#[test]
+fn a_net_with_one_label_twice_passes() {
+    let scratch = Scratch::new("label-twice");
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "A", tech::M3, wires.a);
+    label(&mut cell, "B", tech::M3, wires.b[0]);
+    label(&mut cell, "B", tech::M3, Rect::new(wires.b[0].x0, wires.b[0].y0, wires.b[0].x0 + WIRE, wires.b[0].y1));
+    let run = check(&[&write(&scratch, "twice.gds", &cell)]);
+    assert_passes(&run);
+    let groups: Vec<(String, f64)> = run.groups().into_iter().map(|group| (group.2, group.3)).collect();
+    assert_eq!(groups, [("A".to_string(), 0.0), ("B".to_string(), 0.0)], "{}", run.stdout);
+}
+
+/// A child with one B pin, placed on the row at each of `at`.
+fn tagged(cell: &mut Cell, at: &[Point]) {
+    let mut tag = Cell::new("tag");
+    label(&mut tag, "B", tech::M3, Rect::new(0, 0, WIRE, WIRE));
+    let tag = Rc::new(tag);
+    for (index, point) in at.iter().enumerate() {
+        cell.add_instance(&format!("T{index}"), tag.clone(), Placement::at(*point), &[("B", "B")]).unwrap();
+    }
+}
+
+/// An array cell is extracted flat with its children, so the labels of a
+/// child placed twice name the one net that the array joins them on.
+#[test]
+fn a_child_label_placed_twice_on_one_net_passes() {
+    let scratch = Scratch::new("child-joined");
+    let (mut cell, wires) = drawn("row", 0, false);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "A", tech::M3, wires.a);
+    let wire = wires.b[0];
+    tagged(&mut cell, &[Point::new(wire.x0, wire.y0), Point::new(wire.x1 - WIRE, wire.y0)]);
+    let run = check(&[&write(&scratch, "joined.gds", &cell)]);
+    assert_passes(&run);
+    let groups: Vec<(String, f64)> = run.groups().into_iter().map(|group| (group.2, group.3)).collect();
+    assert_eq!(groups, [("A".to_string(), 0.0), ("B".to_string(), 0.0)], "{}", run.stdout);
+}
+
+#[test]
+fn a_child_label_placed_on_two_nets_fails() {
+    let scratch = Scratch::new("child-split");
+    let (mut cell, wires) = drawn("row", 0, true);
+    label(&mut cell, "TOP", tech::M4, wires.top);
+    label(&mut cell, "A", tech::M3, wires.a);
+    let at: Vec<Point> = wires.b.iter().map(|plate| Point::new(plate.x0, plate.y0)).collect();
+    tagged(&mut cell, &at);
+    let run = check(&[&write(&scratch, "split.gds", &cell)]);
+    assert_ungrouped(&run, "label B of row in ");
+    assert!(run.stderr.contains(" names 2 separate nets, at (4.590, 0.110) µm and at (9.070, 0.110) µm"), "{}", run.stderr);
 }
