@@ -265,7 +265,7 @@ fn assert_ungrouped(run: &Run, cause: &str) {
 fn a_unit_net_without_a_label_fails() {
     let scratch = Scratch::new("unlabelled");
 
-    // bar of the A plates, whose lowest left unit is at site 0
+    // no label on the A bar, whose first unit stands at site 0
     let (mut cell, wires) = drawn("row", 0, false);
     label(&mut cell, "TOP", tech::M4, wires.top);
     label(&mut cell, "B", tech::M3, wires.b[0]);
@@ -273,7 +273,7 @@ fn a_unit_net_without_a_label_fails() {
     assert_ungrouped(&run, "the met3 under the unit at (1.000, 1.000) µm of row in ");
     assert!(run.stderr.contains("bar.gds is on a net with no label"), "{}", run.stderr);
 
-    // top strap
+    // no label on the top strap
     let (mut cell, wires) = drawn("row", 0, false);
     label(&mut cell, "A", tech::M3, wires.a);
     label(&mut cell, "B", tech::M3, wires.b[0]);

@@ -56,7 +56,9 @@ The dummies of the ring keep their plate extensions, with the via3 that ties the
 
 check/centroid.py holds every array of the block to its centre on the built GDS alone, with KLayout's Python. `make centroid` runs it on kcap_half, kcap_ref, kcap and intcap, and CI runs it after building the cells.
 
-Every cell that draws shapes on capm (89/44) is an array, and a cell placed many times is checked once. The check extracts the cell's nets through met1 to met5 and their vias and names them from the metals' labels. A via3 on capm joins the top plate to met4, and a via3 off capm joins met3 to met4. Each capm rectangle is one unit. Its top net is the net of the capm, and its bottom net is that of the met3 under it. The units on one pair of nets form a group, and the dummies are a group like the others. A group's offset is the mean of its unit centres less the centre of the bounding box of all units of its cell.
+Every cell that draws shapes on capm (89/44) is an array, and a cell placed many times is checked once. The check extracts the cell's nets flat with its children through met1 to met5 and their vias, and names them from the labels on the metals' label and pin layers (datatypes 5 and 16). A via3 on capm joins the top plate to met4, and a via3 off capm joins met3 to met4. Each capm rectangle is one unit. Its top net is the net of the capm, and its bottom net is that of the met3 under it. The units on one pair of nets form a group, and the dummies are a group like the others. A group's offset is the mean of its unit centres less the centre of the bounding box of all units of its cell.
+
+Because a group is named by the labels of its nets, the check refuses labels that it cannot trust. The top and bottom net of every unit must carry a label, a label must lie on one net only, and a net must carry one label text. A net may carry its text several times, such as a pin and a label, or the label of a child from each placement that the array joins. A child's labels count as the array cell's own, so a child placed twice whose labelled nets the array cell does not join is refused as well. A refusal names the unit's position, or the label and the position of each net it lies on, in µm of the array cell. It is an error and not a failure, because the check measures no group of that cell.
 
 The tolerance is 20 nm, `TOLERANCE_NM` in the check, against a unit pitch of 4480 nm. A group that breaks the pattern by one unit moves by a pitch over its count, 560 nm for a group of 8. The check prints one line for each group and then the worst group of all cells, whose ties go to the first by cell, top net, bottom net and file.
 
@@ -64,11 +66,13 @@ The tolerance is 20 nm, `TOLERANCE_NM` in the check, against a unit pitch of 448
 |---|---|---|
 | Every group within the tolerance | `centroid: PASS` with the worst offset | 0 |
 | A group beyond the tolerance | `centroid: FAIL` with the worst group, its cell and its offset | 1 |
+| A unit net with no label, a label on two separate nets or a net with two labels | `centroid: ERROR` with the cause and its positions, on standard error | 2 |
+| A capm shape that is not a rectangle, two capm shapes that touch, or a unit with no met3 under its centre | `centroid: ERROR` with the cause, on standard error | 2 |
 | A file missing, no readable GDS or without a MiM unit, or a failure inside the check | `centroid: ERROR` with the cause, on standard error | 2 |
 
-backstage/tests/centroid.rs draws small arrays with the library into a temporary folder and runs the check on them. A symmetric array passes. A group 25 nm off fails and one 15 nm off passes. Two arrays with unequal offsets, given in both orders, name the same worst group. A parent cell that places one array twice and another once has each array checked once. A missing file, a file without MiM units, random bytes and random bytes behind a GDS header each fail with their cause.
+backstage/tests/centroid.rs draws small arrays with the library into a temporary folder and runs the check on them. Most are a row of four units whose bottom plates form the groups A B B A. A symmetric array passes (`a_symmetric_array_passes`). A group 25 nm off fails and one 15 nm off passes (`a_group_past_the_tolerance_fails`, `a_group_inside_the_tolerance_passes`). Two arrays with unequal offsets, given in both orders, name the same worst group (`the_worst_group_does_not_depend_on_the_order`). A parent cell that places one array twice and another once has each array checked once (`a_cell_placed_twice_is_checked_once`). A row without the label of its A bar, and one without the label of its top strap, each fail with the position of the first unit (`a_unit_net_without_a_label_fails`). Two B plates that are separate nets, each with the label B and together on the centre, fail with both positions for either order of the labels (`two_separate_nets_with_one_label_fail`). The A bar labelled B beside the B wire fails, where both groups would have joined into one on the centre (`two_groups_with_one_label_fail`). A net labelled A and C fails (`a_net_with_two_labels_fails`). A net with its label twice passes (`a_net_with_one_label_twice_passes`). A child cell with the label B passes when it is placed twice on the B wire and fails when it is placed on two separate B plates (`a_child_label_placed_twice_on_one_net_passes`, `a_child_label_placed_on_two_nets_fails`). A missing file, a file without MiM units, random bytes and random bytes behind a GDS header each fail with their cause (`a_missing_file_fails`, `a_file_without_mim_units_fails`, `a_garbled_file_fails`).
 
-In the CI run at commit 9cd048d every group of the five arrays lay within the tolerance. Every group of intcap and kcap_ref lies on the centre. kcap_half has two groups off it, its spares with the dummy ring by 10.2 nm and its m_d units by 8.5 nm, both along the columns. The half-bank's pattern places its odd set of spares as a triplet whose centroid is the centre when counted in rows and columns, two sites above the centre row and one below. The drawn rows are not evenly spaced, because the gaps beside the centre row are 0.6 µm wider for node A's exit, so the triplet lies 600 nm over the 59 dummy sites off the centre, and its mirror of m_d units 600 nm over 71 sites. The offset is within the tolerance, and a gradient of 1 % across the array would move those groups' mean by less than 3 parts in a million. A triplet with one site on the centre row, one above and one below would remove it, at the cost of a new extraction of the K window.
+In the CI run at commit 9cd048d every group of the five arrays lay within the tolerance. `make cells && make centroid` at commit eb41317, whose check refuses untrusted labels, printed the same groups and offsets. Every group of intcap and kcap_ref lies on the centre. kcap_half has two groups off it, its spares with the dummy ring by 10.2 nm and its m_d units by 8.5 nm, both along the columns. The half-bank's pattern places its odd set of spares as a triplet whose centroid is the centre when counted in rows and columns, two sites above the centre row and one below. The drawn rows are not evenly spaced, because the gaps beside the centre row are 0.6 µm wider for node A's exit, so the triplet lies 600 nm over the 59 dummy sites off the centre, and its mirror of m_d units 600 nm over 71 sites. The offset is within the tolerance, and a gradient of 1 % across the array would move those groups' mean by less than 3 parts in a million. A triplet with one site on the centre row, one above and one below would remove it, at the cost of a new extraction of the K window.
 
 | Array | Groups | Worst group | Offset |
 |---|---|---|---|
@@ -76,7 +80,7 @@ In the CI run at commit 9cd048d every group of the five arrays lay within the to
 | kcap_ref | 3 | every group | 0.0 nm |
 | kcap_half | 8 | spares and dummy ring, VSS on both plates | 10.2 nm |
 
-The check groups units by the names of their nets, so two separate nets with one label would count as one group, and a net with two labels carries both names. It counts every unit alike and does not weigh units of different sizes. A capm shape that is not a rectangle, two capm shapes that touch, and a unit with no met3 under its centre are refused with a message, not measured.
+The check counts every unit alike and does not weigh units of different sizes. A child's labelled nets that join only above the array cell are refused, not grouped. A label on no metal names no net and is not reported.
 
 The fault centroid_broken swaps the C_I unit at the left end of the row below the centre with the cu1p unit beside it, which moves both groups 560 nm off the centre. Its entry in the configuration rebuilds the cells and must make `make centroid` print `centroid: FAIL`.
 
