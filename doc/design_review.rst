@@ -8,12 +8,14 @@ review of the plan, which looked at ordinary operation, at limits and mode
 changes, and at budgets. Rows S1 to S3 are three cases of a second review of
 the plan and the specification. That review gave no severities, so they are
 rated here on the same scale. Its fourth case does not hold and is described
-after the table, together with the one fault of a random fault draw that
-survived.
+after the table. Rows R1 to R4 are four cases that a review of the built
+capacitor arrays, their checks and their benches found with probes on copies
+of the project, among them the one fault of its random fault draw that
+survived. They are rated on the same scale.
 
 Only the K bank's capacitor arrays and the integrating-capacitor array are
-built so far, so most rows name the part that will carry the check. The rows, fault names and corners are those of the
-specification's limits.
+built so far, so most rows name the part that will carry the check. The rows,
+fault names and corners are those of the specification's limits.
 
 Findings and cases
 ------------------
@@ -209,6 +211,67 @@ Findings and cases
        that run. The summing-node wires stay shielded with VCM at the top
        level too ("Binrez design", sections K bank and Benches).
      - Not built yet. The trim bench on the extracted back stage carries it.
+   * - R1
+     - The centroid check grouped units by the label text of their nets. With
+       T0's labels deleted from kcap_half it passed and listed a group under
+       a made-up net name. Two separate bottom nets of one row that were both
+       labelled B, each 6.7 µm off centre, were added into one group that read
+       0.0 nm, and with T1 relabelled T2 the check passed one group of six
+       units.
+     - Major
+     - The check groups units by their extracted nets. It refuses a unit
+       net without a label, a label on two separate nets and a net with two
+       label texts with ``centroid: ERROR``, naming the unit's position or
+       the label and the position of each net ("Integrating-capacitor
+       array", section Centroid check).
+     - The tests a_unit_net_without_a_label_fails,
+       two_separate_nets_with_one_label_fail, two_groups_with_one_label_fail,
+       a_net_with_two_labels_fails and a_child_label_placed_on_two_nets_fails
+       in backstage/tests/centroid.rs, which printed ``centroid: PASS`` with
+       the check of commit e3270d3. a_net_with_one_label_twice_passes and
+       a_child_label_placed_twice_on_one_net_passes hold the cases that must
+       still pass. ``make cells && make centroid`` at commit eb41317 passes
+       the built arrays with the groups and offsets of the CI run at commit
+       9cd048d.
+   * - R2
+     - The bench readers passed input that they could not trust.
+       ``kwindow --couplings`` and ``intcap --couplings`` left a net that the
+       netlist lacked out of their tables and exited 0. Of a measure printed
+       twice the last value counted, so a second ``c_x4p_s1p = 1.0e-13``
+       moved a1p from 0.996 to 1.660. A coefficient of infinity passed the
+       pick of the least and greatest. The log check missed "Fatal error",
+       "Unknown subckt", "Circuit not parsed" and "gmin stepping failed", and
+       an unreadable value was reported as one that ngspice never printed.
+     - Major
+     - A net that a bench lists and the netlist lacks, or one without a
+       capacitor, fails the listing before anything is printed. A measure
+       printed twice and a value that cannot be read fail the run and name
+       their lines. The pick of the least and greatest refuses a value that is
+       not finite, and a bench prints its figures only when every one is
+       finite and named once. The log check reads each of the four messages,
+       and a netlist line that ngspice ignores, as an error.
+     - The tests in bench/tests/readers.rs, which run the benches on stub
+       netlists and on stub logs that a stand-in ngspice prints. Run against
+       the benches of commit e3270d3, the seven tests of input that must be
+       refused failed there, and the two tests of good input passed. The unit
+       tests of the modules ngspice, netlist and command in the crate bench
+       hold each case at its function.
+   * - R4
+     - A random draw of six faults from the unit swaps and count changes of
+       intcap and the K bank left one survivor, m_d from 71 to 70. It passes
+       every K-window row, because those rows run no mismatch samples, while
+       under the kit's unit mismatch it fails k_step in about 8 % of dies at
+       tt and 20 % at ff. The review table had recorded the same survivor of
+       an earlier draw as benign.
+     - Major
+     - The verdict is corrected. m_d stays at 71, whose tightest step margin
+       is at least 5.5 standard deviations at tt, ss and ff ("K bank
+       capacitor arrays", sections Mismatch and Choice of m_d).
+     - Not covered by a built row. The specification's row k_step_mc, which
+       the trim bench runs over 40 mismatch samples at tt, must catch it, and
+       all 40 samples pass the fault with a chance of about 4 %. signoff/pending
+       lists it as miss:md_70_survivor until that row exists and fails the
+       fault (section Survivors of the fault draw).
 
 Layout checks
 -------------
@@ -230,12 +293,8 @@ guard-ring check comes with the MOS primitives.
      - The fault entry centroid_broken swaps a C_I unit of intcap with the
        input unit beside it and must fail the check, which it did at 560 nm
        in the CI run at commit 9cd048d. The tests in
-       backstage/tests/centroid.rs: a_symmetric_array_passes,
-       a_group_past_the_tolerance_fails, a_group_inside_the_tolerance_passes,
-       the_worst_group_does_not_depend_on_the_order,
-       a_cell_placed_twice_is_checked_once, a_missing_file_fails,
-       a_file_without_mim_units_fails and a_garbled_file_fails
-       ("Integrating-capacitor array", section Centroid check).
+       backstage/tests/centroid.rs, named in "Integrating-capacitor array",
+       section Centroid check, and those of row R1.
    * - Guard ring deleted
      - the guard-ring check
      - Not built yet. It comes with the MOS primitives and their fault entry.

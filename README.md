@@ -2,7 +2,7 @@
 
 Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez design".
 
-That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. The first cells are the capacitor arrays of the K bank and the integrating-capacitor array. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Design review table" lists the findings of the reviews of the plan with what covers each, the fault that survived the random fault draw and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
+That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. The first cells are the capacitor arrays of the K bank and the integrating-capacitor array. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
 
 ## Commands
 

@@ -180,4 +180,4 @@ Each fault entry is planted in a copy of the project and must turn a passing row
 | guard_ring_deleted | the guard ring of one device group removed | the guard-ring check |
 | centroid_broken | one C_I unit of the integrating-capacitor array swapped with the input unit beside it | the centroid check |
 
-A fault that only moves K within the trim range can pass every row, because the trim absorbs it. "Design review table", section Survivors of the fault draw, records one such fault of the capacitor arrays.
+A fault that only moves K within the trim range can pass every row that runs without mismatch, because the trim absorbs it. "Design review table", section Survivors of the fault draw, records one such fault, m_d reduced from 71 to 70, which leaves the steps too little room for mismatch. The specification's row k_step_mc must catch it, and signoff/pending lists it until that row exists.
