@@ -18,8 +18,8 @@ views: cells
 signoff: cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# centroid of every MiM group in the GDS under build/, which this target does not rebuild
-centroid:
+# centroid of every MiM group in the GDS that cells has just written
+centroid: cells
 	$(PYTHON_EXE) check/centroid.py build/gds/kcap_half.gds build/gds/kcap_ref.gds build/gds/kcap.gds build/gds/intcap.gds
 
 test:

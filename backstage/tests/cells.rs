@@ -21,8 +21,18 @@ const VIEWS: [&str; 12] = [
     "spice/kcap_ref.spice",
 ];
 
+const FOLDERS: [&str; 3] = ["gds", "spice", "lef"];
+
 fn cells(folder: &Path, arguments: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_cells")).args(arguments).current_dir(folder).output().unwrap()
+}
+
+/// A run into OUT with PDK_ROOT on a folder without the kit, which fails
+/// after any recovery of OUT and before any view is written.
+fn cells_without_kit(scratch: &Scratch, out: &Path) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_cells"));
+    command.arg(out).env("PDK_ROOT", scratch.0.join("nokit")).current_dir(&scratch.0);
+    command.output().unwrap()
 }
 
 fn text(bytes: &[u8]) -> String {
@@ -182,4 +192,128 @@ fn a_file_at_out_lef_leaves_the_previous_views_untouched() {
     fs::create_dir_all(out.join("signoff")).unwrap();
     fs::write(out.join("signoff/report.txt"), "kept").unwrap();
     refused_at_lef(&scratch, &out);
+}
+
+/// OUT with the views of an earlier run, each view folder marked with a file
+/// of its own, and a staging folder of a later run in it.
+struct Stopped {
+    out: PathBuf,
+    staging: PathBuf,
+    previous: BTreeMap<PathBuf, Option<Vec<u8>>>,
+    fresh: BTreeMap<PathBuf, Option<Vec<u8>>>,
+}
+
+impl Stopped {
+    /// The staging folder as the later run leaves it when every file is
+    /// written, with a fresh set of views in new.
+    fn staged(scratch: &Scratch) -> Stopped {
+        let fresh = scratch.0.join("fresh");
+        let out = scratch.0.join("out");
+        for folder in [&fresh, &out] {
+            assert!(cells(&scratch.0, &[folder.to_str().unwrap()]).status.success());
+        }
+        for folder in FOLDERS {
+            fs::write(out.join(folder).join("previous.txt"), format!("previous {folder}")).unwrap();
+        }
+        let previous = snapshot(&out);
+        let staging = out.join(".views-4000000-0");
+        fs::create_dir_all(staging.join("new")).unwrap();
+        for folder in FOLDERS {
+            fs::rename(fresh.join(folder), staging.join("new").join(folder)).unwrap();
+        }
+        fs::create_dir(staging.join("old")).unwrap();
+        let fresh = snapshot(&staging.join("new"));
+        Stopped { out, staging, previous, fresh }
+    }
+
+    /// The staging folder as the later run leaves it after the first
+    /// `renames` of its renames, each old folder aside before its new one
+    /// goes in.
+    fn after(scratch: &Scratch, renames: usize) -> Stopped {
+        let stopped = Stopped::staged(scratch);
+        let mut moves = Vec::new();
+        for folder in FOLDERS {
+            moves.push((stopped.out.join(folder), stopped.staging.join("old").join(folder)));
+            moves.push((stopped.staging.join("new").join(folder), stopped.out.join(folder)));
+        }
+        for (from, to) in &moves[..renames] {
+            fs::rename(from, to).unwrap();
+        }
+        stopped
+    }
+
+    /// A run without the kit reports the recovery, and the next run with it
+    /// writes the fresh views and reports nothing.
+    fn assert_recovered(&self, scratch: &Scratch, report: &str, expected: &BTreeMap<PathBuf, Option<Vec<u8>>>) {
+        let output = cells_without_kit(scratch, &self.out);
+        assert_eq!(output.status.code(), Some(1));
+        let stderr = text(&output.stderr);
+        let mut lines = stderr.lines();
+        assert_eq!(lines.next(), Some(format!("cells: {}: {report}", self.staging.display()).as_str()), "{stderr}");
+        assert!(lines.next().is_some_and(|line| line.starts_with("cells: kit sky130A is not installed here")), "{stderr}");
+        assert!(snapshot(&self.out) == *expected, "{:?}", snapshot(&self.out).keys().collect::<Vec<_>>());
+
+        let output = cells(&scratch.0, &[self.out.to_str().unwrap()]);
+        assert!(output.status.success(), "{}", text(&output.stderr));
+        assert!(output.stderr.is_empty(), "{}", text(&output.stderr));
+        assert!(snapshot(&self.out) == self.fresh, "{:?}", snapshot(&self.out).keys().collect::<Vec<_>>());
+    }
+}
+
+const UNDONE: &str =
+    "an earlier run stopped before all of its views were in place; the views from before that run are back, and the folder is removed";
+
+#[test]
+fn a_run_killed_at_its_third_rename_is_undone() {
+    let scratch = Scratch::new("killed-third-rename");
+    let stopped = Stopped::after(&scratch, 2);
+    stopped.assert_recovered(&scratch, UNDONE, &stopped.previous);
+}
+
+#[test]
+fn a_run_stopped_after_its_third_rename_is_undone() {
+    let scratch = Scratch::new("third-rename");
+    let stopped = Stopped::after(&scratch, 3);
+    stopped.assert_recovered(&scratch, UNDONE, &stopped.previous);
+}
+
+#[test]
+fn a_run_stopped_before_its_first_rename_is_undone() {
+    let scratch = Scratch::new("no-rename");
+    let stopped = Stopped::after(&scratch, 0);
+    stopped.assert_recovered(&scratch, UNDONE, &stopped.previous);
+}
+
+#[test]
+fn a_run_stopped_while_staging_leaves_the_previous_views() {
+    let scratch = Scratch::new("staging");
+    let stopped = Stopped::staged(&scratch);
+    fs::remove_dir(stopped.staging.join("old")).unwrap();
+    fs::remove_dir_all(stopped.staging.join("new/lef")).unwrap();
+    fs::remove_file(stopped.staging.join("new/spice/kcap_ref.spice")).unwrap();
+    let report = "an earlier run stopped while no view folder was out of place; the folder is removed";
+    stopped.assert_recovered(&scratch, report, &stopped.previous);
+}
+
+#[test]
+fn a_run_stopped_after_its_last_rename_keeps_its_views() {
+    let scratch = Scratch::new("last-rename");
+    let stopped = Stopped::after(&scratch, 6);
+    let report = "an earlier run stopped after all of its views were in place; they stay, and the folder is removed with the previous views in it";
+    stopped.assert_recovered(&scratch, report, &stopped.fresh);
+}
+
+#[test]
+fn a_staging_folder_of_another_shape_is_refused_and_left_alone() {
+    let scratch = Scratch::new("unknown-staging");
+    let stopped = Stopped::after(&scratch, 3);
+    fs::write(stopped.staging.join("notes.txt"), "not from a run").unwrap();
+    let before = snapshot(&stopped.out);
+    let output = cells(&scratch.0, &[stopped.out.to_str().unwrap()]);
+    assert_eq!(output.status.code(), Some(1));
+    let stderr = text(&output.stderr);
+    let refusal = format!("cells: {}: staging folder of an earlier run, but it holds notes.txt, ", stopped.staging.display());
+    assert!(stderr.starts_with(&refusal), "{stderr}");
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(snapshot(&stopped.out) == before, "{:?}", snapshot(&stopped.out).keys().collect::<Vec<_>>());
 }

@@ -13,15 +13,25 @@ const USAGE: &str = "usage: cells [OUT]
 
 Writes the GDS, SPICE and LEF views of kcap with its cells and of intcap
 into OUT/gds, OUT/spice and OUT/lef, replacing those three folders only when
-every view is written. OUT defaults to build.
+every view is written. A staging folder that a stopped run left in OUT is
+undone or finished first. OUT defaults to build.
 ";
 
-fn write(out: &Path, kit: &Kit) -> Result<(), Error> {
+fn write(out: &Path) -> Result<(), Error> {
+    // A stopped run can have left out half old and half new, so it is put
+    // right before anything else, even the kit, can fail.
+    if let Some(recovery) = views::recover(out)? {
+        eprintln!("cells: {recovery}");
+    }
+
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_default();
+    let kit = Kit::open(Path::new(&pdk_root), "sky130A")?;
+
     let kcap = KCAP.cell()?;
     let intcap = INTCAP.cell()?;
     let mut cells: Vec<&Cell> = kcap.hierarchy()?;
     cells.push(&intcap);
-    views::write_all(&cells, out, GENERATOR, kit)?;
+    views::write_all(&cells, out, GENERATOR, &kit)?;
     Ok(())
 }
 
@@ -53,9 +63,7 @@ fn main() -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_default();
-    let result = Kit::open(Path::new(&pdk_root), "sky130A").and_then(|kit| write(&out, &kit));
-    if let Err(error) = result {
+    if let Err(error) = write(&out) {
         eprintln!("cells: {error}");
         return ExitCode::FAILURE;
     }

@@ -11,7 +11,8 @@ That document gives the modulator loop and the sign of K, the phase plan, the po
 | `make` | Builds every cell (GDS, SPICE and LEF into build/) and runs `signoff run` on each sign-off configuration. |
 | `make test` | Checks the formatting (`cargo fmt --check`) and the lints (`cargo clippy -D warnings`), then runs the unit tests of the library, the cells and the benches. |
 | `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
-| `make centroid` | Runs the centroid check ("Integrating-capacitor array", section Centroid check) on the GDS of kcap_half, kcap_ref, kcap and intcap in build/gds, with the KLayout Python named by `PYTHON_EXE`. It does not build the cells first. |
+| `make cells` | Builds the program `cells` and writes the GDS, SPICE and LEF of every cell into build/gds, build/spice and build/lef, replacing the three folders together once every view is written. A run that is stopped leaves its staging folder in build/. The next run puts the previous views back from it, or keeps the stopped run's views if all of them were in place, and refuses a staging folder of any other shape. |
+| `make centroid` | Builds the cells as `make cells` does, then runs the centroid check ("Integrating-capacitor array", section Centroid check) on the GDS of kcap_half, kcap_ref, kcap and intcap in build/gds, with the KLayout Python named by `PYTHON_EXE`. |
 
 Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, a Python that imports KLayout's `klayout` module, named by `PYTHON_EXE` (by default /opt/eda/bin/python3), the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs the centroid check, runs `signoff run` on each configuration and prints the open items of signoff/pending.
 
