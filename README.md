@@ -11,10 +11,25 @@ That document gives the modulator loop and the sign of K, the phase plan, the po
 | `make` | Builds every cell (GDS, SPICE and LEF into build/) and runs `signoff run` on each sign-off configuration. |
 | `make test` | Checks the formatting (`cargo fmt --check`) and the lints (`cargo clippy -D warnings`), then runs the unit tests of the library, the cells and the benches. |
 | `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
-| `make cells` | Builds the program `cells` and writes the GDS, SPICE and LEF of every cell into build/gds, build/spice and build/lef, replacing the three folders together once every view is written. A run that is stopped leaves its staging folder in build/. The next run puts the previous views back from it, or keeps the stopped run's views if all of them were in place, and refuses a staging folder of any other shape. |
+| `make cells` | Builds the program `cells` and writes the GDS, SPICE and LEF of every cell into build/gds, build/spice and build/lef, replacing the three folders together once every view is written. A run that is stopped leaves its staging folder in build/, and the next run first makes the views whole again from it (section Views). |
 | `make centroid` | Builds the cells as `make cells` does, then runs the centroid check ("Integrating-capacitor array", section Centroid check) on the GDS of kcap_half, kcap_ref, kcap and intcap in build/gds, with the KLayout Python named by `PYTHON_EXE`. |
 
 Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, a Python that imports KLayout's `klayout` module, named by `PYTHON_EXE` (by default /opt/eda/bin/python3), the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs the centroid check, runs `signoff run` on each configuration and prints the open items of signoff/pending.
+
+## Views
+
+`cells` writes the views into a hidden staging folder `.views-PID-N` inside the output folder. When every file is written, it makes the folder `old` in it, then moves gds, spice and lef into place in that order, each previous folder set aside before its new one goes in, and removes the staging folder at the end.
+
+A run that is stopped partway leaves the staging folder behind. The next run deals with it before it opens the kit and says on standard error what it did.
+
+| Staging folder left | What the next run does |
+|---|---|
+| no `old` folder, so no rename was made | removes it |
+| some new folders still staged | reverses the renames made, one by one, so that the views from before the stopped run are back, then removes it |
+| all three new folders in place | keeps those views and removes it with the previous views in it |
+| any other shape, or more than one staging folder | refuses to write and leaves it untouched, naming the folder and the reason |
+
+Each reversal is a state that the writer itself can leave, so a repair that is stopped can be repaired again. Two runs of `cells` into one folder at the same time are not guarded against. A second run would take the first one's staging folder for a leftover.
 
 ## Sign-off
 
