@@ -62,6 +62,10 @@ fn coefficient(figures: &Figures, name: &str) -> f64 {
     figures.coefficients.iter().find(|(found, _)| *found == name).map(|(_, value)| *value).unwrap()
 }
 
+fn differential(figures: &Figures, name: &str) -> f64 {
+    figures.differential.iter().find(|(found, _)| *found == name).map(|(_, value)| *value).unwrap()
+}
+
 fn branch_ff(figures: &Figures, name: &str) -> f64 {
     figures.branches.iter().find(|(found, _)| *found == name).map(|(_, farads)| farads * 1e15).unwrap()
 }
@@ -84,7 +88,35 @@ fn hand_ff(name: &str) -> f64 {
 fn joined_ff(coefficient: &str) -> f64 {
     match coefficient {
         "a1p" | "b1p" => 0.15,
+        "a1n" | "b1n" => 0.11,
         _ => 0.0,
+    }
+}
+
+/// The pairs of the stand-in in antiphase, from its capacitor values: half
+/// of the P drive's charge into the P summing set less the N set, less the
+/// same of the N drive.
+fn pair_ff(name: &str) -> f64 {
+    let units = 8.0 * UNIT_FF;
+    let [positive, negative] = match name {
+        // X4P to S1P and R1P less S1N, X4N to S1P and R1P less S1N
+        "ci1" => [units + 0.6 + 0.15 - 0.16, 0.12 - units - 0.11],
+        // L1P to R1P less R1N, L1N to R1P less R1N
+        "cu1" => [units + 0.3 - 0.2, 0.06 - units],
+        "cd1" => [units - 0.07, -units - 0.4],
+        "ci2" => [units - 0.14, -units],
+        "cu2" => [units, -units - 0.25],
+        _ => panic!("no pair {name}"),
+    };
+    (positive - negative) / 2.0
+}
+
+fn differential_hand(name: &str) -> f64 {
+    match name {
+        "a1" => pair_ff("cu1") / pair_ff("ci1"),
+        "b1" => pair_ff("cd1") / pair_ff("ci1"),
+        "a2" => pair_ff("cu2") / pair_ff("ci2"),
+        _ => panic!("no coefficient {name}"),
     }
 }
 
@@ -108,10 +140,23 @@ fn coefficients_of_the_stand_in_match_the_hand_calculation() {
         let found = coefficient(&figures, spec.name);
         assert!((found - expected).abs() < 1e-9, "{}: {found} against {expected}", spec.name);
     }
-    assert_eq!(figures.coefficient1.min, coefficient(&figures, "b1p"));
-    assert_eq!(figures.coefficient1.max, coefficient(&figures, "b1n"));
-    assert_eq!(figures.coefficient2.min, coefficient(&figures, "a2p"));
-    assert_eq!(figures.coefficient2.max, coefficient(&figures, "a2n"));
+
+    // Both halves in antiphase. Cross terms of the wrong sign would give
+    // a1 = (U + 0.28) / (U + 0.57), and none (U + 0.15) / (U + 0.43).
+    let a1 = (8.0 * UNIT_FF + 0.02) / (8.0 * UNIT_FF + 0.29);
+    assert!((differential(&figures, "a1") - a1).abs() < 1e-9, "a1 {} against {a1}", differential(&figures, "a1"));
+    for pair in &figures.pairs {
+        assert!((pair.antiphase * 1e15 - pair_ff(pair.name)).abs() < 1e-6, "{}: {:?}", pair.name, pair);
+        assert!(pair.difference() < coefficients::SUPERPOSITION_TOLERANCE, "{pair:?}");
+    }
+    for spec in coefficients::DIFFERENTIALS {
+        let (found, expected) = (differential(&figures, spec.name), differential_hand(spec.name));
+        assert!((found - expected).abs() < 1e-9, "{}: {found} against {expected}", spec.name);
+    }
+    assert_eq!(figures.coefficient1.min, differential(&figures, "a1"));
+    assert_eq!(figures.coefficient1.max, differential(&figures, "b1"));
+    assert_eq!(figures.coefficient2.min, differential(&figures, "a2"));
+    assert_eq!(figures.coefficient2.max, differential(&figures, "a2"));
 
     // the readings off the branches hold the couplings alone
     let reading = |drive: &str, sense: &str| {
@@ -136,69 +181,145 @@ fn coefficients_of_the_stand_in_match_the_hand_calculation() {
     assert!(figures.plates.iter().all(|plates| plates.group != "other"), "{:?}", figures.plates);
     let table = fs::read_to_string(work.join("intcap_plates.csv")).unwrap();
     assert!(table.lines().any(|line| line.starts_with("ci1p,S1P,X4P,8,72.")), "{table}");
+    let table = fs::read_to_string(work.join("intcap_pairs.csv")).unwrap();
+    assert!(table.lines().any(|line| line.starts_with("ci1,X4P,X4N,S1P R1P,S1N R1N,159.0500")), "{table}");
 }
 
-#[test]
-fn a_coefficient_just_past_and_just_inside_the_upper_limit() {
-    let limit = bound("intcap_coefficient2_high", "max");
-    for (name, target) in [("past", limit + 2e-5), ("inside", limit - 2e-5)] {
-        let work = folder(&format!("coefficients-{name}"));
-        let coupling_ff = (target - 1.0) * 8.0 * UNIT_FF;
-        let netlist = stand_in(&work, adding(&format!("Climit L3P R2P {coupling_ff:.9}f")));
-        let figures = bench(&work, &netlist).unwrap();
-        assert!((coefficient(&figures, "a2p") - target).abs() < 1e-9, "{name}: a2p {}", coefficient(&figures, "a2p"));
-        assert_eq!(figures.coefficient2.max, coefficient(&figures, "a2p"), "{name}");
-
-        // signoff judges the printed figure
-        let done = command(&work, &netlist, &case("header.spice"));
-        assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout))["coefficient2_max"];
-        assert!((printed - target).abs() < 1e-6, "{name}: printed {printed}");
-        assert_eq!(printed > limit, name == "past", "{name}: printed {printed}");
-    }
+/// A row of the configuration with the differential coefficient that it
+/// judges in the stand-in, and the P-side coupling that moves it: one that
+/// adds to the input's pair, or one that adds to the integrating pair.
+struct Limit {
+    row: &'static str,
+    key: &'static str,
+    figure: &'static str,
+    judged: &'static str,
+    coefficient: &'static str,
+    half: &'static str,
+    nets: &'static str,
+    on_input: bool,
 }
 
+const LIMITS: [Limit; 4] = [
+    Limit {
+        row: "intcap_coefficient1_low",
+        key: "min",
+        figure: "coefficient1_min",
+        judged: "a1",
+        coefficient: "a1",
+        half: "a1p",
+        nets: "X4P S1P",
+        on_input: false,
+    },
+    Limit {
+        row: "intcap_coefficient1_high",
+        key: "max",
+        figure: "coefficient1_max",
+        judged: "b1",
+        coefficient: "b1",
+        half: "b1p",
+        nets: "L2P R1P",
+        on_input: true,
+    },
+    Limit {
+        row: "intcap_coefficient2_low",
+        key: "min",
+        figure: "coefficient2_min",
+        judged: "a2",
+        coefficient: "a2",
+        half: "a2p",
+        nets: "I2P S2P",
+        on_input: false,
+    },
+    Limit {
+        row: "intcap_coefficient2_high",
+        key: "max",
+        figure: "coefficient2_max",
+        judged: "a2",
+        coefficient: "a2",
+        half: "a2p",
+        nets: "L3P R2P",
+        on_input: true,
+    },
+];
+
 #[test]
-fn a_coefficient_just_past_and_just_inside_the_lower_limit() {
-    // b1p is the stand-in's least first-integrator coefficient, 8 units over
-    // 8 units with 0.6 fF and 0.15 fF on its integrating side.
-    let limit = bound("intcap_coefficient1_low", "min");
-    for (name, target) in [("past", limit - 2e-5), ("inside", limit + 2e-5)] {
-        let work = folder(&format!("coefficients-low-{name}"));
-        let coupling_ff = 8.0 * UNIT_FF / target - 8.0 * UNIT_FF - 0.75;
-        let netlist = stand_in(&work, adding(&format!("Climit X4P S1P {coupling_ff:.9}f")));
-        let done = command(&work, &netlist, &case("header.spice"));
-        assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
-        let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
-        assert!((printed["b1p"] - target).abs() < 1e-6, "{name}: b1p {}", printed["b1p"]);
-        assert_eq!(printed["coefficient1_min"], printed["b1p"], "{name}");
-        assert_eq!(printed["coefficient1_min"] < limit, name == "past", "{name}: printed {}", printed["coefficient1_min"]);
+fn differential_coefficients_just_past_and_just_inside_each_limit() {
+    for limit in LIMITS {
+        let bound = bound(limit.row, limit.key);
+        let outward = if limit.key == "max" { 1.0 } else { -1.0 };
+        let (input, integrating) = match limit.coefficient {
+            "a1" => (pair_ff("cu1"), pair_ff("ci1")),
+            "b1" => (pair_ff("cd1"), pair_ff("ci1")),
+            _ => (pair_ff("cu2"), pair_ff("ci2")),
+        };
+        for (name, target) in [("past", bound + outward * 2e-5), ("inside", bound - outward * 2e-5)] {
+            // a coupling on the P side adds half its value to the pair
+            let coupling_ff =
+                if limit.on_input { 2.0 * (target * integrating - input) } else { 2.0 * (input / target - integrating) };
+            let work = folder(&format!("coefficients-{}-{name}", limit.row));
+            let netlist = stand_in(&work, adding(&format!("Climit {} {coupling_ff:.9}f", limit.nets)));
+            let done = command(&work, &netlist, &case("header.spice"));
+            assert!(done.status.success(), "{} {name}: {}", limit.row, String::from_utf8_lossy(&done.stderr));
+
+            // signoff judges the printed figure, and the half is further out
+            let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
+            let (figure, half) = (printed[limit.figure], printed[limit.half]);
+            assert!((printed[limit.coefficient] - target).abs() < 1e-6, "{} {name}: {}", limit.row, printed[limit.coefficient]);
+            assert_eq!(figure, printed[limit.judged], "{} {name}", limit.row);
+            assert_eq!(outward * (figure - bound) > 0.0, name == "past", "{} {name}: printed {figure}", limit.row);
+            assert!(outward * (half - bound) > 0.0, "{} {name}: {} {half}", limit.row, limit.half);
+        }
     }
 }
 
 #[test]
 fn least_and_greatest_picked_in_both_orders() {
-    // The stand-in has b1p least and b1n greatest of the first integrator,
-    // a2p least and a2n greatest of the second. These couplings turn each
-    // pick over to the other side.
+    // The stand-in has a1 least and b1 greatest of the first integrator. A
+    // coupling that adds 0.2 fF to the pair cu1 turns both picks over.
     let work = folder("coefficients-orders");
-    let netlist = stand_in(&work, adding("Corder1 L2P R1P 1.2f\nCorder2 X4N S1N 0.5f\nCorder3 L3P R2P 0.5f"));
+    let netlist = stand_in(&work, adding("Corder1 L1P R1P 0.4f"));
     let figures = bench(&work, &netlist).unwrap();
-    let expected = [
-        ("a1p", (8.0 * UNIT_FF + 0.3) / (8.0 * UNIT_FF + 0.6 + 0.15)),
-        ("a1n", 8.0 * UNIT_FF / (8.0 * UNIT_FF + 0.5)),
-        ("b1p", (8.0 * UNIT_FF + 1.2) / (8.0 * UNIT_FF + 0.6 + 0.15)),
-        ("b1n", (8.0 * UNIT_FF + 0.4) / (8.0 * UNIT_FF + 0.5)),
-        ("a2p", (8.0 * UNIT_FF + 0.5) / (8.0 * UNIT_FF)),
-        ("a2n", (8.0 * UNIT_FF + 0.25) / (8.0 * UNIT_FF)),
+    let a1 = (pair_ff("cu1") + 0.2) / pair_ff("ci1");
+    assert!((differential(&figures, "a1") - a1).abs() < 1e-9, "a1 {} against {a1}", differential(&figures, "a1"));
+    assert!(differential(&figures, "b1") < a1);
+    assert_eq!(figures.coefficient1.min, differential(&figures, "b1"));
+    assert_eq!(figures.coefficient1.max, differential(&figures, "a1"));
+    assert_eq!(figures.coefficient2.min, figures.coefficient2.max);
+
+    let figures = bench(&work, &stand_in(&work, |text| text)).unwrap();
+    assert_eq!(figures.coefficient1.min, differential(&figures, "a1"));
+    assert_eq!(figures.coefficient1.max, differential(&figures, "b1"));
+}
+
+/// The deck of the stand-in, edited, run in the work folder and judged.
+fn edited_deck(work: &Path, edit: impl Fn(String) -> String) -> coefficients::Result<Figures> {
+    let netlist = case("intcap.spice");
+    let cell = bench::command::read_cell(&netlist, CELL).unwrap();
+    let text = edit(coefficients::deck(&case("header.spice"), &netlist, &cell.ports).unwrap());
+    let path = work.join("intcap.sp");
+    ngspice::write(&path, &text).unwrap();
+    let output = ngspice::run(&path, &work.join("intcap.log"))?;
+    let figures = coefficients::figures(&ngspice::printed(&output), coefficients::plates(&cell).unwrap())?;
+    coefficients::agreement(&figures)?;
+    Ok(figures)
+}
+
+#[test]
+fn a_wrong_drive_or_summing_set_fails_the_superposition() {
+    let work = folder("coefficients-superposition");
+    assert!(edited_deck(&work, |text| text).is_ok());
+
+    let cases = [
+        ("alter @vx4n[acphase]=180", "alter @vx4n[acphase]=0", "divide"),
+        ("(v(l1p)-v(l1n))", "(v(l1n)-v(l1p))", "cu1 reads -158.7"),
+        ("i(vs1p)+i(vr1p)-i(vs1n)-i(vr1n)", "i(vs1p)-i(vs1n)-i(vr1n)", "ci1 reads 159.0350"),
+        ("i(vs1p)+i(vr1p)-i(vs1n)-i(vr1n)", "i(vs1p)+i(vr1p)-i(vs1n)", "ci1 reads 158.9950"),
+        ("(i(vr2p)-i(vr2n))", "(i(vr2p)+i(vr2n))", "cu2 reads -0.1"),
     ];
-    for (name, value) in expected {
-        assert!((coefficient(&figures, name) - value).abs() < 1e-9, "{name}: {} against {value}", coefficient(&figures, name));
+    for (from, to, words) in cases {
+        let error = edited_deck(&work, replacing(from, to)).unwrap_err().to_string();
+        assert!(error.contains(words), "{to}: {error}");
     }
-    assert_eq!(figures.coefficient1.min, coefficient(&figures, "a1n"));
-    assert_eq!(figures.coefficient1.max, coefficient(&figures, "b1p"));
-    assert_eq!(figures.coefficient2.min, coefficient(&figures, "a2n"));
-    assert_eq!(figures.coefficient2.max, coefficient(&figures, "a2p"));
 }
 
 #[test]
@@ -209,7 +330,10 @@ fn a_reversed_input_reads_negative() {
     let netlist = stand_in(&work, |text| adding("Einvert L3Q 0 L3P 0 -1")(replacing("Xcu2p_a R2P L3P", "Xcu2p_a R2P L3Q")(text)));
     let figures = bench(&work, &netlist).unwrap();
     assert!((coefficient(&figures, "a2p") + 0.5).abs() < 1e-9, "a2p {}", coefficient(&figures, "a2p"));
-    assert_eq!(figures.coefficient2.min, coefficient(&figures, "a2p"));
+    // L3P reaches R2P through 2 units less 6, and L3N through 8 and 0.25 fF
+    let a2 = ((2.0 - 6.0) * UNIT_FF + 8.0 * UNIT_FF + 0.25) / 2.0 / pair_ff("ci2");
+    assert!((differential(&figures, "a2") - a2).abs() < 1e-9, "a2 {} against {a2}", differential(&figures, "a2"));
+    assert_eq!(figures.coefficient2.min, differential(&figures, "a2"));
     let other: Vec<_> = figures.plates.iter().filter(|plates| plates.group == "other").collect();
     assert_eq!(other.len(), 1, "{other:?}");
     assert_eq!((other[0].top.as_str(), other[0].bottom.as_str(), other[0].units), ("R2P", "L3Q", 6));
@@ -311,6 +435,9 @@ fn command_prints_figures_and_fails_clearly() {
             .into();
     names.extend(["area_um2_dummy", "perimeter_um_dummy"].map(String::from));
     names.extend(coefficients::COEFFICIENTS.iter().map(|coefficient| coefficient.name.to_string()));
+    names.extend(coefficients::DIFFERENTIALS.iter().map(|differential| differential.name.to_string()));
+    names.extend(coefficients::pairs().iter().map(|pair| format!("c_ff_{}", pair.name)));
+    names.push("superposition_ppm".to_string());
     names.extend(coefficients::measured().iter().map(|group| format!("c_ff_{}", group.name)));
     for group in coefficients::GROUPS {
         names.extend(["units", "area_um2", "perimeter_um"].map(|figure| format!("{figure}_{}", group.name)));
@@ -320,7 +447,11 @@ fn command_prints_figures_and_fails_clearly() {
     }
     assert_eq!(printed.len(), names.len());
     assert_eq!(printed["units_other"], 0.0);
-    assert!(work.join("intcap_capacitances.csv").exists() && work.join("intcap_plates.csv").exists());
+    assert!(printed["superposition_ppm"] < 1e-2, "{}", printed["superposition_ppm"]);
+    assert_eq!(printed["coefficient1_min"], printed["a1"]);
+    for table in ["intcap_capacitances.csv", "intcap_plates.csv", "intcap_pairs.csv"] {
+        assert!(work.join(table).exists(), "{table}");
+    }
 
     // a measure that ngspice did not print, or printed as nan
     let log = fs::read_to_string(work.join("intcap.log")).unwrap();
@@ -334,8 +465,19 @@ fn command_prints_figures_and_fails_clearly() {
         .lines()
         .map(|line| if line.starts_with("c_x4p_s1p ") { "c_x4p_s1p = nan\n".to_string() } else { format!("{line}\n") })
         .collect();
-    let error = coefficients::figures(&values(garbled), plates).unwrap_err();
+    let error = coefficients::figures(&values(garbled), plates.clone()).unwrap_err();
     assert!(error.to_string().contains("c_x4p_s1p"), "{error}");
+
+    // the same of an antiphase reading
+    let missing: String = log.lines().filter(|line| !line.starts_with("c_diff_ci1 ")).map(|line| format!("{line}\n")).collect();
+    let error = coefficients::figures(&values(missing), plates.clone()).unwrap_err();
+    assert!(error.to_string().contains("c_diff_ci1"), "{error}");
+    let garbled: String = log
+        .lines()
+        .map(|line| if line.starts_with("c_diff_cu2 ") { "c_diff_cu2 = 1.2.3e-13\n".to_string() } else { format!("{line}\n") })
+        .collect();
+    let error = coefficients::figures(&values(garbled), plates).unwrap_err();
+    assert!(error.to_string().contains("c_diff_cu2"), "{error}");
 
     // without the unit's model ngspice stops
     let empty = work.join("empty.spice");

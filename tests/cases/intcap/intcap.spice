@@ -52,4 +52,14 @@ Cc6 S2P VSS 3f
 Cc7 L3N__n1 R2N 0.25f
 Cc8 CM1 X4P 0.1f
 Cc9 X4P R1P__n1 0.15f
+Cc10 X4N R1N 0.11f
+
+* couplings between the halves, which only the differential pairs count, and
+* L1N to S1P, from an input to a summing node, which none counts
+Cx1 X4P__n1 S1N 0.16f
+Cx2 X4N R1P__n1 0.12f
+Cx3 L1N R1P 0.06f
+Cx4 L2P R1N__n1 0.07f
+Cx5 I2P S2N 0.14f
+Cx6 L1N S1P 0.09f
 .ends intcap
