@@ -99,9 +99,9 @@ fn joined_ff(coefficient: &str) -> f64 {
 fn pair_ff(name: &str) -> f64 {
     let units = 8.0 * UNIT_FF;
     let [positive, negative] = match name {
-        // X4P to S1P and R1P less S1N, X4N to S1P and R1P less S1N
+        // X4P to S1P and R1P less S1N and R1N, and X4N the same
         "ci1" => [units + 0.6 + 0.15 - 0.16, 0.12 - units - 0.11],
-        // L1P to R1P less R1N, L1N to R1P less R1N
+        // L1P to R1P less R1N, and L1N the same
         "cu1" => [units + 0.3 - 0.2, 0.06 - units],
         "cd1" => [units - 0.07, -units - 0.4],
         "ci2" => [units - 0.14, -units],
@@ -186,15 +186,15 @@ fn coefficients_of_the_stand_in_match_the_hand_calculation() {
 }
 
 /// A row of the configuration with the differential coefficient that it
-/// judges in the stand-in, and the P-side coupling that moves it: one that
-/// adds to the input's pair, or one that adds to the integrating pair.
+/// judges in the stand-in, the input and integrating pairs of that
+/// coefficient, and the P-side coupling that moves it outwards.
 struct Limit {
     row: &'static str,
     key: &'static str,
     figure: &'static str,
-    judged: &'static str,
     coefficient: &'static str,
     half: &'static str,
+    pairs: [&'static str; 2],
     nets: &'static str,
     on_input: bool,
 }
@@ -204,9 +204,9 @@ const LIMITS: [Limit; 4] = [
         row: "intcap_coefficient1_low",
         key: "min",
         figure: "coefficient1_min",
-        judged: "a1",
         coefficient: "a1",
         half: "a1p",
+        pairs: ["cu1", "ci1"],
         nets: "X4P S1P",
         on_input: false,
     },
@@ -214,9 +214,9 @@ const LIMITS: [Limit; 4] = [
         row: "intcap_coefficient1_high",
         key: "max",
         figure: "coefficient1_max",
-        judged: "b1",
         coefficient: "b1",
         half: "b1p",
+        pairs: ["cd1", "ci1"],
         nets: "L2P R1P",
         on_input: true,
     },
@@ -224,9 +224,9 @@ const LIMITS: [Limit; 4] = [
         row: "intcap_coefficient2_low",
         key: "min",
         figure: "coefficient2_min",
-        judged: "a2",
         coefficient: "a2",
         half: "a2p",
+        pairs: ["cu2", "ci2"],
         nets: "I2P S2P",
         on_input: false,
     },
@@ -234,9 +234,9 @@ const LIMITS: [Limit; 4] = [
         row: "intcap_coefficient2_high",
         key: "max",
         figure: "coefficient2_max",
-        judged: "a2",
         coefficient: "a2",
         half: "a2p",
+        pairs: ["cu2", "ci2"],
         nets: "L3P R2P",
         on_input: true,
     },
@@ -247,11 +247,7 @@ fn differential_coefficients_just_past_and_just_inside_each_limit() {
     for limit in LIMITS {
         let bound = bound(limit.row, limit.key);
         let outward = if limit.key == "max" { 1.0 } else { -1.0 };
-        let (input, integrating) = match limit.coefficient {
-            "a1" => (pair_ff("cu1"), pair_ff("ci1")),
-            "b1" => (pair_ff("cd1"), pair_ff("ci1")),
-            _ => (pair_ff("cu2"), pair_ff("ci2")),
-        };
+        let [input, integrating] = limit.pairs.map(pair_ff);
         for (name, target) in [("past", bound + outward * 2e-5), ("inside", bound - outward * 2e-5)] {
             // a coupling on the P side adds half its value to the pair
             let coupling_ff =
@@ -261,11 +257,11 @@ fn differential_coefficients_just_past_and_just_inside_each_limit() {
             let done = command(&work, &netlist, &case("header.spice"));
             assert!(done.status.success(), "{} {name}: {}", limit.row, String::from_utf8_lossy(&done.stderr));
 
-            // signoff judges the printed figure, and the half is further out
+            // signoff judges the printed figure, and the half lies further out
             let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout));
             let (figure, half) = (printed[limit.figure], printed[limit.half]);
-            assert!((printed[limit.coefficient] - target).abs() < 1e-6, "{} {name}: {}", limit.row, printed[limit.coefficient]);
-            assert_eq!(figure, printed[limit.judged], "{} {name}", limit.row);
+            assert!((figure - target).abs() < 1e-6, "{} {name}: printed {figure}", limit.row);
+            assert_eq!(figure, printed[limit.coefficient], "{} {name}", limit.row);
             assert_eq!(outward * (figure - bound) > 0.0, name == "past", "{} {name}: printed {figure}", limit.row);
             assert!(outward * (half - bound) > 0.0, "{} {name}: {} {half}", limit.row, limit.half);
         }
