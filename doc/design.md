@@ -149,7 +149,7 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 | Bench | Kind | Cell | Figures | State |
 |---|---|---|---|---|
 | kwindow | command, ideal switches in the bench | kcap | k_code0, k_code15, step_max, step_min, c_unit_ff, and p of each half-bank | built, binding rows of the project |
-| intcap | command, AC charge ratios of the extracted array | intcap | coefficient1_min, coefficient1_max, coefficient2_min, coefficient2_max | built, stretch rows of the project |
+| intcap | command, AC charge ratios of the extracted array with each integrator's halves in antiphase | intcap | coefficient1_min, coefficient1_max, coefficient2_min, coefficient2_max of the differential a1, b1 and a2 | built, stretch rows of the project |
 | trim | command, calibrator and loop model | the K bank with its switches, then the K bank inside the back stage | k_error, k_code0, k_code15, step_max, step_min, k_check_dk, notch_dk | planned |
 | kpath | deck, the back stage clocked for several cycles with unequal inputs | backstage | signed K charge per cycle against the loop model | planned |
 | ota | deck, AC and DC with a sub-hertz differential servo | ota | dc_gain_db, pm_deg, psrr_db, offset_mv | planned |

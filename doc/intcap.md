@@ -82,40 +82,65 @@ The fault centroid_broken swaps the C_I unit at the left end of the row below th
 
 ## Coefficients
 
-An integrator coefficient is the charge that an input capacitor delivers to the summing node over the charge that C_I takes for the same step of the output. In PH2 the right plate R of the inputs joins the summing node S while the output moves, so the output's coupling to R counts with C_I:
+An integrator coefficient is the charge that an input capacitor delivers to the summing node over the charge that C_I takes for the same step of the output. In PH2 the right plate R of the inputs joins the summing node S while the output moves, so the output's coupling to R counts with C_I. Within the P half this gives
 
-    a1 = C(L1 -> R1) / (C(X4 -> S1) + C(X4 -> R1))
-    b1 = C(L2 -> R1) / (C(X4 -> S1) + C(X4 -> R1))
-    a2 = C(L3 -> R2) / (C(I2 -> S2) + C(I2 -> R2))
+    a1p = C(L1P -> R1P) / (C(X4P -> S1P) + C(X4P -> R1P))
+    b1p = C(L2P -> R1P) / (C(X4P -> S1P) + C(X4P -> R1P))
+    a2p = C(L3P -> R2P) / (C(I2P -> S2P) + C(I2P -> R2P))
 
-for each half, where C(A -> B) is all the capacitance between nets A and B, the units and every extracted coupling. Each is 8 units over 8 units, for a coefficient of 1. A coupling from an input's left plate to S, such as C(L1 -> S1), takes charge into the summing node in both phases and adds only a first difference of the input, so it leaves the coefficient alone.
+and a1n, b1n and a2n alike, where C(A -> B) is all the capacitance between nets A and B, the units and every extracted coupling. Each is 8 units over 8 units, for a coefficient of 1. A coupling from an input's left plate to S, such as C(L1P -> S1P), takes charge into the summing node in both phases and adds only a first difference of the input, so it leaves the coefficient alone.
 
-The command bench `intcap` measures them on the extracted netlist of intcap at tt, ss and ff. It holds every port at 0 V through a source of its own and runs one ngspice process on one thread with KLU. A control block drives one bottom net at a time with 1 V of AC at 1 MHz and reads the current into every other port. The capacitance between the driven net and a held net is the real part of I / (j 2π f V), so a reversed connection reads negative. Because every other net is held, a reading holds the units between the two nets and the couplings between them, and nothing else. The bench fails on a missing or unreadable netlist, a missing or repeated port, a group without units, an ngspice error, a missing or unparsed reading and an integrating branch of zero or less.
+The two halves of an integrator move in antiphase, and the integrator integrates the difference of the charges on its two summing nodes. A net of one half also couples to the summing nodes of the other, and in antiphase that charge enters with the opposite sign. The coefficients that the integrator sees are therefore the differential ones
+
+    a1 = Cd(L1 -> R1) / Cd(X4 -> S1 R1)
+    b1 = Cd(L2 -> R1) / Cd(X4 -> S1 R1)
+    a2 = Cd(L3 -> R2) / Cd(I2 -> S2 R2)
+
+where Cd(A -> B) is the charge into the B nets of the P half less that into the B nets of the N half, with AP at +1 V and AN at -1 V, over the 2 V between them:
+
+    Cd(A -> B) = (C(AP -> BP) - C(AP -> BN) - C(AN -> BP) + C(AN -> BN)) / 2
+
+A per-half coefficient holds the other half still, which never happens in operation. Without couplings between the halves, a differential coefficient is the ratio of the means of the two halves' capacitances and lies between its per-half coefficients.
+
+The command bench `intcap` measures both kinds on the extracted netlist of intcap at tt, ss and ff. It holds every port at 0 V through a source of its own and runs one ngspice process on one thread with KLU. A control block drives one bottom net at a time with 1 V of AC at 1 MHz and reads the current into every other port. The capacitance between the driven net and a held net is the real part of I / (j 2π f V), so a reversed connection reads negative. Because every other net is held, a reading holds the units between the two nets and the couplings between them, and nothing else. The block then drives each pair of bottom nets, such as L1P and L1N, with 1 V of AC in antiphase, the N net at a phase of 180°, and reads Cd into the pair's summing nets.
+
+The network is linear, so the single drives also give every Cd by superposition. The bench fails when an antiphase reading differs from its superposition by more than 1 ppm, `SUPERPOSITION_TOLERANCE` in the module. The two differ only by the rounding of the printed readings, while an N net driven in phase, a summing net left out or the sign of a pair turned over moves a reading far beyond the tolerance. The bench also fails on a missing or unreadable netlist, a missing or repeated port, a group without units, an ngspice error, a missing or unparsed reading, and an integrating branch or pair of zero or less.
 
 | Figure | Meaning |
 |---|---|
-| coefficient1_min, coefficient1_max | least and greatest of a1 and b1 over both halves |
-| coefficient2_min, coefficient2_max | least and greatest of a2 over both halves |
-| a1p, a1n, b1p, b1n, a2p, a2n | each coefficient |
+| coefficient1_min, coefficient1_max | least and greatest of the differential a1 and b1 |
+| coefficient2_min, coefficient2_max | the differential a2, the same in both |
+| a1, b1, a2 | differential coefficients |
+| a1p, a1n, b1p, b1n, a2p, a2n | coefficients of each half |
+| c_ff_ci1, c_ff_cu1, c_ff_cd1, c_ff_ci2, c_ff_cu2 | Cd of each pair in antiphase, into S and R for C_I and into R for an input, in fF |
 | c_ff_ci1p and the like | capacitance of each branch from its bottom net to its top net, in fF |
-| units_, area_um2_ and perimeter_um_ of each group and of the dummies | drawn units, area and perimeter of the netlist's MiM instances on each pair of nets |
+| superposition_ppm | greatest difference of an antiphase reading from its superposition, in ppm |
+| units_, area_um2_ and perimeter_um_ of each group and of the dummies | drawn units, area and perimeter of the netlist's MiM instances on each two nets |
 
-The run folder also holds intcap_capacitances.csv with every reading and intcap_plates.csv with the plates of every pair of nets. `target/release/intcap --couplings NETLIST` lists the extracted capacitors from each driven net to every other net.
+The run folder also holds intcap_capacitances.csv with every reading of the single drives, intcap_pairs.csv with the drives, summing nets and both readings of every pair, and intcap_plates.csv with the plates on each two nets. `target/release/intcap --couplings NETLIST` lists the extracted capacitors from each driven net to every other net.
 
-The rows intcap_coefficient1_low, intcap_coefficient1_high, intcap_coefficient2_low and intcap_coefficient2_high of the configuration are stretch rows of the project that hold every coefficient between 0.99 and 1.01. The window is wide because the back stage's unity STF does not depend on the coefficients. With U = X + 2 I1 + I2 and the integrators' gains a1 and a2, the stage gives Y = X + E / (1 + 2 a1 H + a1 a2 H²), H = z^-1 / (1 - z^-1), so a coefficient only scales the in-band NTF of the back stage. Its effect on the K path, which reads X4 and I2, is trimmed with K.
+The rows intcap_coefficient1_low, intcap_coefficient1_high, intcap_coefficient2_low and intcap_coefficient2_high of the configuration are stretch rows of the project that hold every differential coefficient between 0.99 and 1.01. The window is wide because the back stage's unity STF does not depend on the coefficients. With U = X + 2 I1 + I2 and the integrators' gains a1 and a2, the stage gives Y = X + E / (1 + 2 a1 H + a1 a2 H²), H = z^-1 / (1 - z^-1), so a coefficient only scales the in-band NTF of the back stage. Its effect on the K path, which reads X4 and I2, is trimmed with K.
 
 ### Results
 
-The table is from `bash .ci/run` at commit 9cd048d, whose `signoff run signoff/backstage.toml` printed the figures. Every group of the array has 72 µm² and 96 µm of drawn area and perimeter in 8 units, and every CMFB group 18 µm² and 24 µm in 2 units.
+The tables are from `signoff sim signoff/backstage.toml intcap --corner tt`, and the same with `--corner ss` and `--corner ff`, run one at a time after `make cells` at commit b376635. The per-half coefficients agree with those of the CI run at commit 9cd048d to the five digits shown. Every group of the array has 72 µm² and 96 µm of drawn area and perimeter in 8 units, and every CMFB group 18 µm² and 24 µm in 2 units.
 
-| Corner | Unit | a1p | a1n | b1p | b1n | a2p | a2n |
-|---|---|---|---|---|---|---|---|
-| tt | 19.845 fF | 0.99629 | 0.99688 | 0.99677 | 0.99736 | 0.99786 | 0.99788 |
-| ss, cap high | 23.482 fF | 0.99683 | 0.99734 | 0.99725 | 0.99775 | 0.99818 | 0.99819 |
-| ff, cap low | 16.613 fF | 0.99561 | 0.99631 | 0.99618 | 0.99688 | 0.99747 | 0.99749 |
-| Limit, stretch rows | | 0.99 to 1.01 | | | | | |
+| Corner | Unit | a1 | b1 | a2 |
+|---|---|---|---|---|
+| tt | 19.845 fF | 0.99725 | 0.99770 | 0.99845 |
+| ss, cap high | 23.482 fF | 0.99765 | 0.99804 | 0.99868 |
+| ff, cap low | 16.613 fF | 0.99675 | 0.99728 | 0.99817 |
+| Limit, stretch rows | | 0.99 to 1.01 | 0.99 to 1.01 | 0.99 to 1.01 |
 
-Every coefficient lies 0.18 % to 0.44 % below 1, furthest at cap low, where the fixed couplings weigh most against the smaller unit. The coupling from X4P to R1P, 0.89 fF, counts with C_I and has no counterpart on the input's side. It comes from the R1P lane, which runs 0.4 µm from the plate extensions of the C_I units at three sites of each row, and from the fringe between neighbouring units. Two drafts of the layout before commit 9cd048d, run with the same bench on a scratch configuration, gave a1p at tt of 0.99318 with the lanes over the plate extensions and the three groups in turn along each row, and 0.99497 with the lanes moved off the extensions.
+| Corner | a1p | a1n | b1p | b1n | a2p | a2n |
+|---|---|---|---|---|---|---|
+| tt | 0.99629 | 0.99688 | 0.99677 | 0.99736 | 0.99786 | 0.99788 |
+| ss, cap high | 0.99683 | 0.99734 | 0.99725 | 0.99775 | 0.99818 | 0.99819 |
+| ff, cap low | 0.99561 | 0.99631 | 0.99618 | 0.99688 | 0.99747 | 0.99749 |
+
+Every differential coefficient lies 0.13 % to 0.33 % below 1, and every per-half one 0.18 % to 0.44 %, furthest at cap low, where the fixed couplings weigh most against the smaller unit. The coupling from X4P to R1P, 0.89 fF, counts with C_I and has no counterpart on the input's side. It comes from the R1P lane, which runs 0.4 µm from the plate extensions of the C_I units at three sites of each row, and from the fringe between neighbouring units. Two drafts of the layout before commit 9cd048d, run with the per-half bench of that commit on a scratch configuration, gave a1p at tt of 0.99318 with the lanes over the plate extensions and the three groups in turn along each row, and 0.99497 with the lanes moved off the extensions.
+
+Each differential coefficient lies above both of its halves, by 2.9e-4 to 6.8e-4 over the greater one. The outputs couple more to the other half's summing nets than the inputs do to the other half's R, 0.3265 fF in all from X4P and X4N against 0.1017 fF from L1N at tt. In antiphase half of each comes off its side of the ratio, so the integrating side of a1 loses 0.163 fF and the input side 0.051 fF. This raises a1 by 6.7e-4 over the mean of its halves, more than twice the 3.0e-4 by which the halves lie on either side of their mean. Every antiphase reading agreed with its superposition within 4e-5 ppm at the three corners.
 
 ### Hand check
 
@@ -127,12 +152,26 @@ Signoff loads the kit's combined continuous models, in which the unit is C = sw_
 | ss, cap high | 2.23 fF/µm² | 0.245 µm | 3.245 µm | 2.23 × 3.245² = 23.482 fF |
 | ff, cap low | 1.78 fF/µm² | 0.055 µm | 3.055 µm | 1.78 × 3.055² = 16.613 fF |
 
-At tt, 8 units are 158.76 fF. `intcap --couplings` on the extracted netlist of that run lists 8.727 fF of coupling between L1P and R1P, 8.459 fF between X4P and S1P and 0.893 fF between X4P and R1P. Then
+At tt, 8 units are 158.76 fF. `target/release/intcap --couplings` on the extracted netlist of the tt run above, cells.spice in build/signoff/backstage.sim.intcap/spec/intcap/tt, lists these couplings in fF between the first integrator's bottom nets and its summing nets. L1P has none to R1N, and L1N none to S1P.
 
-    a1p = (158.76 + 8.727) / (158.76 + 8.459 + 0.893) = 167.487 / 168.111 = 0.99629
+| From | S1P | R1P | S1N | R1N |
+|---|---|---|---|---|
+| X4P | 8.4585 | 0.8928 | 0.1538 | 0.0394 |
+| X4N | 0.0129 | 0.1204 | 8.3436 | 0.9078 |
+| L1P | 1.1298 | 8.7268 | 0.1044 | |
+| L1N | | 0.1017 | 1.0572 | 8.7268 |
+
+Within the P half
+
+    a1p = (158.76 + 8.7268) / (158.76 + 8.4585 + 0.8928) = 167.4868 / 168.1113 = 0.99629
 
 against the bench's 0.9962852. A factor of two in the units would give 0.99809 or 0.99296, and the output's coupling to R1P counted with the input instead of C_I 1.00694.
 
-## Abstract
+With both halves in antiphase
 
-The LEF view blocks every metal from li1 to met5 over the area inside the outer edge of the guard ring. Outside it the abstract keeps the pins and the short pieces of collector between the ring and the pins.
+    Cd(L1 -> R1)    = ((158.76 + 8.7268) - 0 - 0.1017 + (158.76 + 8.7268)) / 2 = 167.4360
+    Cd(X4 -> S1 R1) = ((158.76 + 8.4585 + 0.8928) - (0.1538 + 0.0394)
+                       - (0.0129 + 0.1204) + (158.76 + 8.3436 + 0.9078)) / 2 = 167.8981
+    a1 = 167.4360 / 167.8981 = 0.99725
+
+against the bench's 0.9972477, whose pairs cu1 and ci1 read 167.4360 fF and 167.8981 fF. With the signs of the cross terms turned over, a1 would be 0.99592. Without them it would be 0.99658, the mean of the halves, and with them doubled 0.99792. Each lies at least 6.6e-4 from the bench's figure.
