@@ -253,9 +253,34 @@ Findings and cases
      - The tests in bench/tests/readers.rs, which run the benches on stub
        netlists and on stub logs that a stand-in ngspice prints. Run against
        the benches of commit e3270d3, the seven tests of input that must be
-       refused failed there, and the two tests of good input passed. The unit
+       refused failed there, and the two tests of good input passed. The
+       case of an infinite coefficient ran there without the antiphase
+       readings, which those benches lack. The unit
        tests of the modules ngspice, netlist and command in the crate bench
        hold each case at its function.
+   * - R3
+     - The intcap bench drove one bottom net at a time, so its figures were
+       per-half coefficients such as a1p = C(L1P -> R1P) / (C(X4P -> S1P) +
+       C(X4P -> R1P)). The couplings between the halves, 0.154 fF from X4P to
+       S1N and 0.102 fF from L1N to R1P at tt among them, never entered,
+       while the integrator's halves move in antiphase. The differential a1
+       at tt is 0.99725, above both per-half figures, 0.99629 and 0.99688.
+     - Minor
+     - The bench also drives each pair of bottom nets in antiphase and reads
+       the differential charge into the summing nets, S and R for C_I and R
+       for an input, and the rows judge the differential a1, b1 and a2. The
+       per-half coefficients stay printed. Each antiphase reading is held
+       within 1 ppm to the superposition of the single drives
+       ("Integrating-capacitor array", section Coefficients).
+     - The intcap bench at tt, ss and ff, run at commit b376635
+       ("Integrating-capacitor array", section Results). The tests
+       coefficients_of_the_stand_in_match_the_hand_calculation,
+       differential_coefficients_just_past_and_just_inside_each_limit,
+       least_and_greatest_picked_in_both_orders,
+       a_wrong_drive_or_summing_set_fails_the_superposition and
+       command_prints_figures_and_fails_clearly in
+       bench/tests/coefficients.rs, and the unit tests of the module
+       coefficients.
    * - R4
      - A random draw of six faults from the unit swaps and count changes of
        intcap and the K bank left one survivor, m_d from 71 to 70. It passes

@@ -5,7 +5,9 @@ use std::process::{Command, Output};
 
 use backstage::kcap::kcap_ports;
 use bench::coefficients::{self, PORTS};
+use bench::command::read_cell;
 use bench::kwindow;
+use bench::ngspice;
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/intcap").join(name)
@@ -102,9 +104,18 @@ fn a_measure_printed_twice_fails() {
 
 #[test]
 fn an_infinite_coefficient_fails() {
-    let log = with_value(&with_value(&good_log("infinite"), "c_x4p_s1p", "5e-324"), "c_x4p_r1p", "0");
+    let edited = with_value(&with_value(&good_log("infinite"), "c_x4p_s1p", "5e-324"), "c_x4p_r1p", "0");
+
+    // Hold the antiphase reading of C_I to the edited single drives, so that
+    // the superposition check passes and only the infinite a1p is left.
+    let cell = read_cell(&case("intcap.spice"), coefficients::CELL).unwrap();
+    let values = ngspice::printed(&edited).unwrap();
+    let figures = coefficients::figures(&values, coefficients::plates(&cell).unwrap()).unwrap();
+    let ci1 = figures.pairs.iter().find(|pair| pair.name == "ci1").unwrap().superposed;
+    let log = with_value(&edited, &coefficients::antiphase_measure("ci1"), &format!("{ci1:e}"));
+
     let error = refused("infinite", &log);
-    assert!(error.contains("inf"), "{error}");
+    assert!(error.contains("a1p is inf"), "{error}");
 }
 
 #[test]
