@@ -180,7 +180,6 @@ With both halves in antiphase
 
 against the bench's 0.9972477, whose pairs cu1 and ci1 read 167.4360 fF and 167.8981 fF. With the signs of the cross terms turned over, a1 would be 0.99592. Without them it would be 0.99658, the mean of the halves, and with them doubled 0.99792. Each lies at least 6.6e-4 from the bench's figure.
 
-
 ## Abstract
 
 The LEF view blocks every metal from li1 to met5 over the area inside the outer edge of the guard ring. Outside it the abstract keeps the pins and the short pieces of collector between the ring and the pins.
