@@ -173,22 +173,19 @@ fn the_couplings_of_every_expected_net_are_listed() {
 }
 
 #[test]
-fn a_net_that_intcap_expects_and_cannot_find_fails() {
-    let work = folder("couplings-l1p");
+fn a_net_that_a_bench_expects_and_cannot_find_fails() {
+    let work = folder("couplings-absent");
     let ports: Vec<String> = PORTS.iter().map(|port| port.to_string()).collect();
-    let done = couplings(env!("CARGO_BIN_EXE_intcap"), &coupled(&work, coefficients::CELL, &ports, "L1P"));
-    assert!(!done.status.success());
-    assert!(text(&done.stdout).is_empty(), "{}", text(&done.stdout));
-    assert!(text(&done.stderr).contains("no net L1P"), "{}", text(&done.stderr));
-}
-
-#[test]
-fn a_net_that_kwindow_expects_and_cannot_find_fails() {
-    let work = folder("couplings-x4p-a");
-    let done = couplings(env!("CARGO_BIN_EXE_kwindow"), &coupled(&work, kwindow::CELL, &kcap_ports(), "X4P_A"));
-    assert!(!done.status.success());
-    assert!(text(&done.stdout).is_empty(), "{}", text(&done.stdout));
-    assert!(text(&done.stderr).contains("no net X4P_A"), "{}", text(&done.stderr));
+    let cases = [
+        (env!("CARGO_BIN_EXE_intcap"), coupled(&work, coefficients::CELL, &ports, "L1P"), "L1P"),
+        (env!("CARGO_BIN_EXE_kwindow"), coupled(&work, kwindow::CELL, &kcap_ports(), "X4P_A"), "X4P_A"),
+    ];
+    for (program, netlist, absent) in cases {
+        let done = couplings(program, &netlist);
+        assert!(!done.status.success(), "{absent}");
+        assert!(text(&done.stdout).is_empty(), "{}", text(&done.stdout));
+        assert!(text(&done.stderr).contains(&format!("no net {absent}")), "{}", text(&done.stderr));
+    }
 }
 
 #[test]
