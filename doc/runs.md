@@ -13,6 +13,7 @@ Every landing records the wall time of its CI run and the slowest parts of it. T
 | cba98cf | `HOME= CI=true taskset -c 0,1 bash .ci/run` in a fresh clone | 2 | 4 min 31 s | release build 93 s, clippy build 45 s, faults 41 s (one fault, rebuilt and simulated at three corners), spec 38 s (kwindow at tt, ss and ff), test build 37 s, drc 23 s, pex 19 s |
 | 9cd048d | `HOME= CI=true taskset -c 0,1 bash .ci/run` in a fresh clone | 2 | 4 min 34 s | release build 87 s, faults 53 s (two faults, one rebuilt and simulated at three corners, one rebuilt and checked by the centroid check), clippy build 41 s, spec 39 s (kwindow and intcap at tt, ss and ff), test build 37 s, pex 26 s, drc 21 s |
 | 1e72cbb | the same | 2 | 5 min 27 s | release build 93 s, faults 74 s, spec 48 s (kwindow and intcap at tt, ss and ff), clippy build 46 s, test build 43 s, pex 26 s, drc 24 s |
+| f674be0 | the same | 2 | 4 min 34 s | release build 88 s, faults 49 s, test build 39 s, spec 35 s (kwindow and intcap at tt, ss and ff), clippy build 33 s, pex 21 s, drc 20 s, lvs 18 s |
 
 The pex check extracts kcap_half, kcap_ref, kcap and, from commit 9cd048d, intcap with `parasitics = "rc"`. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
 
@@ -22,8 +23,8 @@ Each bench point runs on one core. The budgets below are the most that one point
 
 | Bench | Budget for one point | Now |
 |---|---|---|
-| kwindow | 20 s | 8.7 s, 7.4 s and 9.4 s of analysis at tt, ss and ff in the CI run at cba98cf |
-| intcap | 5 s | 0.92 s, 0.80 s and 0.77 s at tt, ss and ff, the bench run again on one core with the header and netlist of the CI run at 9cd048d |
+| kwindow | 20 s | 6.3 s, 6.3 s and 5.6 s of analysis at tt, ss and ff in the CI run at f674be0 |
+| intcap | 5 s | 0.89 s, 0.86 s and 0.74 s at tt, ss and ff, the bench with its antiphase drives run again on one core with the header and netlist of the CI run at f674be0 |
 | trim | 20 s | not built yet |
 | ota | 15 s | not built yet |
 | stage | 30 s | not built yet |
