@@ -8,6 +8,8 @@ use bench::coefficients::{self, Figures, CELL, PORTS};
 use bench::netlist::read_netlist;
 use bench::ngspice;
 
+mod common;
+
 /// The stand-in header's unit, 2 fF/um2 over 3.15 um by 3.15 um.
 const UNIT_FF: f64 = 19.845;
 
@@ -24,14 +26,7 @@ fn bound(row: &str, key: &str) -> f64 {
 }
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/intcap").join(name)
-}
-
-fn folder(name: &str) -> PathBuf {
-    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&path);
-    fs::create_dir_all(&path).unwrap();
-    path
+    common::case("intcap", name)
 }
 
 /// The stand-in of the case folder, edited and written into the work folder.
@@ -122,7 +117,7 @@ fn differential_hand(name: &str) -> f64 {
 
 #[test]
 fn coefficients_of_the_stand_in_match_the_hand_calculation() {
-    let work = folder("coefficients-stand-in");
+    let work = common::folder("coefficients-stand-in");
     let figures = bench(&work, &case("intcap.spice")).unwrap();
 
     // A doubled branch, or a drive of L2P in place of L1P, would move a1p by
@@ -252,7 +247,7 @@ fn differential_coefficients_just_past_and_just_inside_each_limit() {
             // a coupling on the P side adds half its value to the pair
             let coupling_ff =
                 if limit.on_input { 2.0 * (target * integrating - input) } else { 2.0 * (input / target - integrating) };
-            let work = folder(&format!("coefficients-{}-{name}", limit.row));
+            let work = common::folder(&format!("coefficients-{}-{name}", limit.row));
             let netlist = stand_in(&work, adding(&format!("Climit {} {coupling_ff:.9}f", limit.nets)));
             let done = command(&work, &netlist, &case("header.spice"));
             assert!(done.status.success(), "{} {name}: {}", limit.row, String::from_utf8_lossy(&done.stderr));
@@ -272,7 +267,7 @@ fn differential_coefficients_just_past_and_just_inside_each_limit() {
 fn least_and_greatest_picked_in_both_orders() {
     // The stand-in has a1 least and b1 greatest of the first integrator. A
     // coupling that adds 0.2 fF to the pair cu1 turns both picks over.
-    let work = folder("coefficients-orders");
+    let work = common::folder("coefficients-orders");
     let netlist = stand_in(&work, adding("Corder1 L1P R1P 0.4f"));
     let figures = bench(&work, &netlist).unwrap();
     let a1 = (pair_ff("cu1") + 0.2) / pair_ff("ci1");
@@ -302,7 +297,7 @@ fn edited_deck(work: &Path, edit: impl Fn(String) -> String) -> coefficients::Re
 
 #[test]
 fn a_wrong_drive_or_summing_set_fails_the_superposition() {
-    let work = folder("coefficients-superposition");
+    let work = common::folder("coefficients-superposition");
     assert!(edited_deck(&work, |text| text).is_ok());
 
     let cases = [
@@ -322,7 +317,7 @@ fn a_wrong_drive_or_summing_set_fails_the_superposition() {
 fn a_reversed_input_reads_negative() {
     // Six units of cu2p see the inverse of L3P, as a plate on L3N would in a
     // differential drive, so C(L3P -> R2P) is 2 - 6 units.
-    let work = folder("coefficients-reversed");
+    let work = common::folder("coefficients-reversed");
     let netlist = stand_in(&work, |text| adding("Einvert L3Q 0 L3P 0 -1")(replacing("Xcu2p_a R2P L3P", "Xcu2p_a R2P L3Q")(text)));
     let figures = bench(&work, &netlist).unwrap();
     assert!((coefficient(&figures, "a2p") + 0.5).abs() < 1e-9, "a2p {}", coefficient(&figures, "a2p"));
@@ -348,7 +343,7 @@ fn groups_agree_with_the_drawn_array() {
 
 #[test]
 fn missing_files_are_errors() {
-    let work = folder("coefficients-missing");
+    let work = common::folder("coefficients-missing");
     let absent = case("absent.spice");
     let error = coefficients::run(&case("header.spice"), &absent, &work).unwrap_err();
     assert!(error.to_string().contains("absent.spice"), "{error}");
@@ -360,7 +355,7 @@ fn missing_files_are_errors() {
 
 #[test]
 fn garbled_netlists_are_errors() {
-    let work = folder("coefficients-garbled");
+    let work = common::folder("coefficients-garbled");
     let error = bench(&work, &case("garbled.spice")).unwrap_err();
     assert!(error.to_string().contains("line 4") && error.to_string().contains("'0.6q'"), "{error}");
 
@@ -384,7 +379,7 @@ fn garbled_netlists_are_errors() {
 
 #[test]
 fn ports_are_read_by_name_and_a_missing_port_is_an_error() {
-    let work = folder("coefficients-ports");
+    let work = common::folder("coefficients-ports");
     let header = format!(".subckt intcap {}\n+ CM1 CM2 RT1 RT2 RB1P RB1N RB2P RB2N VSS", PORTS[..18].join(" "));
     let reversed: Vec<&str> = PORTS.iter().rev().copied().collect();
     let netlist = stand_in(&work, replacing(&header, &format!(".subckt intcap {}", reversed.join(" "))));
@@ -402,7 +397,7 @@ fn ports_are_read_by_name_and_a_missing_port_is_an_error() {
 
 #[test]
 fn a_group_without_units_is_an_error() {
-    let work = folder("coefficients-empty-group");
+    let work = common::folder("coefficients-empty-group");
     let netlist = stand_in(&work, replacing("Xcr2n RB2N RT2", "Xcr2n RB2P RT2"));
     let error = bench(&work, &netlist).unwrap_err();
     assert!(error.to_string().contains("group cr2n has no units"), "{error}");
@@ -421,7 +416,7 @@ fn command(work: &Path, netlist: &Path, header: &Path) -> Output {
 
 #[test]
 fn command_prints_figures_and_fails_clearly() {
-    let work = folder("coefficients-command");
+    let work = common::folder("coefficients-command");
     let done = command(&work, &case("intcap.spice"), &case("header.spice"));
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap();
@@ -518,7 +513,7 @@ fn command_refuses_arguments_and_a_missing_variable() {
         assert!(!done.status.success(), "{arguments:?}");
         assert!(String::from_utf8_lossy(&done.stderr).contains("usage:"), "{arguments:?}");
     }
-    let work = folder("coefficients-variables");
+    let work = common::folder("coefficients-variables");
     let done = Command::new(env!("CARGO_BIN_EXE_intcap"))
         .env("SIGNOFF_HEADER", case("header.spice"))
         .env("SIGNOFF_DIR", &work)

@@ -7,6 +7,8 @@ use bench::kwindow::{self, CELL, CODES};
 use bench::netlist::{self, coupling, read_netlist};
 use bench::ngspice;
 
+mod common;
+
 const PARASITICS_FF: [(&str, f64); 4] = [("x4p", 10.5), ("x4n", 25.0), ("i2p", 5.0), ("i2n", 40.0)];
 const UNIT_FF: f64 = 19.845;
 const SUMN_REFERENCE_FF: f64 = 2.0;
@@ -16,14 +18,7 @@ const SUMN_REFERENCE_FF: f64 = 2.0;
 const OTHER_SUMMING_FF: [f64; 4] = [0.5, 0.0, 0.0, 0.0];
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/kwindow").join(name)
-}
-
-fn folder(name: &str) -> PathBuf {
-    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = fs::remove_dir_all(&path);
-    fs::create_dir_all(&path).unwrap();
-    path
+    common::case("kwindow", name)
 }
 
 fn read(name: &str) -> Result<netlist::Subcircuit, netlist::Error> {
@@ -109,7 +104,7 @@ fn reader_rejects_what_it_cannot_read() {
 
 #[test]
 fn missing_files_are_errors() {
-    let work = folder("kwindow-missing");
+    let work = common::folder("kwindow-missing");
     let absent = case("absent.spice");
     let error = kwindow::run(&case("header.spice"), &absent, &work).unwrap_err();
     assert!(error.to_string().contains("absent.spice"), "{error}");
@@ -119,7 +114,7 @@ fn missing_files_are_errors() {
 
 #[test]
 fn bench_recovers_k_and_p_of_the_stand_in() {
-    let work = folder("kwindow-stand-in");
+    let work = common::folder("kwindow-stand-in");
     let netlist = stand_in(&work, &kcap_ports(), "");
     let figures = kwindow::run(&case("header.spice"), &netlist, &work).unwrap();
     assert!(close(figures.c_unit_ff, UNIT_FF, 1e-6), "unit {} fF", figures.c_unit_ff);
@@ -165,7 +160,7 @@ fn bench_recovers_k_and_p_of_the_stand_in() {
 
 #[test]
 fn bench_reads_ports_by_name() {
-    let work = folder("kwindow-reversed");
+    let work = common::folder("kwindow-reversed");
     let mut ports = kcap_ports();
     ports.reverse();
     let netlist = stand_in(&work, &ports, "");
@@ -180,7 +175,7 @@ fn bench_reads_ports_by_name() {
 
 #[test]
 fn k_of_a_half_wired_to_the_wrong_summing_node_reads_negative() {
-    let work = folder("kwindow-uncrossed");
+    let work = common::folder("kwindow-uncrossed");
     let netlist = stand_in(&work, &kcap_ports(), "");
     let text = fs::read_to_string(&netlist).unwrap().replace("XX4P_cb SUMN X4P_A", "XX4P_cb SUMP X4P_A");
     fs::write(&netlist, text).unwrap();
@@ -200,7 +195,7 @@ fn k_of_a_half_wired_to_the_wrong_summing_node_reads_negative() {
 
 #[test]
 fn command_prints_figures_and_fails_on_disagreement() {
-    let work = folder("kwindow-command");
+    let work = common::folder("kwindow-command");
     let netlist = stand_in(&work, &kcap_ports(), "");
     let run = |netlist: &Path, header: &Path| {
         Command::new(env!("CARGO_BIN_EXE_kwindow"))

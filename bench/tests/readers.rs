@@ -9,15 +9,14 @@ use bench::command::read_cell;
 use bench::kwindow;
 use bench::ngspice;
 
+mod common;
+
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/intcap").join(name)
+    common::case("intcap", name)
 }
 
 fn folder(name: &str) -> PathBuf {
-    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("readers-{name}"));
-    let _ = fs::remove_dir_all(&path);
-    fs::create_dir_all(&path).unwrap();
-    path
+    common::folder(&format!("readers-{name}"))
 }
 
 fn text(bytes: &[u8]) -> String {
