@@ -17,7 +17,10 @@ const fn layer(name: &'static str, purpose: &'static str, number: i16, datatype:
 }
 
 pub const NWELL: Layer = layer("nwell", "drawing", 64, 20);
+pub const DIFF: Layer = layer("diff", "drawing", 65, 20);
 pub const TAP: Layer = layer("tap", "drawing", 65, 44);
+pub const POLY: Layer = layer("poly", "drawing", 66, 20);
+pub const NPC: Layer = layer("npc", "drawing", 95, 20);
 pub const PSDM: Layer = layer("psdm", "drawing", 94, 20);
 pub const NSDM: Layer = layer("nsdm", "drawing", 93, 44);
 pub const LICON: Layer = layer("licon1", "drawing", 66, 44);
@@ -60,7 +63,7 @@ pub const M5: Metal =
 pub const METALS: [Metal; 6] = [LI_METAL, M1, M2, M3, M4, M5];
 
 pub fn all_layers() -> Vec<Layer> {
-    let mut layers = vec![NWELL, TAP, PSDM, NSDM, LICON, MCON, VIA1, VIA2, VIA3, CAPM, BOUNDARY];
+    let mut layers = vec![NWELL, DIFF, TAP, POLY, NPC, PSDM, NSDM, LICON, MCON, VIA1, VIA2, VIA3, CAPM, BOUNDARY];
     for metal in METALS {
         layers.extend([metal.drawing, metal.label, metal.pin]);
     }
