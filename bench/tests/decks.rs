@@ -1,0 +1,238 @@
+use std::collections::HashMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use bench::ngspice;
+
+mod common;
+
+const VDD: f64 = 1.8;
+const REFERENCE_A: f64 = 20e-6;
+const OUTPUT_V: f64 = 0.9;
+const TAIL_A: f64 = 80e-6;
+
+/// W over L of a mirror's finger, 2 um over 1 um.
+const FINGER_ASPECT: f64 = 2.0;
+
+/// A square-law transistor of tests/cases/primitives/header.spice.
+struct Square {
+    threshold: f64,
+    transconductance: f64,
+    lambda: f64,
+}
+
+const NFET: Square = Square { threshold: 0.5, transconductance: 200e-6, lambda: 0.05 };
+const PFET: Square = Square { threshold: 0.9, transconductance: 50e-6, lambda: 0.08 };
+
+impl Square {
+    /// The gate voltage of a diode-connected mirror finger that carries this
+    /// current, found by bisection.
+    fn diode(&self, current: f64) -> f64 {
+        let (mut low, mut high) = (self.threshold, self.threshold + 3.0);
+        for _ in 0..200 {
+            let middle = (low + high) / 2.0;
+            let found =
+                self.transconductance / 2.0 * FINGER_ASPECT * (middle - self.threshold).powi(2) * (1.0 + self.lambda * middle);
+            if found < current {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        low
+    }
+
+    /// The ratio error in percent of a mirror of such fingers, whose output
+    /// has its drain 0.9 V from its source.
+    fn mirror_error_pct(&self) -> f64 {
+        let diode = self.diode(REFERENCE_A / 2.0);
+        100.0 * ((1.0 + self.lambda * OUTPUT_V) / (1.0 + self.lambda * diode) - 1.0)
+    }
+}
+
+/// What a test changes in the stand-in of a pair.
+#[derive(Clone, Copy, Default)]
+struct Pair {
+    shift_a: f64,
+    shift_b: f64,
+    leak: f64,
+}
+
+fn deck(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name)
+}
+
+fn cell(name: &str) -> String {
+    fs::read_to_string(common::case("primitives", &format!("{name}.spice"))).unwrap()
+}
+
+/// A pair of the stand-in's sizes whose gates sit behind a source of each
+/// side's shift, with a leak from S to B beside the devices.
+fn pair(name: &str, model: &str, changes: Pair) -> String {
+    let mut lines = vec![format!(".subckt {name} DA DB GA GB S B")];
+    lines.push(format!("vshift_a GA GA_inner {}", changes.shift_a));
+    lines.push(format!("vshift_b GB GB_inner {}", changes.shift_b));
+    lines.push(format!("ileak S B {}", changes.leak));
+    for finger in 0..4 {
+        lines.push(format!("XA{finger} DA GA_inner S B {model} W=4 L=0.5 m=1"));
+        lines.push(format!("XB{finger} DB GB_inner S B {model} W=4 L=0.5 m=1"));
+    }
+    lines.push(format!(".ends {name}"));
+    lines.join("\n")
+}
+
+fn pairs(npair: Pair, ppair: Pair) -> String {
+    pair("npair_abba", "sky130_fd_pr__nfet_01v8", npair) + "\n" + &pair("ppair_abba", "sky130_fd_pr__pfet_01v8", ppair)
+}
+
+/// A mirror of the stand-in's sizes whose IN port lies a source of `drop`
+/// volts above its diode.
+fn mirror(name: &str, model: &str, drop: f64) -> String {
+    let stand_in = cell(name);
+    stand_in
+        .replace(&format!(".subckt {name} IN OUT S B"), &format!(".subckt {name} IN OUT S B\nvdrop IN DIODE {drop}"))
+        .replace("IN IN S B", "DIODE DIODE S B")
+        .replace("OUT IN S B", "OUT DIODE S B")
+}
+
+/// Runs a deck of bench/decks as signoff does: the models, the cells, the
+/// deck's own lines without its title and .end, then any parameters that
+/// the test sets.
+fn run(test: &str, name: &str, cells: &str, parameters: &str) -> ngspice::Result<HashMap<String, f64>> {
+    let folder = common::folder(&format!("decks-{test}"));
+    let text = fs::read_to_string(deck(name)).unwrap();
+    let mut lines = vec![format!("* {test}"), format!(".include \"{}\"", common::case("primitives", "header.spice").display())];
+    lines.push(cells.to_string());
+    lines.extend(text.lines().skip(1).filter(|line| !line.trim().eq_ignore_ascii_case(".end")).map(str::to_string));
+    lines.push(parameters.to_string());
+    lines.push(".end".to_string());
+    let path = folder.join("run.sp");
+    fs::write(&path, lines.join("\n") + "\n").unwrap();
+    let output = ngspice::run(&path, &folder.join("run.log"))?;
+    ngspice::printed(&output)
+}
+
+/// Runs a deck as `run` does and requires it to fail, with `words` in the
+/// error or in ngspice's log.
+fn voided(test: &str, name: &str, cells: &str, parameters: &str, words: &str) {
+    match run(test, name, cells, parameters) {
+        Err(error) => {
+            let log = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("decks-{test}")).join("run.log");
+            let text = fs::read_to_string(log).unwrap_or_default();
+            assert!(error.to_string().contains(words) || text.contains(words), "{test}: {error}");
+        }
+        Ok(values) => panic!("{test}: the run gave {values:?}, not an error with '{words}'"),
+    }
+}
+
+fn mirrors() -> String {
+    cell("nmirror_1to4") + &cell("pmirror_1to4")
+}
+
+#[test]
+fn mirror_errors_follow_the_square_law() {
+    let values = run("mirror", "mirror.sp", &mirrors(), "").unwrap();
+    let n = ngspice::value(&values, "nmirror_error_pct").unwrap();
+    let p = ngspice::value(&values, "pmirror_error_pct").unwrap();
+
+    // the nfet output sits above its diode and the pfet output below
+    assert!((n - NFET.mirror_error_pct()).abs() < 1e-4 && n > 0.5, "nfet {n} % against {} %", NFET.mirror_error_pct());
+    assert!((p - PFET.mirror_error_pct()).abs() < 1e-4 && p < -2.0, "pfet {p} % against {} %", PFET.mirror_error_pct());
+}
+
+#[test]
+fn mirror_reference_just_inside_the_supply_is_measured() {
+    let drop = VDD - 0.01 - NFET.diode(REFERENCE_A / 2.0);
+    let cells = mirror("nmirror_1to4", "sky130_fd_pr__nfet_01v8", drop) + &cell("pmirror_1to4");
+    let values = run("mirror-n-inside", "mirror.sp", &cells, "").unwrap();
+    assert!((ngspice::value(&values, "nmirror_error_pct").unwrap() - NFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
+
+    let drop = VDD - 0.01 - PFET.diode(REFERENCE_A / 2.0);
+    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", "sky130_fd_pr__pfet_01v8", -drop);
+    let values = run("mirror-p-inside", "mirror.sp", &cells, "").unwrap();
+    assert!((ngspice::value(&values, "pmirror_error_pct").unwrap() - PFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
+}
+
+#[test]
+fn mirror_reference_just_outside_the_supply_voids_the_run() {
+    let drop = VDD + 0.01 - NFET.diode(REFERENCE_A / 2.0);
+    let cells = mirror("nmirror_1to4", "sky130_fd_pr__nfet_01v8", drop) + &cell("pmirror_1to4");
+    voided("mirror-n-outside", "mirror.sp", &cells, "", "reference is outside the supply");
+
+    let drop = VDD + 0.01 - PFET.diode(REFERENCE_A / 2.0);
+    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", "sky130_fd_pr__pfet_01v8", -drop);
+    voided("mirror-p-outside", "mirror.sp", &cells, "", "reference is outside the supply");
+}
+
+#[test]
+fn mirror_deck_fails_on_a_missing_or_garbled_cell() {
+    voided("mirror-missing", "mirror.sp", &cell("nmirror_1to4"), "", "pmirror_1to4");
+
+    let garbled = mirrors().replace("XOUT0 OUT IN S B", "XOUT0 OUT IN");
+    voided("mirror-garbled", "mirror.sp", &garbled, "", "too few nodes");
+}
+
+#[test]
+fn pair_offset_is_the_shift_between_the_gates() {
+    let n_on_a = Pair { shift_a: 0.003, ..Pair::default() };
+    let p_on_b = Pair { shift_b: 0.005, ..Pair::default() };
+    let values = run("pair-a", "pair.sp", &pairs(n_on_a, p_on_b), "").unwrap();
+    let n = ngspice::value(&values, "npair_offset_mv").unwrap();
+    let p = ngspice::value(&values, "ppair_offset_mv").unwrap();
+    assert!((n - 3.0).abs() < 1e-4 && (p + 5.0).abs() < 1e-4, "{values:?}");
+
+    // the other order
+    let n_on_b = Pair { shift_b: 0.003, ..Pair::default() };
+    let p_on_a = Pair { shift_a: 0.005, ..Pair::default() };
+    let values = run("pair-b", "pair.sp", &pairs(n_on_b, p_on_a), "").unwrap();
+    let n = ngspice::value(&values, "npair_offset_mv").unwrap();
+    let p = ngspice::value(&values, "ppair_offset_mv").unwrap();
+    assert!((n + 3.0).abs() < 1e-4 && (p - 5.0).abs() < 1e-4, "{values:?}");
+}
+
+#[test]
+fn pair_short_of_its_tail_voids_the_run() {
+    let leak = |share: f64| Pair { leak: share * TAIL_A, ..Pair::default() };
+    let values = run("pair-leak-inside", "pair.sp", &pairs(leak(0.99e-3), leak(0.99e-3)), "").unwrap();
+    assert!(ngspice::value(&values, "npair_offset_mv").unwrap().abs() < 1e-4, "{values:?}");
+
+    voided("pair-leak-n", "pair.sp", &pairs(leak(1.01e-3), leak(0.0)), "", "does not carry its tail");
+    voided("pair-leak-p", "pair.sp", &pairs(leak(0.0), leak(1.01e-3)), "", "does not carry its tail");
+}
+
+#[test]
+fn pair_out_of_balance_voids_the_run() {
+    // With a servo of this many ohms the drain currents differ by the offset
+    // over the servo, so the share of the tail between them is known.
+    let shift = 0.003;
+    let servo = |share: f64| format!(".param servo={}", shift / (share * TAIL_A));
+    let shifted = Pair { shift_a: shift, ..Pair::default() };
+    let values = run("pair-servo-inside", "pair.sp", &pairs(shifted, Pair::default()), &servo(0.95e-6)).unwrap();
+    assert!((ngspice::value(&values, "npair_offset_mv").unwrap() - 3.0).abs() < 1e-3, "{values:?}");
+
+    let unbalanced = "drain currents differ";
+    voided("pair-servo-n", "pair.sp", &pairs(shifted, Pair::default()), &servo(1.05e-6), unbalanced);
+    voided("pair-servo-p", "pair.sp", &pairs(Pair::default(), shifted), &servo(1.05e-6), unbalanced);
+}
+
+#[test]
+fn pair_gate_driven_outside_the_supply_voids_the_run() {
+    let inside = Pair { shift_a: 1.79, ..Pair::default() };
+    let values = run("pair-gate-inside", "pair.sp", &pairs(inside, Pair::default()), "").unwrap();
+    assert!((ngspice::value(&values, "npair_offset_mv").unwrap() - 1790.0).abs() < 1e-3, "{values:?}");
+
+    let outside = "gate outside the supply";
+    let shifted_a = Pair { shift_a: 1.81, ..Pair::default() };
+    let shifted_b = Pair { shift_b: 1.81, ..Pair::default() };
+    voided("pair-gate-n", "pair.sp", &pairs(shifted_a, Pair::default()), "", outside);
+    voided("pair-gate-p", "pair.sp", &pairs(Pair::default(), shifted_b), "", outside);
+}
+
+#[test]
+fn pair_deck_fails_on_a_missing_or_garbled_cell() {
+    let missing = pair("npair_abba", "sky130_fd_pr__nfet_01v8", Pair::default());
+    voided("pair-missing", "pair.sp", &missing, "", "ppair_abba");
+
+    let garbled = pairs(Pair::default(), Pair::default()).replace("XB0 DB GB_inner S B", "XB0 DB GB_inner");
+    voided("pair-garbled", "pair.sp", &garbled, "", "too few nodes");
+}
