@@ -14,6 +14,8 @@ cells:
 views: cells
 	cp build/spice/*.spice spice/
 	cp build/lef/*.lef lef/
+	cp build/primitives/spice/*.spice spice/primitives/
+	cp build/primitives/lef/*.lef lef/primitives/
 
 signoff: cells
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

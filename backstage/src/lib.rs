@@ -1,2 +1,3 @@
 pub mod intcap;
 pub mod kcap;
+pub mod primitives;

@@ -5,6 +5,7 @@ pub mod geom;
 pub mod guard;
 pub mod lef;
 pub mod mim;
+pub mod mos;
 pub mod pattern;
 pub mod spice;
 pub mod tech;

@@ -1,5 +1,6 @@
 use backstage::intcap::INTCAP;
 use backstage::kcap::KCAP;
+use backstage::primitives;
 use binrez::cell::{Cell, Primitive};
 use binrez::tech::Kit;
 use binrez::{views, Error};
@@ -12,26 +13,36 @@ const GENERATOR: &str = "backstage/src/bin/cells.rs (make views)";
 const USAGE: &str = "usage: cells [OUT]
 
 Writes the GDS, SPICE and LEF views of kcap with its cells and of intcap
-into OUT/gds, OUT/spice and OUT/lef, replacing those three folders only when
-every view is written. A staging folder that a stopped run left in OUT is
-undone or finished first. OUT defaults to build.
+into OUT/gds, OUT/spice and OUT/lef, and those of the primitive library's
+test cells into the same folders under OUT/primitives. Each set replaces its
+three folders only when every view of it is written. A staging folder that a
+stopped run left in either place is undone or finished first. OUT defaults
+to build.
 ";
 
 fn write(out: &Path) -> Result<(), Error> {
     // A stopped run can have left out half old and half new, so it is put
     // right before anything else, even the kit, can fail.
-    if let Some(recovery) = views::recover(out)? {
-        eprintln!("cells: {recovery}");
+    let primitives_out = out.join("primitives");
+    for folder in [out, primitives_out.as_path()] {
+        if let Some(recovery) = views::recover(folder)? {
+            eprintln!("cells: {recovery}");
+        }
     }
 
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_default();
     let kit = Kit::open(Path::new(&pdk_root), "sky130A")?;
 
+    // every cell built before either set is written
     let kcap = KCAP.cell()?;
     let intcap = INTCAP.cell()?;
     let mut cells: Vec<&Cell> = kcap.hierarchy()?;
     cells.push(&intcap);
+    let primitives = primitives::cells()?;
+    let primitive_cells: Vec<&Cell> = primitives.iter().collect();
+
     views::write_all(&cells, out, GENERATOR, &kit)?;
+    views::write_all(&primitive_cells, &primitives_out, GENERATOR, &kit)?;
     Ok(())
 }
 

@@ -1,0 +1,5 @@
+* nfet_w20_l2_f8 netlist written by backstage/src/bin/cells.rs (make views)
+
+.subckt nfet_w20_l2_f8 D G S B
+XM0 D G S B sky130_fd_pr__nfet_01v8 W=20 L=2 m=8
+.ends nfet_w20_l2_f8

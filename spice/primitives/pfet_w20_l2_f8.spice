@@ -1,0 +1,5 @@
+* pfet_w20_l2_f8 netlist written by backstage/src/bin/cells.rs (make views)
+
+.subckt pfet_w20_l2_f8 D G S B
+XM0 D G S B sky130_fd_pr__pfet_01v8 W=20 L=2 m=8
+.ends pfet_w20_l2_f8
