@@ -22,7 +22,7 @@ signoff: cells
 
 # centroid of every MiM group in the GDS that cells has just written
 centroid: cells
-	$(PYTHON_EXE) check/centroid.py build/gds/kcap_half.gds build/gds/kcap_ref.gds build/gds/kcap.gds build/gds/intcap.gds
+	$(PYTHON_EXE) check/centroid.py build/gds/kcap_half.gds build/gds/kcap_ref.gds build/gds/kcap.gds build/gds/intcap.gds build/primitives/gds/mim_1to2.gds
 
 test:
 	$(CARGO) fmt --all --check

@@ -196,7 +196,7 @@ fn units(cell: &str, fingers: usize, what: &str) -> Result<usize, Error> {
     }
     if !fingers.is_multiple_of(2) {
         return Err(Error::Mos(format!(
-            "{cell}: {what} draws each device in two-finger units that share the drain, so {fingers} fingers cannot be placed; give an even count"
+            "{cell}: {what} draws each device in two-finger units that share the drain, and {fingers} is odd; give an even finger count"
         )));
     }
     Ok(fingers / 2)
