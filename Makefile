@@ -2,7 +2,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views signoff centroid test clean
+.PHONY: all cells views signoff centroid guard test clean
 
 all: signoff
 
@@ -21,6 +21,10 @@ signoff: cells
 # centroid of every MiM group in the GDS that cells has just written
 centroid: cells
 	$(PYTHON_EXE) check/centroid.py build/gds/kcap_half.gds build/gds/kcap_ref.gds build/gds/kcap.gds build/gds/intcap.gds
+
+# a closed tap ring of the right type round every MOS gate of both configurations
+guard: cells
+	$(PYTHON_EXE) check/guard_ring.py build/gds/*.gds build/primitives/gds/*.gds
 
 test:
 	$(CARGO) fmt --all --check
