@@ -194,7 +194,8 @@ def main(arguments):
         if not cell["devices"]:
             print(f"{cell['cell']} in {cell['path']}: no MOS gate")
             continue
-        print(f"{cell['cell']} in {cell['path']}: {len(cell['devices'])} MOS gates")
+        gates = "1 MOS gate" if len(cell["devices"]) == 1 else f"{len(cell['devices'])} MOS gates"
+        print(f"{cell['cell']} in {cell['path']}: {gates}")
         for device in cell["devices"]:
             print(f"{name(cell, device)} um: {device['verdict']}, {device['reason']}")
             if device["verdict"] != "ringed":
