@@ -2,7 +2,7 @@
 
 Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez design".
 
-That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. The first cells are the capacitor arrays of the K bank and the integrating-capacitor array. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
+That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. The first cells are the capacitor arrays of the K bank and the integrating-capacitor array. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Guard-ring check" gives the check that holds every MOS device to a closed tap ring of its type. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
 
 ## Commands
 
@@ -13,6 +13,7 @@ That document gives the modulator loop and the sign of K, the phase plan, the po
 | `make views` | Builds the cells and copies their SPICE and LEF views over the committed ones in spice/ and lef/. |
 | `make cells` | Builds the program `cells` and writes the GDS, SPICE and LEF of every cell into build/gds, build/spice and build/lef, replacing the three folders together once every view is written. A run that is stopped leaves its staging folder in build/, and the next run first makes the views whole again from it (section Views). |
 | `make centroid` | Builds the cells as `make cells` does, then runs the centroid check ("Integrating-capacitor array", section Centroid check) on the GDS of kcap_half, kcap_ref, kcap and intcap in build/gds, with the KLayout Python named by `PYTHON_EXE`. |
+| `make guard` | Builds the cells as `make cells` does, then runs the guard-ring check ("Guard-ring check") on every GDS in build/gds and build/primitives/gds, with the same Python. |
 
 Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, a Python that imports KLayout's `klayout` module, named by `PYTHON_EXE` (by default /opt/eda/bin/python3), the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs the centroid check, runs `signoff run` on each configuration and prints the open items of signoff/pending.
 
@@ -46,7 +47,7 @@ The three crates follow the flow of the work. `binrez` draws the primitives, `ba
 | bench/ | The benches that signoff runs on the extracted cells, one binary each: the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). The crate also holds the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the parts that every command bench shares (`command`: the error type, file helpers, the pick of greatest and least, and the main program). A bench whose deck has no per-code structure is a plain ngspice deck under bench/decks/, which its binary fills with the extracted netlist and the corner. |
 | spice/, lef/ | Committed SPICE and LEF views, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
-| check/ | Layout checks in KLayout Python that read the built GDS, such as the centroid check. |
+| check/ | Layout checks in KLayout Python that read the built GDS, the centroid check and the guard-ring check. |
 | doc/ | The design document, reports and datasheets. |
 | tests/cases/ | Inputs that the project writes for its tests, among them the golden placement patterns of the arrays, the stand-in netlists of the benches and the mismatch probe of the design review table. |
 | tests/faults/ | Deliberate test bugs, as patches that signoff's faults check applies to a copy of the project. |
