@@ -11,10 +11,12 @@ rated here on the same scale. Its fourth case does not hold and is described
 after the table. Rows R1 to R4 are four cases that a review of the built
 capacitor arrays, their checks and their benches found with probes on copies
 of the project, among them the one fault of its random fault draw that
-survived. They are rated on the same scale.
+survived. Row R5 is a limit of the guard-ring check found with a probe of the
+same kind. They are rated on the same scale.
 
-Only the K bank's capacitor arrays and the integrating-capacitor array are
-built so far, so most rows name the part that will carry the check. The rows,
+Only the K bank's capacitor arrays, the integrating-capacitor array and the
+library's MOS primitives are built so far, so most rows name the part that
+will carry the check. The rows,
 fault names and corners are those of the specification's limits.
 
 Findings and cases
@@ -297,13 +299,28 @@ Findings and cases
        all 40 samples pass the fault with a chance of about 4 %. signoff/pending
        lists it as miss:md_70_survivor until that row exists and fails the
        fault (section Survivors of the fault draw).
+   * - R5
+     - The guard-ring check reads only the tap and its implants. A p-tap ring
+       round an nfet with its licon, li1, mcon and met1 removed and its tap
+       left whole still printed ``guard: PASS``, so a ring that is drawn but
+       joined to no net, or a fault that deletes only its contacts, passes
+       the check.
+     - Minor
+     - None in the check, which leaves the contacts along the ring and its
+       net outside its scope ("Guard-ring check", section Limits). signoff's
+       drc and lvs judge them on every cell.
+     - signoff's drc and lvs. A copy of commit e0675ad with every licon of
+       ``GuardRing`` left out failed drc on all 16 MOS test cells, with
+       Magic's LU.2 or LU.3 (no tap within 15 µm) and, in the pfet cells,
+       nwell.4, and failed lvs on all 16 with the body on an untied
+       substrate or well net. The guard-ring check passed all 136 devices of
+       that copy.
 
 Layout checks
 -------------
 
 Beside the review's cases, the specification's fault table asks for two layout
-checks on the built GDS. The centroid check is built and covers its fault. The
-guard-ring check comes with the MOS primitives.
+checks on the built GDS. Both are built and each covers its fault.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +338,14 @@ guard-ring check comes with the MOS primitives.
        backstage/tests/centroid.rs, named in "Integrating-capacitor array",
        section Centroid check, and those of row R1.
    * - Guard ring deleted
-     - the guard-ring check
-     - Not built yet. It comes with the MOS primitives and their fault entry.
+     - check/guard_ring.py, run by ``make guard`` in CI on every cell of both
+       configurations
+     - The fault entry guard_ring_deleted leaves out the p-tap ring of the
+       nfet pair npair_abba and must fail the check, which it did with 10 of
+       136 devices unringed in ``signoff run signoff/primitives.toml --only
+       faults`` at commit e0675ad. The tests in
+       backstage/tests/guard_ring.rs, named in "Guard-ring check", and those
+       of row R5.
 
 Survivors of the fault draw
 ---------------------------

@@ -165,7 +165,7 @@ The ota bench closes a differential servo with its pole below 1 Hz, because the 
 
 ## Faults
 
-Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed and centroid_broken are built. The others come with the parts that they test.
+Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed, centroid_broken and guard_ring_deleted are built. The others come with the parts that they test.
 
 | Fault | Planted as | Must fail |
 |---|---|---|

@@ -61,7 +61,7 @@ backstage/tests/guard_ring.rs draws gates from raw shapes of binrez::tech and ri
 
 ## Runs
 
-At commit c48fc00, `cargo test -j 2 -p backstage --test guard_ring` passed all 17 tests. `make guard` at the same commit ended with exit 2, because the cells program does not yet write build/primitives, and the check alone on build/gds/*.gds ended with exit 2 as well, because kcap_half, kcap_ref, kcap and intcap hold no MOS gate.
+At commit c48fc00, `cargo test -j 2 -p backstage --test guard_ring` passed all 17 tests. At commit e0675ad, `make guard` passed 136 devices in 21 cells, the 16 MOS test cells of the primitive configuration with their dummies, and the four cells of the block and mim_1to2, which hold no MOS gate. In `signoff run signoff/primitives.toml --only faults` at the same commit, the fault guard_ring_deleted left 10 of the 136 devices without a ring, the eight fingers and two dummies of npair_abba, and the check failed as the entry requires.
 
 ## Limits
 
