@@ -1,6 +1,6 @@
 CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS = $(filter-out %.limits.toml %.bench.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells views signoff centroid guard test clean
 

@@ -87,7 +87,7 @@ fn pairs(npair: Pair, ppair: Pair) -> String {
 
 /// A mirror of the stand-in's sizes whose IN port lies a source of `drop`
 /// volts above its diode.
-fn mirror(name: &str, model: &str, drop: f64) -> String {
+fn mirror(name: &str, drop: f64) -> String {
     let stand_in = cell(name);
     stand_in
         .replace(&format!(".subckt {name} IN OUT S B"), &format!(".subckt {name} IN OUT S B\nvdrop IN DIODE {drop}"))
@@ -95,16 +95,14 @@ fn mirror(name: &str, model: &str, drop: f64) -> String {
         .replace("OUT IN S B", "OUT DIODE S B")
 }
 
-/// Runs a deck of bench/decks as signoff does: the models, the cells, the
-/// deck's own lines without its title and .end, then any parameters that
-/// the test sets.
-fn run(test: &str, name: &str, cells: &str, parameters: &str) -> ngspice::Result<HashMap<String, f64>> {
+/// Runs a deck of bench/decks as signoff does: the models, the cells, then
+/// the deck's own lines without its title and .end.
+fn run(test: &str, name: &str, cells: &str) -> ngspice::Result<HashMap<String, f64>> {
     let folder = common::folder(&format!("decks-{test}"));
     let text = fs::read_to_string(deck(name)).unwrap();
     let mut lines = vec![format!("* {test}"), format!(".include \"{}\"", common::case("primitives", "header.spice").display())];
     lines.push(cells.to_string());
     lines.extend(text.lines().skip(1).filter(|line| !line.trim().eq_ignore_ascii_case(".end")).map(str::to_string));
-    lines.push(parameters.to_string());
     lines.push(".end".to_string());
     let path = folder.join("run.sp");
     fs::write(&path, lines.join("\n") + "\n").unwrap();
@@ -114,8 +112,8 @@ fn run(test: &str, name: &str, cells: &str, parameters: &str) -> ngspice::Result
 
 /// Runs a deck as `run` does and requires it to fail, with `words` in the
 /// error or in ngspice's log.
-fn voided(test: &str, name: &str, cells: &str, parameters: &str, words: &str) {
-    match run(test, name, cells, parameters) {
+fn voided(test: &str, name: &str, cells: &str, words: &str) {
+    match run(test, name, cells) {
         Err(error) => {
             let log = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("decks-{test}")).join("run.log");
             let text = fs::read_to_string(log).unwrap_or_default();
@@ -131,7 +129,7 @@ fn mirrors() -> String {
 
 #[test]
 fn mirror_errors_follow_the_square_law() {
-    let values = run("mirror", "mirror.sp", &mirrors(), "").unwrap();
+    let values = run("mirror", "mirror.sp", &mirrors()).unwrap();
     let n = ngspice::value(&values, "nmirror_error_pct").unwrap();
     let p = ngspice::value(&values, "pmirror_error_pct").unwrap();
 
@@ -143,40 +141,40 @@ fn mirror_errors_follow_the_square_law() {
 #[test]
 fn mirror_reference_just_inside_the_supply_is_measured() {
     let drop = VDD - 0.01 - NFET.diode(REFERENCE_A / 2.0);
-    let cells = mirror("nmirror_1to4", "sky130_fd_pr__nfet_01v8", drop) + &cell("pmirror_1to4");
-    let values = run("mirror-n-inside", "mirror.sp", &cells, "").unwrap();
+    let cells = mirror("nmirror_1to4", drop) + &cell("pmirror_1to4");
+    let values = run("mirror-n-inside", "mirror.sp", &cells).unwrap();
     assert!((ngspice::value(&values, "nmirror_error_pct").unwrap() - NFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
 
     let drop = VDD - 0.01 - PFET.diode(REFERENCE_A / 2.0);
-    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", "sky130_fd_pr__pfet_01v8", -drop);
-    let values = run("mirror-p-inside", "mirror.sp", &cells, "").unwrap();
+    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", -drop);
+    let values = run("mirror-p-inside", "mirror.sp", &cells).unwrap();
     assert!((ngspice::value(&values, "pmirror_error_pct").unwrap() - PFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
 }
 
 #[test]
 fn mirror_reference_just_outside_the_supply_voids_the_run() {
     let drop = VDD + 0.01 - NFET.diode(REFERENCE_A / 2.0);
-    let cells = mirror("nmirror_1to4", "sky130_fd_pr__nfet_01v8", drop) + &cell("pmirror_1to4");
-    voided("mirror-n-outside", "mirror.sp", &cells, "", "reference is outside the supply");
+    let cells = mirror("nmirror_1to4", drop) + &cell("pmirror_1to4");
+    voided("mirror-n-outside", "mirror.sp", &cells, "reference is outside the supply");
 
     let drop = VDD + 0.01 - PFET.diode(REFERENCE_A / 2.0);
-    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", "sky130_fd_pr__pfet_01v8", -drop);
-    voided("mirror-p-outside", "mirror.sp", &cells, "", "reference is outside the supply");
+    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", -drop);
+    voided("mirror-p-outside", "mirror.sp", &cells, "reference is outside the supply");
 }
 
 #[test]
 fn mirror_deck_fails_on_a_missing_or_garbled_cell() {
-    voided("mirror-missing", "mirror.sp", &cell("nmirror_1to4"), "", "pmirror_1to4");
+    voided("mirror-missing", "mirror.sp", &cell("nmirror_1to4"), "pmirror_1to4");
 
     let garbled = mirrors().replace("XOUT0 OUT IN S B", "XOUT0 OUT IN");
-    voided("mirror-garbled", "mirror.sp", &garbled, "", "too few nodes");
+    voided("mirror-garbled", "mirror.sp", &garbled, "too few nodes");
 }
 
 #[test]
 fn pair_offset_is_the_shift_between_the_gates() {
     let n_on_a = Pair { shift_a: 0.003, ..Pair::default() };
     let p_on_b = Pair { shift_b: 0.005, ..Pair::default() };
-    let values = run("pair-a", "pair.sp", &pairs(n_on_a, p_on_b), "").unwrap();
+    let values = run("pair-a", "pair.sp", &pairs(n_on_a, p_on_b)).unwrap();
     let n = ngspice::value(&values, "npair_offset_mv").unwrap();
     let p = ngspice::value(&values, "ppair_offset_mv").unwrap();
     assert!((n - 3.0).abs() < 1e-4 && (p + 5.0).abs() < 1e-4, "{values:?}");
@@ -184,7 +182,7 @@ fn pair_offset_is_the_shift_between_the_gates() {
     // the other order
     let n_on_b = Pair { shift_b: 0.003, ..Pair::default() };
     let p_on_a = Pair { shift_a: 0.005, ..Pair::default() };
-    let values = run("pair-b", "pair.sp", &pairs(n_on_b, p_on_a), "").unwrap();
+    let values = run("pair-b", "pair.sp", &pairs(n_on_b, p_on_a)).unwrap();
     let n = ngspice::value(&values, "npair_offset_mv").unwrap();
     let p = ngspice::value(&values, "ppair_offset_mv").unwrap();
     assert!((n + 3.0).abs() < 1e-4 && (p - 5.0).abs() < 1e-4, "{values:?}");
@@ -193,46 +191,31 @@ fn pair_offset_is_the_shift_between_the_gates() {
 #[test]
 fn pair_short_of_its_tail_voids_the_run() {
     let leak = |share: f64| Pair { leak: share * TAIL_A, ..Pair::default() };
-    let values = run("pair-leak-inside", "pair.sp", &pairs(leak(0.99e-3), leak(0.99e-3)), "").unwrap();
+    let values = run("pair-leak-inside", "pair.sp", &pairs(leak(0.99e-3), leak(0.99e-3))).unwrap();
     assert!(ngspice::value(&values, "npair_offset_mv").unwrap().abs() < 1e-4, "{values:?}");
 
-    voided("pair-leak-n", "pair.sp", &pairs(leak(1.01e-3), leak(0.0)), "", "does not carry its tail");
-    voided("pair-leak-p", "pair.sp", &pairs(leak(0.0), leak(1.01e-3)), "", "does not carry its tail");
+    voided("pair-leak-n", "pair.sp", &pairs(leak(1.01e-3), leak(0.0)), "does not carry its tail");
+    voided("pair-leak-p", "pair.sp", &pairs(leak(0.0), leak(1.01e-3)), "does not carry its tail");
 }
 
 #[test]
-fn pair_out_of_balance_voids_the_run() {
-    // With a servo of this many ohms the drain currents differ by the offset
-    // over the servo, so the share of the tail between them is known.
-    let shift = 0.003;
-    let servo = |share: f64| format!(".param servo={}", shift / (share * TAIL_A));
-    let shifted = Pair { shift_a: shift, ..Pair::default() };
-    let values = run("pair-servo-inside", "pair.sp", &pairs(shifted, Pair::default()), &servo(0.95e-6)).unwrap();
-    assert!((ngspice::value(&values, "npair_offset_mv").unwrap() - 3.0).abs() < 1e-3, "{values:?}");
+fn pair_offset_beyond_the_sweep_voids_the_run() {
+    let inside = |shift: f64| Pair { shift_a: shift, ..Pair::default() };
+    let values = run("pair-sweep-inside", "pair.sp", &pairs(inside(0.199), inside(-0.199))).unwrap();
+    let n = ngspice::value(&values, "npair_offset_mv").unwrap();
+    let p = ngspice::value(&values, "ppair_offset_mv").unwrap();
+    assert!((n - 199.0).abs() < 1e-3 && (p + 199.0).abs() < 1e-3, "{values:?}");
 
-    let unbalanced = "drain currents differ";
-    voided("pair-servo-n", "pair.sp", &pairs(shifted, Pair::default()), &servo(1.05e-6), unbalanced);
-    voided("pair-servo-p", "pair.sp", &pairs(Pair::default(), shifted), &servo(1.05e-6), unbalanced);
-}
-
-#[test]
-fn pair_gate_driven_outside_the_supply_voids_the_run() {
-    let inside = Pair { shift_a: 1.79, ..Pair::default() };
-    let values = run("pair-gate-inside", "pair.sp", &pairs(inside, Pair::default()), "").unwrap();
-    assert!((ngspice::value(&values, "npair_offset_mv").unwrap() - 1790.0).abs() < 1e-3, "{values:?}");
-
-    let outside = "gate outside the supply";
-    let shifted_a = Pair { shift_a: 1.81, ..Pair::default() };
-    let shifted_b = Pair { shift_b: 1.81, ..Pair::default() };
-    voided("pair-gate-n", "pair.sp", &pairs(shifted_a, Pair::default()), "", outside);
-    voided("pair-gate-p", "pair.sp", &pairs(Pair::default(), shifted_b), "", outside);
+    let outside = Pair { shift_b: 0.201, ..Pair::default() };
+    voided("pair-sweep-n", "pair.sp", &pairs(outside, Pair::default()), "npair_crossing_v");
+    voided("pair-sweep-p", "pair.sp", &pairs(Pair::default(), outside), "ppair_crossing_v");
 }
 
 #[test]
 fn pair_deck_fails_on_a_missing_or_garbled_cell() {
     let missing = pair("npair_abba", "sky130_fd_pr__nfet_01v8", Pair::default());
-    voided("pair-missing", "pair.sp", &missing, "", "ppair_abba");
+    voided("pair-missing", "pair.sp", &missing, "ppair_abba");
 
     let garbled = pairs(Pair::default(), Pair::default()).replace("XB0 DB GB_inner S B", "XB0 DB GB_inner");
-    voided("pair-garbled", "pair.sp", &garbled, "", "too few nodes");
+    voided("pair-garbled", "pair.sp", &garbled, "too few nodes");
 }
