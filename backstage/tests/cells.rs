@@ -58,6 +58,23 @@ fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
     found
 }
 
+/// The snapshot without the primitive test cells' views under primitives.
+fn block(snapshot: BTreeMap<PathBuf, Option<Vec<u8>>>) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
+    snapshot.into_iter().filter(|(path, _)| !path.starts_with("primitives")).collect()
+}
+
+/// Every view that a run writes, the block's and the primitive test cells'.
+fn every_view() -> Vec<String> {
+    let mut views: Vec<String> = VIEWS.iter().map(|view| view.to_string()).collect();
+    for cell in backstage::primitives::cells().unwrap() {
+        for (folder, extension) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
+            views.push(format!("primitives/{folder}/{}.{extension}", cell.name));
+        }
+    }
+    views.sort();
+    views
+}
+
 fn files(folder: &Path) -> Vec<String> {
     let mut files: Vec<String> =
         snapshot(folder).into_iter().filter(|(_, bytes)| bytes.is_some()).map(|(path, _)| path.display().to_string()).collect();
@@ -114,10 +131,11 @@ fn a_run_into_an_empty_folder_writes_every_view() {
     let out = scratch.0.join("out");
     let output = cells(&scratch.0, &[out.to_str().unwrap()]);
     assert!(output.status.success(), "{}", text(&output.stderr));
-    assert_eq!(files(&out), VIEWS);
-    assert_eq!(fs::read_dir(&out).unwrap().count(), 3, "only gds, spice and lef are left in {}", out.display());
-    for view in VIEWS {
-        assert!(fs::metadata(out.join(view)).unwrap().len() > 0, "{view} is empty");
+    assert_eq!(files(&out), every_view());
+    assert_eq!(fs::read_dir(&out).unwrap().count(), 4, "only gds, spice, lef and primitives are left in {}", out.display());
+    assert_eq!(fs::read_dir(out.join("primitives")).unwrap().count(), 3, "only gds, spice and lef are left in primitives");
+    for view in every_view() {
+        assert!(fs::metadata(out.join(&view)).unwrap().len() > 0, "{view} is empty");
     }
 }
 
@@ -126,7 +144,7 @@ fn out_defaults_to_build() {
     let scratch = Scratch::new("default");
     let output = cells(&scratch.0, &[]);
     assert!(output.status.success(), "{}", text(&output.stderr));
-    assert_eq!(files(&scratch.0.join("build")), VIEWS);
+    assert_eq!(files(&scratch.0.join("build")), every_view());
 }
 
 #[test]
@@ -256,7 +274,7 @@ impl Stopped {
         let output = cells(&scratch.0, &[self.out.to_str().unwrap()]);
         assert!(output.status.success(), "{}", text(&output.stderr));
         assert!(output.stderr.is_empty(), "{}", text(&output.stderr));
-        assert!(snapshot(&self.out) == self.fresh, "{:?}", snapshot(&self.out).keys().collect::<Vec<_>>());
+        assert!(block(snapshot(&self.out)) == self.fresh, "{:?}", snapshot(&self.out).keys().collect::<Vec<_>>());
     }
 }
 
@@ -300,7 +318,10 @@ fn a_run_stopped_after_its_last_rename_keeps_its_views() {
     let scratch = Scratch::new("last-rename");
     let stopped = Stopped::after(&scratch, 6);
     let report = "an earlier run stopped after all of its views were in place; they stay, and the folder is removed with the previous views in it";
-    stopped.assert_recovered(&scratch, report, &stopped.fresh);
+    let primitives = stopped.previous.iter().filter(|(path, _)| path.starts_with("primitives"));
+    let mut expected = stopped.fresh.clone();
+    expected.extend(primitives.map(|(path, bytes)| (path.clone(), bytes.clone())));
+    stopped.assert_recovered(&scratch, report, &expected);
 }
 
 #[test]
@@ -316,4 +337,21 @@ fn a_staging_folder_of_another_shape_is_refused_and_left_alone() {
     assert!(stderr.starts_with(&refusal), "{stderr}");
     assert_eq!(stderr.lines().count(), 1, "{stderr}");
     assert!(snapshot(&stopped.out) == before, "{:?}", snapshot(&stopped.out).keys().collect::<Vec<_>>());
+}
+
+#[test]
+fn a_staging_folder_left_among_the_primitive_views_is_removed() {
+    let scratch = Scratch::new("primitives-staging");
+    let out = scratch.0.join("out");
+    assert!(cells(&scratch.0, &[out.to_str().unwrap()]).status.success());
+    let written = snapshot(&out);
+    let staging = out.join("primitives/.views-4000000-0");
+    fs::create_dir_all(staging.join("new/gds")).unwrap();
+    fs::write(staging.join("new/gds/half.gds"), "half written").unwrap();
+
+    let output = cells(&scratch.0, &[out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    let report = "an earlier run stopped while no view folder was out of place; the folder is removed";
+    assert_eq!(text(&output.stderr), format!("cells: {}: {report}\n", staging.display()));
+    assert!(snapshot(&out) == written, "{:?}", snapshot(&out).keys().collect::<Vec<_>>());
 }
