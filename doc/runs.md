@@ -28,6 +28,10 @@ Each bench point runs on one core. The budgets below are the most that one point
 | trim | 20 s | not built yet |
 | ota | 15 s | not built yet |
 | stage | 30 s | not built yet |
+| mirror | 5 s | 0.38 s to 0.86 s at tt, ss and ff, the runs of `signoff sim signoff/primitives.toml mirror` at 2ac07cd run again on one core |
+| pair | 5 s | 1.23 s to 2.28 s for samples 1 and 2 of `signoff sim signoff/primitives.toml pair` at 2ac07cd, run again on one core |
+
+The pair bench runs 40 mismatch samples in each run of signoff/primitives.toml, which took 59 s of wall time on one core with `signoff sim -j 1` at 2ac07cd.
 
 ## K-window bench speed
 
