@@ -66,8 +66,9 @@ fn cell(name: &str) -> String {
     fs::read_to_string(common::case("primitives", &format!("{name}.spice"))).unwrap()
 }
 
-/// A pair of the stand-in's sizes whose gates sit behind a source of each
-/// side's shift, with a leak from S to B beside the devices.
+/// A pair of four fingers of 4 um by 0.5 um a side, as npair_abba and
+/// ppair_abba, whose gates sit behind a source of each side's shift, with
+/// a leak from S to B beside the devices.
 fn pair(name: &str, model: &str, changes: Pair) -> String {
     let mut lines = vec![format!(".subckt {name} DA DB GA GB S B")];
     lines.push(format!("vshift_a GA GA_inner {}", changes.shift_a));
@@ -85,8 +86,8 @@ fn pairs(npair: Pair, ppair: Pair) -> String {
     pair("npair_abba", "sky130_fd_pr__nfet_01v8", npair) + "\n" + &pair("ppair_abba", "sky130_fd_pr__pfet_01v8", ppair)
 }
 
-/// A mirror of the stand-in's sizes whose IN port lies a source of `drop`
-/// volts above its diode.
+/// The stand-in of a mirror with its IN port a source of `drop` volts above
+/// its diode.
 fn mirror(name: &str, drop: f64) -> String {
     let stand_in = cell(name);
     stand_in
@@ -138,28 +139,41 @@ fn mirror_errors_follow_the_square_law() {
     assert!((p - PFET.mirror_error_pct()).abs() < 1e-4 && p < -2.0, "pfet {p} % against {} %", PFET.mirror_error_pct());
 }
 
+/// The drops that put the IN port of each mirror `margin` volts inside
+/// ground and the supply, or outside them where `margin` is negative.
+fn edges(margin: f64) -> [(&'static str, f64); 4] {
+    let nfet = NFET.diode(REFERENCE_A / 2.0);
+    let pfet = VDD - PFET.diode(REFERENCE_A / 2.0);
+    [
+        ("nmirror_1to4", margin - nfet),
+        ("nmirror_1to4", VDD - margin - nfet),
+        ("pmirror_1to4", margin - pfet),
+        ("pmirror_1to4", VDD - margin - pfet),
+    ]
+}
+
+fn with_drop(name: &str, drop: f64) -> String {
+    match name {
+        "nmirror_1to4" => mirror(name, drop) + &cell("pmirror_1to4"),
+        _ => cell("nmirror_1to4") + &mirror(name, drop),
+    }
+}
+
 #[test]
 fn mirror_reference_just_inside_the_supply_is_measured() {
-    let drop = VDD - 0.01 - NFET.diode(REFERENCE_A / 2.0);
-    let cells = mirror("nmirror_1to4", drop) + &cell("pmirror_1to4");
-    let values = run("mirror-n-inside", "mirror.sp", &cells).unwrap();
-    assert!((ngspice::value(&values, "nmirror_error_pct").unwrap() - NFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
-
-    let drop = VDD - 0.01 - PFET.diode(REFERENCE_A / 2.0);
-    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", -drop);
-    let values = run("mirror-p-inside", "mirror.sp", &cells).unwrap();
-    assert!((ngspice::value(&values, "pmirror_error_pct").unwrap() - PFET.mirror_error_pct()).abs() < 1e-4, "{values:?}");
+    for (edge, (name, drop)) in edges(0.01).into_iter().enumerate() {
+        let values = run(&format!("mirror-inside-{edge}"), "mirror.sp", &with_drop(name, drop)).unwrap();
+        let n = ngspice::value(&values, "nmirror_error_pct").unwrap();
+        let p = ngspice::value(&values, "pmirror_error_pct").unwrap();
+        assert!((n - NFET.mirror_error_pct()).abs() < 1e-4 && (p - PFET.mirror_error_pct()).abs() < 1e-4, "{name}: {values:?}");
+    }
 }
 
 #[test]
 fn mirror_reference_just_outside_the_supply_voids_the_run() {
-    let drop = VDD + 0.01 - NFET.diode(REFERENCE_A / 2.0);
-    let cells = mirror("nmirror_1to4", drop) + &cell("pmirror_1to4");
-    voided("mirror-n-outside", "mirror.sp", &cells, "reference is outside the supply");
-
-    let drop = VDD + 0.01 - PFET.diode(REFERENCE_A / 2.0);
-    let cells = cell("nmirror_1to4") + &mirror("pmirror_1to4", -drop);
-    voided("mirror-p-outside", "mirror.sp", &cells, "reference is outside the supply");
+    for (edge, (name, drop)) in edges(-0.01).into_iter().enumerate() {
+        voided(&format!("mirror-outside-{edge}"), "mirror.sp", &with_drop(name, drop), "reference is outside the supply");
+    }
 }
 
 #[test]

@@ -1,4 +1,4 @@
-* stand-in for the drawn cell: its devices, ports and sizes without the dummies
+* nmirror_1to4 with one device a finger, as its extracted netlist has them, for the tests of the mirror deck
 
 .subckt nmirror_1to4 IN OUT S B
 XIN0 IN IN S B sky130_fd_pr__nfet_01v8 W=2 L=1 m=1
