@@ -308,15 +308,21 @@ impl Plan {
     }
 }
 
-fn device(name: &str, flavour: Flavour, finger: Finger, nets: [&str; 4], count: usize) -> Device {
-    Device::new(name, flavour.model())
-        .terminal("d", nets[0])
-        .terminal("g", nets[1])
-        .terminal("s", nets[2])
-        .terminal("b", nets[3])
-        .parameter("W", Value::Length(finger.width))
-        .parameter("L", Value::Length(finger.length))
-        .parameter("m", Value::Count(count as i64))
+/// One device record a finger, named by the device and the finger's count,
+/// so that a simulation of the schematic draws mismatch finger by finger as
+/// it does on the extracted netlist. An `m` would share one draw among them.
+fn device(name: &str, flavour: Flavour, finger: Finger, nets: [&str; 4], count: usize) -> Vec<Device> {
+    (0..count)
+        .map(|index| {
+            Device::new(&format!("{name}{index}"), flavour.model())
+                .terminal("d", nets[0])
+                .terminal("g", nets[1])
+                .terminal("s", nets[2])
+                .terminal("b", nets[3])
+                .parameter("W", Value::Length(finger.width))
+                .parameter("L", Value::Length(finger.length))
+        })
+        .collect()
 }
 
 fn port(name: &str) -> Port {
@@ -359,7 +365,7 @@ impl Primitive for Mos {
             gates: vec![Gate { net: "G".to_string(), side: Side::Top }],
             gate_on_track: None,
             body: "B".to_string(),
-            devices: vec![device("M0", self.flavour, self.finger, ["D", "G", "S", "B"], self.fingers)],
+            devices: device("M", self.flavour, self.finger, ["D", "G", "S", "B"], self.fingers),
         };
         draw(&plan, &self.ports())
     }
@@ -390,10 +396,11 @@ impl Primitive for Pair {
             gates: vec![Gate { net: "GA".to_string(), side: Side::Top }, Gate { net: "GB".to_string(), side: Side::Bottom }],
             gate_on_track: None,
             body: "B".to_string(),
-            devices: vec![
+            devices: [
                 device("MA", self.flavour, self.finger, ["DA", "GA", "S", "B"], self.fingers),
                 device("MB", self.flavour, self.finger, ["DB", "GB", "S", "B"], self.fingers),
-            ],
+            ]
+            .concat(),
         };
         draw(&plan, &self.ports())
     }
@@ -422,10 +429,11 @@ impl Primitive for Mirror {
             gates: vec![Gate { net: "IN".to_string(), side: Side::Top }],
             gate_on_track: Some((0, 1)),
             body: "B".to_string(),
-            devices: vec![
+            devices: [
                 device("MREF", self.flavour, self.finger, ["IN", "IN", "S", "B"], self.fingers),
                 device("MOUT", self.flavour, self.finger, ["OUT", "IN", "S", "B"], self.fingers * self.ratio),
-            ],
+            ]
+            .concat(),
         };
         draw(&plan, &self.ports())
     }

@@ -121,25 +121,24 @@ fn unit_orders() {
 }
 
 #[test]
-fn the_netlist_counts_every_finger_but_the_dummies() {
+fn the_netlist_holds_every_finger_but_the_dummies() {
     let cell = Mirror::new("mirror", Flavour::Nfet, finger(), 2, 4, Arrangement::Abba).cell().unwrap();
-    let devices: Vec<(String, Vec<String>, String)> = cell
+    let devices: Vec<(String, Vec<String>)> = cell
         .devices
         .iter()
-        .map(|device| {
-            let nets = device.terminals.iter().map(|(_, net)| net.clone()).collect();
-            let count = device.parameters.iter().find(|(name, _)| name == "m").map(|(_, value)| format!("{value:?}")).unwrap();
-            (device.name.clone(), nets, count)
-        })
+        .map(|device| (device.name.clone(), device.terminals.iter().map(|(_, net)| net.clone()).collect()))
         .collect();
-    let nets = |list: [&str; 4]| list.iter().map(|net| net.to_string()).collect::<Vec<String>>();
-    assert_eq!(
-        devices,
-        vec![
-            ("MREF".to_string(), nets(["IN", "IN", "S", "B"]), "Count(2)".to_string()),
-            ("MOUT".to_string(), nets(["OUT", "IN", "S", "B"]), "Count(8)".to_string()),
-        ]
-    );
+    let mut expected = Vec::new();
+    for index in 0..2 {
+        expected.push((format!("MREF{index}"), vec!["IN", "IN", "S", "B"]));
+    }
+    for index in 0..8 {
+        expected.push((format!("MOUT{index}"), vec!["OUT", "IN", "S", "B"]));
+    }
+    let expected: Vec<(String, Vec<String>)> =
+        expected.into_iter().map(|(name, nets)| (name, nets.iter().map(|net| net.to_string()).collect())).collect();
+    assert_eq!(devices, expected);
+    assert!(cell.devices.iter().all(|device| device.parameters.iter().all(|(name, _)| name == "W" || name == "L")));
     assert_eq!(gates(&cell).len(), 10 + 2);
     common::kit().check(&cell).unwrap();
 }

@@ -1,6 +1,12 @@
 * npair_abba netlist written by backstage/src/bin/cells.rs (make views)
 
 .subckt npair_abba DA DB GA GB S B
-XMA DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=4
-XMB DB GB S B sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=4
+XMA0 DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMA1 DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMA2 DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMA3 DA GA S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMB0 DB GB S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMB1 DB GB S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMB2 DB GB S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
+XMB3 DB GB S B sky130_fd_pr__nfet_01v8 W=4 L=0.5
 .ends npair_abba

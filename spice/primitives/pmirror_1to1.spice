@@ -1,6 +1,12 @@
 * pmirror_1to1 netlist written by backstage/src/bin/cells.rs (make views)
 
 .subckt pmirror_1to1 IN OUT S B
-XMREF IN IN S B sky130_fd_pr__pfet_01v8 W=2 L=1 m=4
-XMOUT OUT IN S B sky130_fd_pr__pfet_01v8 W=2 L=1 m=4
+XMREF0 IN IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMREF1 IN IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMREF2 IN IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMREF3 IN IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMOUT0 OUT IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMOUT1 OUT IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMOUT2 OUT IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
+XMOUT3 OUT IN S B sky130_fd_pr__pfet_01v8 W=2 L=1
 .ends pmirror_1to1
