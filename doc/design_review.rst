@@ -12,7 +12,8 @@ after the table. Rows R1 to R4 are four cases that a review of the built
 capacitor arrays, their checks and their benches found with probes on copies
 of the project, among them the one fault of its random fault draw that
 survived. Row R5 is a limit of the guard-ring check found with a probe of the
-same kind. They are rated on the same scale.
+same kind, and row R6 a systematic offset that the characterisation of the
+MOS pairs found. They are rated on the same scale.
 
 Only the K bank's capacitor arrays, the integrating-capacitor array and the
 library's MOS primitives are built so far, so most rows name the part that
@@ -315,6 +316,24 @@ Findings and cases
        nwell.4, and failed lvs on all 16 with the body on an untied
        substrate or well net. The guard-ring check passed all 136 devices of
        that copy.
+   * - R6
+     - The ABBA pairs carry a systematic offset from the resistance of their
+       common source. Without mismatch npair_abba reads -0.161 mV and
+       ppair_abba 0.460 mV with an 80 µA tail, and the ppair figure falls to
+       -0.0001 mV with the resistors of its S net set to 1 mΩ. ABBA cancels a
+       linear gradient, but the drop along the source track and through the
+       single via1 of each source strip is not linear along the row, and the
+       strips shared by A and B carry more current than those at the row's
+       ends. The drop grows with the current of each strip.
+     - Minor
+     - None in the primitive. The offset rows judge the mean with three
+       standard deviations, so the systematic part counts against their
+       limit, and the OTA's pair, at about 0.45 mA, is judged by the ota
+       bench's offset figure with its own tail.
+     - The stretch rows npair_offset and ppair_offset, whose 40 samples at
+       commit 2ac07cd gave means of -0.105 mV and 0.364 mV and mean ± 3
+       sigma within ±7.45 mV ("Primitive characterisation", section
+       Results).
 
 Layout checks
 -------------

@@ -1,6 +1,6 @@
 # Primitive characterisation
 
-Two benches measure the MOS test cells of signoff/primitives.toml ("MOS primitives", section Test cells) after extraction. The bench `mirror` gives the ratio error of the 1:4 mirrors nmirror_1to4 and pmirror_1to4, and the bench `pair` gives the input offset of the ABBA pairs npair_abba and ppair_abba. Each is a plain ngspice deck in bench/decks that holds both flavours, and signoff fills it with the models of the corner, the mismatch seed and the extracted cells. The benches and their rows are in signoff/primitives.bench.toml, which signoff/primitives.toml includes. All four rows are stretch rows of the project, so they are printed and gate nothing.
+Two benches measure the MOS test cells of signoff/primitives.toml ("MOS primitives", section Test cells) after extraction. The bench `mirror` gives the ratio error of the 1:4 mirrors nmirror_1to4 and pmirror_1to4, and the bench `pair` gives the input offset of the ABBA pairs npair_abba and ppair_abba. Each is a plain ngspice deck in bench/decks that holds both flavours, and signoff fills it with the models of the corner, the mismatch seed and the extracted cells. The benches and their rows are in signoff/primitives.bench.toml, which signoff/primitives.toml includes. The rows are the project's own. Two budget rows bind the mirrors at what the block's bias chain can carry, and four stretch rows hold the library's targets, which are printed and gate nothing.
 
 ## Mirror bench
 
@@ -50,12 +50,14 @@ The sweep solves each point from the one before, so the operating point never ha
 
 | Row | Figure | Limit | Run at | Statistic |
 |---|---|---|---|---|
+| nmirror_ratio_budget | mirror.nmirror_error_pct | -5 % to 5 % | tt, ss and ff | each corner, binding |
+| pmirror_ratio_budget | mirror.pmirror_error_pct | -5 % to 5 % | tt, ss and ff | each corner, binding |
 | nmirror_ratio | mirror.nmirror_error_pct | -2 % to 2 % | tt, ss and ff | each corner |
 | pmirror_ratio | mirror.pmirror_error_pct | -2 % to 2 % | tt, ss and ff | each corner |
 | npair_offset | pair.npair_offset_mv | -10 mV to 10 mV | tt, 40 mismatch samples | mean ± 3 sigma |
 | ppair_offset | pair.ppair_offset_mv | -10 mV to 10 mV | tt, 40 mismatch samples | mean ± 3 sigma |
 
-An OTA's tail of about 0.45 mA comes from the 20 µA of IBIAS through a chain of mirrors, and the error of each mirror adds to the tail's. With 2 % a mirror and two mirrors in series the tail stays within about 4 %, which moves the settling time by as much at most, a small part of the margin that the settling estimate of 12 to 14 ns leaves under its 20 ns limit ("Binrez design", section Budgets).
+An OTA's tail comes from the 20 µA of IBIAS through two mirrors in series, and the error of each mirror adds to the tail's. The input pair's gm, and with it the settling speed, moves with the square root of the tail current. The budget rows allow 5 % a mirror, which moves the tail by about 10 % and the settling time by about 5 %, and the current row of the specification has more than 10 % to spare ("Binrez design", section Budgets). The stretch rows ask 2 % a mirror, which holds the tail within about 4 % and gm within about 2 %.
 
 The back stage's offset reaches the modulator's output only through the front stage's noise transfer function, which nearly vanishes at DC, so it costs the integrators some swing and nothing else. A 3-sigma offset of 10 mV is small beside the 0.5 V steps that the integrators settle. The statistic is the mean plus and minus three standard deviations of the 40 samples. It holds a systematic offset of the layout together with the random one, and it estimates the tail from all 40 samples, where the worst of 40 samples lies only about 2.2 standard deviations out and moves from one seed set to the next.
 
@@ -70,7 +72,7 @@ The figures come from `signoff sim signoff/primitives.toml mirror` and `signoff 
 | ff | 1.2170 % | -1.0047 % | 1.1347 % | -1.1711 % |
 | Limit | -2 % to 2 % | -2 % to 2 % | | |
 
-Both mirrors meet their rows at every corner with at least 0.78 percentage points to spare. The wiring moves both errors up by 0.08 to 0.16 points. With every resistor of the extracted tt netlist set to 1 mΩ, the same deck reads 0.9398 % and -1.1945 %, the schematic's figures.
+Both mirrors meet their stretch rows at every corner with at least 0.78 percentage points to spare, and so their budget rows with at least 3.78. The wiring moves both errors up by 0.08 to 0.16 points. With every resistor of the extracted tt netlist set to 1 mΩ, the same deck reads 0.9398 % and -1.1945 %, the schematic's figures.
 
 | Pair, 40 samples at tt | Mean | Sigma | Least | Greatest | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|
@@ -83,7 +85,7 @@ The kit gives each device a threshold shift with a standard deviation of sw_mm_v
 
 The means hold a systematic offset of the layout. Without mismatch, the deck of sample 1 of that run with MC_MM_SWITCH = 0 reads -0.161 mV for npair_abba and 0.460 mV for ppair_abba. It comes from the resistance of the common source, since with the resistors of ppair_abba's S net set to 1 mΩ its offset falls to -0.0001 mV, while the drain and gate nets move it by 0.011 mV at most.
 
-The committed schematics give each side of a pair as one device with m = 4. The kit divides the spread by the square root of the area times its parameter mult, which m leaves at 1, so such a device draws one shift with a single finger's spread for all four fingers, and a `--schematic` run overstates the offset about twice. `signoff sim signoff/primitives.toml pair --schematic` at the same commit gave sigmas of 4.80 mV and 6.22 mV, and mean ± 3 sigma reached 14.4 mV and 19.1 mV. The rows run on the extracted netlist.
+The committed schematics hold one device for each finger, as the extracted netlist does. An earlier form gave each side of a pair as one device with m = 4. The kit divides the spread by the square root of the area times its parameter mult, which m leaves at 1, so such a device drew one shift with a single finger's spread for all four fingers. `signoff sim signoff/primitives.toml pair --schematic` then gave sigmas of 4.80 mV and 6.22 mV at commit 2ac07cd. With a device a finger, the same command at commit 2d43904 gave 2.03 mV for npair_abba and 2.15 mV for ppair_abba, and mean ± 3 sigma within -6.54 mV to 5.65 mV and -7.21 mV to 5.70 mV. The rows run on the extracted netlist.
 
 ## Hand check
 

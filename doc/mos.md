@@ -46,7 +46,7 @@ An `Abba` row is held to a common centroid before it is drawn, and a mirror whos
 | | S | met2 track | the common source |
 | | B | met1, bottom side of the ring | body |
 
-The netlist holds one device for each transistor, with W and L of one finger and `m` for the number of fingers. The tracks lie in the order S, then the drains, from the row upwards, so the second drain's risers are 0.48 µm longer than the first's and carry a little more capacitance to the tracks they cross.
+The netlist holds one device for each finger, with W and L of that finger, named by the transistor and a count from 0 (MA0 to MA3 for side A of a pair of four fingers). A simulation of the schematic then draws mismatch finger by finger as it does on the extracted netlist, where an `m` would give all fingers one draw ("Primitive characterisation", section Results). The tracks lie in the order S, then the drains, from the row upwards, so the second drain's risers are 0.48 µm longer than the first's and carry a little more capacitance to the tracks they cross.
 
 ## Refused descriptions
 
@@ -80,6 +80,6 @@ signoff/primitives.toml signs off the following cells, all drawn by `backstage::
 
 The four single devices take the corners of the sizes that the block uses. A pfet cell is 0.11 µm larger each way than its nfet cell, because its n-well encloses the n-tap ring by 0.18 µm where the p-tap ring's implant encloses it by 0.125 µm. The sizes are those of the committed LEF views.
 
-The configuration runs drc, lvs, pex with `parasitics = "rc"`, lef and the rebuilt check on every cell. At commit 4722246, `signoff run signoff/primitives.toml` passed all five on all 17 cells in 14 s on the 8-core machine. The centroid check covers mim_1to2, and the guard-ring check ("Guard-ring check") covers every cell that holds a MOS device. The characterisation benches and their rows are in "Primitive characterisation".
+The configuration runs drc, lvs, pex with `parasitics = "rc"`, lef and the rebuilt check on every cell. At commit 2d43904, `signoff run signoff/primitives.toml` passed all five on all 17 cells, with its benches, rows and fault, and ended `SIGNOFF PASS` in 37 s on the 8-core machine. The centroid check covers mim_1to2, and the guard-ring check ("Guard-ring check") covers every cell that holds a MOS device. The characterisation benches and their rows are in "Primitive characterisation".
 
 A guard ring alone is not a test cell. signoff's lvs refuses a cell whose schematic holds no device, and every MOS and MiM test cell holds a ring: p-tap rings in the nfet and MiM cells and n-tap rings in their n-wells in the pfet cells.
