@@ -156,8 +156,10 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 | stage | deck, transient with 20 MHz clocks and a 0.5 V step | backstage | settle1_ns, settle2_ns, idd_ma | planned |
 | loop | command, loop model on extracted capacitors | backstage | sqnr_gain_db | planned |
 | ktc | command | backstage | noise_uvrms | planned |
+| mirror | deck, 20 µA into each 1:4 mirror with its output held at 0.9 V | nmirror_1to4, pmirror_1to4 | nmirror_error_pct, pmirror_error_pct | built, binding budget rows and stretch rows of the library |
+| pair | deck, a DC sweep of the differential input over 40 mismatch samples | npair_abba, ppair_abba | npair_offset_mv, ppair_offset_mv | built, stretch rows of the library |
 
-The kwindow bench holds the K window of the bare arrays to the specification's K limits at tt, ss and ff, in rows of the project's own configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), until the trim bench takes over those limits with the bank's switches in place.
+The mirror and pair benches run under signoff/primitives.toml on the library's test cells ("Primitive characterisation"). The kwindow bench holds the K window of the bare arrays to the specification's K limits at tt, ss and ff, in rows of the project's own configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), until the trim bench takes over those limits with the bank's switches in place.
 
 The trim bench is one ngspice process per point that steps the reference and all 16 codes with alterparam, because each load of the kit's models takes about 6 s. With KLU a clocked cycle of the extracted arrays costs about 0.19 s, so the 20 s of a trim point hold about 100 cycles ("Run times", section K-window bench speed), and the number of levels and cycles per level is set by that budget. It takes its models and seed from signoff's header and sets no seed of its own, so that a mismatch sample keeps its draw across each reset ("Design review table", section Mismatch across alterparam and reset). The calibrator picks the code from the untrimmed measurement and the bank's typed weights, as a tester would, and does not pick the nearest of the 16 measured values, which would hide a wiring fault. The loop is fed the clocked response of the K path at that code, and the K that its notch implies is compared with the K that the typed weights predict.
 
