@@ -42,6 +42,13 @@ pub mod row {
     pub const TRACK_END: Nm = 175;
     /// Everything of the row keeps this far inside the guard ring's box.
     pub const MARGIN: Nm = 400;
+    /// met1 strap over a column of mcons, 30 nm beyond them on each side.
+    pub const STRAP_WIDTH: Nm = 230;
+    /// met1 under a via1, 55 nm beyond it across the strap and 85 nm along it.
+    pub const LANDING_WIDTH: Nm = 260;
+    pub const LANDING_HEIGHT: Nm = 320;
+    /// A dummy's gate contact sits this far above the highest track.
+    pub const DUMMY_CONTACT_GAP: Nm = 200;
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -459,7 +466,7 @@ fn cuts(start: Nm, end: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
 fn via1(cell: &mut Cell, centre: Point) {
     let half = rule::VIA1_SIZE / 2;
     cell.add(tech::VIA1, Rect::new(centre.x - half, centre.y - half, centre.x + half, centre.y + half));
-    cell.add(tech::MET1, Rect::new(centre.x - 130, centre.y - 160, centre.x + 130, centre.y + 160));
+    cell.add(tech::MET1, Rect::centred(centre.x, centre.y, row::LANDING_WIDTH, row::LANDING_HEIGHT));
 }
 
 fn draw(plan: &Plan, ports: &[Port]) -> Result<Cell, Error> {
@@ -502,7 +509,7 @@ fn draw(plan: &Plan, ports: &[Port]) -> Result<Cell, Error> {
             cell.add(tech::MCON, Rect::new(x0, y, x0 + rule::MCON_SIZE, y + rule::MCON_SIZE));
         }
         let landing = Point::new(x0 + rule::LICON_SIZE / 2, track(net).centre().y);
-        let enclosure = (230 - rule::MCON_SIZE) / 2;
+        let enclosure = (STRAP_WIDTH - rule::MCON_SIZE) / 2;
         cell.add(
             tech::MET1,
             Rect::new(x0 - enclosure, mcons[0] - rule::M1_MCON_ENCLOSURE, x0 + rule::MCON_SIZE + enclosure, landing.y),
@@ -546,9 +553,10 @@ fn draw(plan: &Plan, ports: &[Port]) -> Result<Cell, Error> {
         };
         let pad = pad.translate(Point::new(0, y0 + rule::LICON_SIZE / 2 - PAD_HEIGHT / 2));
         let mcon_x = pad.x0 + (PAD_WIDTH - rule::MCON_SIZE) / 2;
-        cell.add(tech::MCON, Rect::new(mcon_x, y0, mcon_x + rule::MCON_SIZE, y0 + rule::LICON_SIZE));
+        let mcon = Rect::new(mcon_x, y0, mcon_x + rule::MCON_SIZE, y0 + rule::MCON_SIZE);
+        cell.add(tech::MCON, mcon);
         let li = Rect::new(c0 - POLY_LICON_END, y0, c1 + POLY_LICON_END, y0 + rule::LICON_SIZE);
-        cell.add(tech::LI, li.union(&Rect::new(mcon_x, y0, mcon_x + rule::MCON_SIZE, y0 + rule::LICON_SIZE)));
+        cell.add(tech::LI, li.union(&mcon));
         match plan.gate_on_track {
             Some((joined, net)) if joined == gate_index => {
                 let landing = Point::new(pad.centre().x, track(net).centre().y);
@@ -565,7 +573,9 @@ fn draw(plan: &Plan, ports: &[Port]) -> Result<Cell, Error> {
             continue;
         }
         let middle = snap(finger_x(index) + length / 2);
-        let licon = Rect::new(middle - 85, top + 200, middle + 85, top + 200 + rule::LICON_SIZE);
+        let half = rule::LICON_SIZE / 2;
+        let y0 = top + DUMMY_CONTACT_GAP;
+        let licon = Rect::new(middle - half, y0, middle + half, y0 + rule::LICON_SIZE);
         cell.add(tech::POLY, Rect::new(finger_x(index), -ENDCAP, finger_x(index) + length, licon.y1 + POLY_LICON_ENCLOSURE));
         cell.add(
             tech::POLY,
@@ -587,7 +597,7 @@ fn draw(plan: &Plan, ports: &[Port]) -> Result<Cell, Error> {
             tech::LI,
             mcon.union(&licon).union(&Rect::new(licon.x0 - POLY_LICON_END, licon.y0, licon.x1 + POLY_LICON_END, licon.y1)),
         );
-        let enclosure = (230 - rule::MCON_SIZE) / 2;
+        let enclosure = (STRAP_WIDTH - rule::MCON_SIZE) / 2;
         cell.add(
             tech::MET1,
             Rect::new(
