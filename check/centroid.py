@@ -1,6 +1,7 @@
-import os
 import sys
 from fractions import Fraction
+
+from gds_input import CheckError, read
 
 USAGE = "usage: centroid.py GDS [GDS ...]"
 
@@ -10,30 +11,6 @@ CAPM = (89, 44)
 METALS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20), "met5": (72, 20)}
 VIAS = {"via": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 LABEL_DATATYPES = (5, 16)
-
-# the six-byte HEADER record that opens every GDS stream
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class CheckError(Exception):
-    pass
-
-
-def read(path, db):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path} does not exist or is not a file")
-    with open(path, "rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-
-    # Check the header first, because KLayout reads other formats as well.
-    if head != GDS_HEADER:
-        raise CheckError(f"{path} is not a GDS file, it does not begin with a GDS header record")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CheckError(f"cannot read {path} as GDS: {error}") from error
-    return layout
 
 
 def units_of(path, cell, capm):

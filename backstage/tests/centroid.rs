@@ -233,16 +233,7 @@ fn a_file_without_mim_units_fails() {
 fn a_garbled_file_fails() {
     let scratch = Scratch::new("garbled");
 
-    // random bytes, the same on every run
-    let mut state: u32 = 0x2545_f491;
-    let bytes: Vec<u8> = (0..4096)
-        .map(|_| {
-            state ^= state << 13;
-            state ^= state >> 17;
-            state ^= state << 5;
-            state as u8
-        })
-        .collect();
+    let bytes = common::garbled_bytes();
     let garbled = scratch.0.join("garbled.gds");
     fs::write(&garbled, &bytes).unwrap();
     assert_refused(&check(&[&garbled]), "garbled.gds is not a GDS file");

@@ -313,6 +313,30 @@ impl Plan {
         strips.push(source_track);
         (fingers, strips)
     }
+
+    /// A row on the body net B, with no gate pad on a track.
+    fn new(
+        name: &str,
+        flavour: Flavour,
+        finger: Finger,
+        (fingers, strips): (Vec<Role>, Vec<usize>),
+        tracks: &[&str],
+        gates: &[(&str, Side)],
+        devices: Vec<Device>,
+    ) -> Plan {
+        Plan {
+            name: name.to_string(),
+            flavour,
+            finger,
+            fingers,
+            strips,
+            tracks: tracks.iter().map(|net| net.to_string()).collect(),
+            gates: gates.iter().map(|(net, side)| Gate { net: net.to_string(), side: *side }).collect(),
+            gate_on_track: None,
+            body: "B".to_string(),
+            devices,
+        }
+    }
 }
 
 /// One device record a finger, named by the device and the finger's count,
@@ -362,18 +386,8 @@ impl Primitive for Mos {
         fingers.push(Role::Dummy);
         strips.push(*strips.last().unwrap_or(&source));
 
-        let plan = Plan {
-            name: self.name.clone(),
-            flavour: self.flavour,
-            finger: self.finger,
-            fingers,
-            strips,
-            tracks: vec!["S".to_string(), "D".to_string()],
-            gates: vec![Gate { net: "G".to_string(), side: Side::Top }],
-            gate_on_track: None,
-            body: "B".to_string(),
-            devices: device("M", self.flavour, self.finger, ["D", "G", "S", "B"], self.fingers),
-        };
+        let devices = device("M", self.flavour, self.finger, ["D", "G", "S", "B"], self.fingers);
+        let plan = Plan::new(&self.name, self.flavour, self.finger, (fingers, strips), &["S", "D"], &[("G", Side::Top)], devices);
         draw(&plan, &self.ports())
     }
 }
@@ -392,23 +406,14 @@ impl Primitive for Pair {
     fn build(&self) -> Result<Cell, Error> {
         self.finger.check(&self.name)?;
         let pattern = self.pattern()?;
-        let (fingers, strips) = Plan::units(&pattern, [0, 1], [1, 2], 0);
-        let plan = Plan {
-            name: self.name.clone(),
-            flavour: self.flavour,
-            finger: self.finger,
-            fingers,
-            strips,
-            tracks: vec!["S".to_string(), "DA".to_string(), "DB".to_string()],
-            gates: vec![Gate { net: "GA".to_string(), side: Side::Top }, Gate { net: "GB".to_string(), side: Side::Bottom }],
-            gate_on_track: None,
-            body: "B".to_string(),
-            devices: [
-                device("MA", self.flavour, self.finger, ["DA", "GA", "S", "B"], self.fingers),
-                device("MB", self.flavour, self.finger, ["DB", "GB", "S", "B"], self.fingers),
-            ]
-            .concat(),
-        };
+        let row = Plan::units(&pattern, [0, 1], [1, 2], 0);
+        let devices = [
+            device("MA", self.flavour, self.finger, ["DA", "GA", "S", "B"], self.fingers),
+            device("MB", self.flavour, self.finger, ["DB", "GB", "S", "B"], self.fingers),
+        ]
+        .concat();
+        let gates = [("GA", Side::Top), ("GB", Side::Bottom)];
+        let plan = Plan::new(&self.name, self.flavour, self.finger, row, &["S", "DA", "DB"], &gates, devices);
         draw(&plan, &self.ports())
     }
 }
@@ -425,23 +430,14 @@ impl Primitive for Mirror {
     fn build(&self) -> Result<Cell, Error> {
         self.finger.check(&self.name)?;
         let pattern = self.pattern()?;
-        let (fingers, strips) = Plan::units(&pattern, [0, 0], [1, 2], 0);
-        let plan = Plan {
-            name: self.name.clone(),
-            flavour: self.flavour,
-            finger: self.finger,
-            fingers,
-            strips,
-            tracks: vec!["S".to_string(), "IN".to_string(), "OUT".to_string()],
-            gates: vec![Gate { net: "IN".to_string(), side: Side::Top }],
-            gate_on_track: Some((0, 1)),
-            body: "B".to_string(),
-            devices: [
-                device("MREF", self.flavour, self.finger, ["IN", "IN", "S", "B"], self.fingers),
-                device("MOUT", self.flavour, self.finger, ["OUT", "IN", "S", "B"], self.fingers * self.ratio),
-            ]
-            .concat(),
-        };
+        let row = Plan::units(&pattern, [0, 0], [1, 2], 0);
+        let devices = [
+            device("MREF", self.flavour, self.finger, ["IN", "IN", "S", "B"], self.fingers),
+            device("MOUT", self.flavour, self.finger, ["OUT", "IN", "S", "B"], self.fingers * self.ratio),
+        ]
+        .concat();
+        let mut plan = Plan::new(&self.name, self.flavour, self.finger, row, &["S", "IN", "OUT"], &[("IN", Side::Top)], devices);
+        plan.gate_on_track = Some((0, 1));
         draw(&plan, &self.ports())
     }
 }
