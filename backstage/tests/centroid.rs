@@ -4,34 +4,16 @@ use binrez::cell::{Cell, Direction, Primitive, Usage};
 use binrez::geom::{Nm, Placement, Point, Rect};
 use binrez::mim::{Group, MimArray, TopRouting};
 use binrez::tech::{self, rule};
-use common::Scratch;
+use common::{write, Run, Scratch};
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 use std::rc::Rc;
 
 const SIDE: Nm = 2000;
 const PITCH: Nm = 4480;
 const WIRE: Nm = 500;
 
-/// Writes a cell's GDS into a scratch folder.
-fn write(scratch: &Scratch, file: &str, cell: &Cell) -> PathBuf {
-    let path = scratch.0.join(file);
-    fs::write(&path, binrez::gds::bytes(cell).unwrap()).unwrap();
-    path
-}
-
-struct Run {
-    status: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
-
 impl Run {
-    fn last_line(&self) -> &str {
-        self.stdout.lines().last().unwrap_or("")
-    }
-
     /// Cell, top net, bottom net and offset of every group line.
     fn groups(&self) -> Vec<(String, String, String, f64)> {
         let lines = self.stdout.lines().skip(1).take_while(|line| !line.starts_with("worst: "));
@@ -45,13 +27,7 @@ impl Run {
 }
 
 fn check(files: &[&Path]) -> Run {
-    let python = std::env::var("PYTHON_EXE").ok().filter(|value| !value.is_empty());
-    let python = python.unwrap_or_else(|| "/opt/eda/bin/python3".to_string());
-    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("../check/centroid.py");
-    let output =
-        Command::new(&python).arg(&script).args(files).output().unwrap_or_else(|error| panic!("cannot run {python}: {error}"));
-    let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).into_owned();
-    Run { status: output.status.code(), stdout: text(&output.stdout), stderr: text(&output.stderr) }
+    common::check("centroid.py", files)
 }
 
 fn assert_passes(run: &Run) {
@@ -233,14 +209,8 @@ fn a_file_without_mim_units_fails() {
 fn a_garbled_file_fails() {
     let scratch = Scratch::new("garbled");
 
-    let bytes = common::garbled_bytes();
-    let garbled = scratch.0.join("garbled.gds");
-    fs::write(&garbled, &bytes).unwrap();
+    let (garbled, headed) = common::garbled_files(&scratch);
     assert_refused(&check(&[&garbled]), "garbled.gds is not a GDS file");
-
-    // behind a GDS header, the bytes reach KLayout's reader
-    let headed = scratch.0.join("headed.gds");
-    fs::write(&headed, [&[0, 6, 0, 2][..], &bytes].concat()).unwrap();
     assert_refused(&check(&[&headed]), "cannot read");
 }
 

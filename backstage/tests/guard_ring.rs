@@ -4,10 +4,9 @@ use binrez::cell::{Cell, Primitive, Shape};
 use binrez::geom::{Nm, Rect};
 use binrez::guard::{GuardRing, Kind, DEFAULT_WIDTH};
 use binrez::tech::{self, rule};
-use common::Scratch;
+use common::{write, Run, Scratch};
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 
 /// The ring's own contact pitch is 340 nm, so a gap of 345 nm is one
 /// contact missing and a little more.
@@ -17,23 +16,7 @@ const _: () = assert!(GAP == rule::LICON_SIZE + rule::LICON_SPACE + 5);
 const WIDE: Nm = 3000;
 const HIGH: Nm = 2000;
 
-fn write(scratch: &Scratch, file: &str, cell: &Cell) -> PathBuf {
-    let path = scratch.0.join(file);
-    fs::write(&path, binrez::gds::bytes(cell).unwrap()).unwrap();
-    path
-}
-
-struct Run {
-    status: Option<i32>,
-    stdout: String,
-    stderr: String,
-}
-
 impl Run {
-    fn last_line(&self) -> &str {
-        self.stdout.lines().last().unwrap_or("")
-    }
-
     /// The verdict line of the device at a position in µm, such as "(0.000, 5.000)".
     fn device(&self, at: &str) -> &str {
         let lines: Vec<&str> = self.stdout.lines().filter(|line| line.contains(&format!(" at {at} um: "))).collect();
@@ -43,13 +26,7 @@ impl Run {
 }
 
 fn check(files: &[&Path]) -> Run {
-    let python = std::env::var("PYTHON_EXE").ok().filter(|value| !value.is_empty());
-    let python = python.unwrap_or_else(|| "/opt/eda/bin/python3".to_string());
-    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("../check/guard_ring.py");
-    let output =
-        Command::new(&python).arg(&script).args(files).output().unwrap_or_else(|error| panic!("cannot run {python}: {error}"));
-    let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).into_owned();
-    Run { status: output.status.code(), stdout: text(&output.stdout), stderr: text(&output.stderr) }
+    common::check("guard_ring.py", files)
 }
 
 fn assert_passes(run: &Run, devices: usize, cells: usize) {
@@ -387,14 +364,8 @@ fn a_missing_file_fails() {
 fn a_garbled_file_fails() {
     let scratch = Scratch::new("guard-garbled");
 
-    let bytes = common::garbled_bytes();
-    let garbled = scratch.0.join("garbled.gds");
-    fs::write(&garbled, &bytes).unwrap();
+    let (garbled, headed) = common::garbled_files(&scratch);
     assert_refused(&check(&[&garbled]), "garbled.gds is not a GDS file");
-
-    // behind a GDS header, the bytes reach KLayout's reader
-    let headed = scratch.0.join("headed.gds");
-    fs::write(&headed, [&[0, 6, 0, 2][..], &bytes].concat()).unwrap();
     assert_refused(&check(&[&headed]), "cannot read");
 }
 
