@@ -5,7 +5,6 @@ use binrez::geom::{Nm, Placement, Point, Rect};
 use binrez::mim::{Group, MimArray, TopRouting};
 use binrez::tech::{self, rule};
 use common::{write, Run, Scratch};
-use std::fs;
 use std::path::Path;
 use std::rc::Rc;
 
