@@ -19,7 +19,7 @@ Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice,
 
 ## Views
 
-`cells` writes the views into a hidden staging folder `.views-PID-N` inside the output folder. When every file is written, it makes the folder `old` in it, then moves gds, spice and lef into place in that order, each previous folder set aside before its new one goes in, and removes the staging folder at the end. The views of the primitive test cells go through the same steps in build/primitives after those of the block, and every cell of both sets is built before either set is written.
+`cells` writes the views into a hidden staging folder `.views-PID-N` inside the output folder. When every file is written, it makes the folder `old` in it, then moves gds, spice and lef into place in that order, each previous folder set aside before its new one goes in, and removes the staging folder at the end. The views of the primitive test cells go through the same steps in build/primitives after those of the block, and every cell of both sets is built before either set is written. Each set is whole on its own, so a run stopped between them leaves the block's new views beside the primitives' previous ones until the next run.
 
 A run that is stopped partway leaves the staging folder behind. The next run deals with it, in either place, before it opens the kit and says on standard error what it did.
 
