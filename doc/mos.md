@@ -11,9 +11,9 @@ Every primitive is one row of fingers on one diffusion, with a dummy finger at e
 | finger | poly of length L across W of diffusion, on a pitch of L + 0.31 µm |
 | strip | 0.31 µm of diffusion, one column of licons at 0.34 µm pitch, li1 and one column of mcons, a 0.23 µm met1 strap rising to its track |
 | gate bar | poly 0.35 µm beyond the diffusion, 0.27 µm high, with licons at 0.34 µm pitch under NPC and li1 |
-| gate pad | 0.29 µm × 0.29 µm of met1 with one mcon, 0.13 µm beyond the outermost strap, at the left end for the top bar and the right end for the bottom bar |
+| gate pad | 0.29 µm × 0.29 µm of met1 with one mcon, 0.13 µm beyond the end of the diffusion, at the left end for the top bar and the right end for the bottom bar |
 | track | met2 0.29 µm wide on a pitch of 0.48 µm, the first 0.8 µm above the diffusion, one for each source and drain net |
-| dummy | one finger at each end of the row, on the same pitch, its gate contacted above the tracks and joined in li1 to its outer strip |
+| dummy | one finger at each end of the row, on the same pitch, its gate contacted above the tracks and joined in li1 to the strap of its outer strip, which rises past its track to meet it |
 | guard ring | a closed tap ring 0.41 µm wide with contacts and li1 and met1 straps, 0.4 µm clear of every shape of the row: p-tap in the substrate for an nfet row, n-tap in an n-well that covers the row for a pfet row |
 
 A dummy sits on the row's diffusion between the end strip and an outer strip of the same net, and its gate is joined to that strip. It therefore has its gate, source and drain on one net and holds itself off with no gate-source voltage, and LVS drops it as a shorted device. Its diffusion cannot go to the body net as well, because it shares the end strip with the outermost finger, and a break in the diffusion would put the dummy off the row's pitch. The body net of every primitive is the guard ring alone.
