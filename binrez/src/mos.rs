@@ -198,15 +198,20 @@ impl Mirror {
 
 /// Two-finger units of a device in a pair or a mirror.
 fn units(cell: &str, fingers: usize, what: &str) -> Result<usize, Error> {
-    if fingers == 0 {
-        return Err(Error::Mos(format!("{cell}: a device needs at least one finger")));
-    }
+    some_finger(cell, fingers)?;
     if !fingers.is_multiple_of(2) {
         return Err(Error::Mos(format!(
             "{cell}: {what} draws each device in two-finger units that share the drain, and {fingers} is odd; give an even finger count"
         )));
     }
     Ok(fingers / 2)
+}
+
+fn some_finger(cell: &str, fingers: usize) -> Result<(), Error> {
+    match fingers {
+        0 => Err(Error::Mos(format!("{cell}: a device needs at least one finger"))),
+        _ => Ok(()),
+    }
 }
 
 /// A one-row pattern of `a` units of A and `b` of B.
@@ -300,18 +305,24 @@ impl Plan {
     /// A row of two-finger units in pattern order between two dummies. Each
     /// unit is strip S, finger, drain, finger, strip S, and neighbours share
     /// the source strip.
-    fn units(pattern: &Pattern, gate_of: [usize; 2], drain_track: [usize; 2], source_track: usize) -> (Vec<Role>, Vec<usize>) {
+    fn units(
+        pattern: &Pattern,
+        gate_of: [usize; 2],
+        drain_track: [usize; 2],
+        source_track: usize,
+    ) -> Result<(Vec<Role>, Vec<usize>), Error> {
         let mut fingers = vec![Role::Dummy];
         let mut strips = vec![source_track];
         for col in 0..pattern.cols() {
-            let device = pattern.at(crate::pattern::Site { row: 0, col }).unwrap_or(0);
+            let site = crate::pattern::Site { row: 0, col };
+            let device = pattern.at(site).ok_or_else(|| Error::Mos(format!("unit {col} of the row is left spare")))?;
             fingers.extend([Role::Gate(gate_of[device]), Role::Gate(gate_of[device])]);
             strips.extend([source_track, drain_track[device]]);
         }
         strips.push(source_track);
         fingers.push(Role::Dummy);
         strips.push(source_track);
-        (fingers, strips)
+        Ok((fingers, strips))
     }
 
     /// A row on the body net B, with no gate pad on a track.
@@ -371,9 +382,7 @@ impl Primitive for Mos {
 
     fn build(&self) -> Result<Cell, Error> {
         self.finger.check(&self.name)?;
-        if self.fingers == 0 {
-            return Err(Error::Mos(format!("{}: a device needs at least one finger", self.name)));
-        }
+        some_finger(&self.name, self.fingers)?;
 
         // strips alternate source and drain from the left
         let (source, drain) = (0, 1);
@@ -406,7 +415,7 @@ impl Primitive for Pair {
     fn build(&self) -> Result<Cell, Error> {
         self.finger.check(&self.name)?;
         let pattern = self.pattern()?;
-        let row = Plan::units(&pattern, [0, 1], [1, 2], 0);
+        let row = Plan::units(&pattern, [0, 1], [1, 2], 0)?;
         let devices = [
             device("MA", self.flavour, self.finger, ["DA", "GA", "S", "B"], self.fingers),
             device("MB", self.flavour, self.finger, ["DB", "GB", "S", "B"], self.fingers),
@@ -430,7 +439,7 @@ impl Primitive for Mirror {
     fn build(&self) -> Result<Cell, Error> {
         self.finger.check(&self.name)?;
         let pattern = self.pattern()?;
-        let row = Plan::units(&pattern, [0, 0], [1, 2], 0);
+        let row = Plan::units(&pattern, [0, 0], [1, 2], 0)?;
         let devices = [
             device("MREF", self.flavour, self.finger, ["IN", "IN", "S", "B"], self.fingers),
             device("MOUT", self.flavour, self.finger, ["OUT", "IN", "S", "B"], self.fingers * self.ratio),
