@@ -162,6 +162,29 @@ pub fn main(name: &str, run: impl FnOnce() -> Result<()>, couplings: impl FnOnce
             arguments.join(" ")
         ))),
     };
+    exit(name, result)
+}
+
+/// The main program of a deck's post program: with no arguments it reads the
+/// run folder that signoff names in SIGNOFF_DIR, and with FOLDER the files
+/// that a run left there.
+pub fn post(name: &str, run: impl FnOnce(&Path) -> Result<()>) -> ExitCode {
+    let arguments: Vec<String> = env::args().skip(1).collect();
+    let result = match arguments.as_slice() {
+        [] => match env::var_os("SIGNOFF_DIR") {
+            Some(folder) => run(Path::new(&folder)),
+            None => Err(Error::Usage("SIGNOFF_DIR is not set; signoff runs this program after its deck".to_string())),
+        },
+        [folder] if !folder.starts_with('-') => run(Path::new(folder)),
+        _ => Err(Error::Usage(format!(
+            "unknown arguments {}\nusage: {name} (after its deck under signoff), or {name} FOLDER",
+            arguments.join(" ")
+        ))),
+    };
+    exit(name, result)
+}
+
+fn exit(name: &str, result: Result<()>) -> ExitCode {
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {

@@ -3,3 +3,4 @@ pub mod command;
 pub mod kwindow;
 pub mod netlist;
 pub mod ngspice;
+pub mod ota;
