@@ -150,11 +150,11 @@ fn an_output_just_past_0_3_v_from_vcm_ends_the_run() {
 }
 
 #[test]
-fn a_tail_just_outside_0_26_ma_to_0_78_ma_ends_the_run() {
-    for (index, tail) in [0.261e-3, 0.779e-3].into_iter().enumerate() {
+fn a_tail_just_outside_0_052_ma_to_0_78_ma_ends_the_run() {
+    for (index, tail) in [0.053e-3, 0.779e-3].into_iter().enumerate() {
         run(&format!("tail-inside-{index}"), &stand_in(&[("tail", tail)]));
     }
-    for (index, tail) in [0.259e-3, 0.781e-3].into_iter().enumerate() {
+    for (index, tail) in [0.051e-3, 0.781e-3].into_iter().enumerate() {
         voided(&format!("tail-outside-{index}"), &stand_in(&[("tail", tail)]), "tail current is outside");
     }
 }
