@@ -1,3 +1,4 @@
 pub mod intcap;
 pub mod kcap;
+pub mod ota;
 pub mod primitives;

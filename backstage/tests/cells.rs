@@ -6,19 +6,27 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const VIEWS: [&str; 12] = [
-    "gds/intcap.gds",
-    "gds/kcap.gds",
-    "gds/kcap_half.gds",
-    "gds/kcap_ref.gds",
-    "lef/intcap.lef",
-    "lef/kcap.lef",
-    "lef/kcap_half.lef",
-    "lef/kcap_ref.lef",
-    "spice/intcap.spice",
-    "spice/kcap.spice",
-    "spice/kcap_half.spice",
-    "spice/kcap_ref.spice",
+/// Every cell of the block, the rows of the OTA and its bias included.
+const BLOCK: [&str; 19] = [
+    "intcap",
+    "kcap",
+    "kcap_half",
+    "kcap_ref",
+    "ota",
+    "ota_bias",
+    "ota_bias_nbottom",
+    "ota_bias_ndiode",
+    "ota_bias_nmirror",
+    "ota_bias_pdiode",
+    "ota_bias_pmirror",
+    "ota_bias_ptop",
+    "ota_bias_sink",
+    "ota_bias_source",
+    "ota_load",
+    "ota_ncascode",
+    "ota_pair",
+    "ota_pcascode",
+    "ota_tail",
 ];
 
 const FOLDERS: [&str; 3] = ["gds", "spice", "lef"];
@@ -65,7 +73,10 @@ fn block(snapshot: BTreeMap<PathBuf, Option<Vec<u8>>>) -> BTreeMap<PathBuf, Opti
 
 /// Every view that a run writes, the block's and the primitive test cells'.
 fn every_view() -> Vec<String> {
-    let mut views: Vec<String> = VIEWS.iter().map(|view| view.to_string()).collect();
+    let mut views = Vec::new();
+    for cell in BLOCK {
+        views.extend([format!("gds/{cell}.gds"), format!("spice/{cell}.spice"), format!("lef/{cell}.lef")]);
+    }
     for cell in backstage::primitives::cells().unwrap() {
         for (folder, extension) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
             views.push(format!("primitives/{folder}/{}.{extension}", cell.name));

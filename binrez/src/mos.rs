@@ -95,7 +95,7 @@ pub struct Finger {
 }
 
 impl Finger {
-    pub fn new(width: Nm, length: Nm) -> Self {
+    pub const fn new(width: Nm, length: Nm) -> Self {
         Finger { width, length }
     }
 

@@ -1,5 +1,6 @@
 use backstage::intcap::INTCAP;
 use backstage::kcap::KCAP;
+use backstage::ota::{OTA, OTA_BIAS};
 use backstage::primitives;
 use binrez::cell::{Cell, Primitive};
 use binrez::tech::Kit;
@@ -12,12 +13,12 @@ const GENERATOR: &str = "backstage/src/bin/cells.rs (make views)";
 
 const USAGE: &str = "usage: cells [OUT]
 
-Writes the GDS, SPICE and LEF views of kcap with its cells and of intcap
-into OUT/gds, OUT/spice and OUT/lef, and those of the primitive library's
-test cells into the same folders under OUT/primitives. Each set replaces its
-three folders only when every view of it is written. A staging folder that a
-stopped run left in either place is undone or finished first. OUT defaults
-to build.
+Writes the GDS, SPICE and LEF views of kcap, intcap, ota and ota_bias with
+their cells into OUT/gds, OUT/spice and OUT/lef, and those of the primitive
+library's test cells into the same folders under OUT/primitives. Each set
+replaces its three folders only when every view of it is written. A staging
+folder that a stopped run left in either place is undone or finished first.
+OUT defaults to build.
 ";
 
 fn write(out: &Path) -> Result<(), Error> {
@@ -36,8 +37,12 @@ fn write(out: &Path) -> Result<(), Error> {
     // every cell built before either set is written
     let kcap = KCAP.cell()?;
     let intcap = INTCAP.cell()?;
+    let ota = OTA.cell()?;
+    let bias = OTA_BIAS.cell()?;
     let mut cells: Vec<&Cell> = kcap.hierarchy()?;
     cells.push(&intcap);
+    cells.extend(ota.hierarchy()?);
+    cells.extend(bias.hierarchy()?);
     let primitives = primitives::cells()?;
     let primitive_cells: Vec<&Cell> = primitives.iter().collect();
 

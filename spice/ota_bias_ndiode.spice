@@ -1,0 +1,6 @@
+* ota_bias_ndiode netlist written by backstage/src/bin/cells.rs (make views)
+
+.subckt ota_bias_ndiode D G S B
+XM0 D G S B sky130_fd_pr__nfet_01v8 W=1.65 L=0.5
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=1.65 L=0.5
+.ends ota_bias_ndiode

@@ -1,0 +1,8 @@
+* ota_bias_source netlist written by backstage/src/bin/cells.rs (make views)
+
+.subckt ota_bias_source D G S B
+XM0 D G S B sky130_fd_pr__pfet_01v8 W=1.65 L=0.5
+XM1 D G S B sky130_fd_pr__pfet_01v8 W=1.65 L=0.5
+XM2 D G S B sky130_fd_pr__pfet_01v8 W=1.65 L=0.5
+XM3 D G S B sky130_fd_pr__pfet_01v8 W=1.65 L=0.5
+.ends ota_bias_source
