@@ -156,24 +156,24 @@ MACRO ota_bias
             RECT 27.215 4.95 27.87 5.12 ; 
             RECT 27.7 1.51 27.87 3.2 ; 
             RECT 28.515 1 28.925 5.62 ; 
-            RECT 29.44 11.965 34.57 12.375 ; 
-            RECT 29.44 12.375 29.85 16.745 ; 
+            RECT 29.44 12.565 34.57 12.975 ; 
+            RECT 29.44 12.975 29.85 16.745 ; 
             RECT 29.44 16.745 34.57 17.155 ; 
             RECT 30.485 14.705 32.38 14.875 ; 
             RECT 30.675 0.59 37.905 1 ; 
             RECT 30.675 1 31.085 4.39 ; 
             RECT 30.675 4.39 37.905 4.8 ; 
-            RECT 30.915 12.93 31.085 14.28 ; 
+            RECT 30.915 13.57 31.085 14.24 ; 
             RECT 30.915 16.075 31.57 16.245 ; 
             RECT 31.72 2.35 35.005 2.52 ; 
-            RECT 31.725 12.93 31.895 14.28 ; 
+            RECT 31.725 13.57 31.895 14.24 ; 
             RECT 32.15 1.575 32.32 1.905 ; 
             RECT 32.15 3.72 33.155 3.89 ; 
-            RECT 32.535 12.93 32.705 14.28 ; 
+            RECT 32.535 13.57 32.705 14.24 ; 
             RECT 32.86 16.075 33.515 16.245 ; 
-            RECT 33.345 12.93 33.515 14.28 ; 
+            RECT 33.345 13.57 33.515 14.24 ; 
             RECT 33.66 1.575 33.83 1.905 ; 
-            RECT 34.16 12.375 34.57 16.745 ; 
+            RECT 34.16 12.975 34.57 16.745 ; 
             RECT 35.17 1.575 35.34 1.905 ; 
             RECT 35.845 3.72 36.85 3.89 ; 
             RECT 36.43 11.235 47.23 11.645 ; 
@@ -333,8 +333,8 @@ MACRO ota_bias
             RECT 27.67 1.49 27.9 4.125 ; 
             RECT 27.67 3.98 27.9 5.18 ; 
             RECT 28.515 1 28.925 5.62 ; 
-            RECT 29.44 11.965 34.57 12.375 ; 
-            RECT 29.44 12.375 29.85 16.745 ; 
+            RECT 29.44 12.565 34.57 12.975 ; 
+            RECT 29.44 12.975 29.85 16.745 ; 
             RECT 29.44 16.745 34.57 17.155 ; 
             RECT 30.425 14.645 30.715 14.935 ; 
             RECT 30.44 14.58 30.7 14.9 ; 
@@ -342,23 +342,23 @@ MACRO ota_bias
             RECT 30.675 1 31.085 4.39 ; 
             RECT 30.675 4.39 37.905 4.8 ; 
             RECT 30.87 15.09 31.13 15.41 ; 
-            RECT 30.885 12.92 31.115 15.25 ; 
+            RECT 30.885 13.58 31.115 15.25 ; 
             RECT 30.885 15.105 31.115 16.305 ; 
             RECT 31.66 2.29 31.95 2.58 ; 
             RECT 31.675 2.225 31.935 2.545 ; 
             RECT 31.68 15.09 31.94 15.41 ; 
-            RECT 31.695 12.92 31.925 15.25 ; 
+            RECT 31.695 13.58 31.925 15.25 ; 
             RECT 32.105 2.735 32.365 3.055 ; 
             RECT 32.12 1.595 32.35 2.895 ; 
             RECT 32.12 2.75 32.35 3.95 ; 
             RECT 32.49 15.57 32.75 15.89 ; 
-            RECT 32.505 12.92 32.735 15.73 ; 
+            RECT 32.505 13.58 32.735 15.73 ; 
             RECT 33.3 15.57 33.56 15.89 ; 
-            RECT 33.315 12.92 33.545 15.73 ; 
+            RECT 33.315 13.58 33.545 15.73 ; 
             RECT 33.315 15.585 33.545 16.305 ; 
             RECT 33.615 2.735 33.875 3.055 ; 
             RECT 33.63 1.595 33.86 2.895 ; 
-            RECT 34.16 12.375 34.57 16.745 ; 
+            RECT 34.16 12.975 34.57 16.745 ; 
             RECT 35.125 3.215 35.385 3.535 ; 
             RECT 35.14 1.595 35.37 3.375 ; 
             RECT 36.43 11.235 47.23 11.645 ; 

@@ -42,7 +42,7 @@ XM3 D G S B sky130_fd_pr__pfet_01v8 W=1.65 L=0.5
 .ends ota_bias_pdiode
 
 .subckt ota_bias_ptop D G S B
-XM0 D G S B sky130_fd_pr__pfet_01v8 W=1.4 L=0.5
+XM0 D G S B sky130_fd_pr__pfet_01v8 W=0.8 L=0.5
 .ends ota_bias_ptop
 
 .subckt ota_bias_pmirror IN OUT S B

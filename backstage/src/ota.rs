@@ -68,7 +68,7 @@ pub const OTA_BIAS: Bias = Bias {
     vcasn_diode: Row::new(1650, 500, 2),
     vcasn_bottom: Row::new(420, 1200, 1),
     vcasp_diode: Row::new(1650, 500, 4),
-    vcasp_top: Row::new(1400, 500, 1),
+    vcasp_top: Row::new(800, 500, 1),
 };
 
 pub const OTA_PORTS: [(&str, Direction); 10] = [

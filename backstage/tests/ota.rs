@@ -90,7 +90,7 @@ fn the_bias_holds_the_devices_of_its_schematic() {
         (NFET, 1.65, 0.5, 2, ["VCASN", "VCASN", "NMID", "VSS"]),
         (NFET, 0.42, 1.2, 1, ["NMID", "VCASN", "VSS", "VSS"]),
         (PFET, 1.65, 0.5, 4, ["VCASP", "VCASP", "PMID", "VDD"]),
-        (PFET, 1.4, 0.5, 1, ["PMID", "VCASP", "VDD", "VDD"]),
+        (PFET, 0.8, 0.5, 1, ["PMID", "VCASP", "VDD", "VDD"]),
     ]);
     assert_eq!(devices(&OTA_BIAS.cell().unwrap()), expected);
 }
