@@ -2,7 +2,7 @@ CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS = $(filter-out %.limits.toml %.bench.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views signoff centroid guard test clean
+.PHONY: all cells views signoff centroid guard crossings test clean
 
 all: signoff
 
@@ -27,6 +27,12 @@ centroid: cells
 # a closed tap ring of the right type round every MOS gate of both configurations
 guard: cells
 	$(PYTHON_EXE) check/guard_ring.py build/gds/*.gds build/primitives/gds/*.gds
+
+# the ota bench at the crossing corners of the locked limits, outside CI
+CROSSINGS = slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+
+crossings: cells
+	@for corner in $(CROSSINGS); do signoff sim signoff/backstage.toml ota --corner $$corner --samples 0 || exit 1; done
 
 test:
 	$(CARGO) fmt --all --check

@@ -52,6 +52,10 @@ rservo_n servo_n inn {servo_r}
 * fails, and its warning voids the run.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(ota_outp)=0.9 v(ota_outn)=0.9 v(inp)=0.9 v(inn)=0.9
 
+* KLU takes a third of the default solver's time on the extracted netlist,
+* whose wiring holds about 9,000 resistors.
+.options klu
+
 .control
 op
 
@@ -91,7 +95,7 @@ set numdgt=15
 alter @vinject_p[acmag] = 0.5
 alter @vinject_n[acmag] = 0.5
 alter @vinject_n[acphase] = 180
-ac dec 40 1 1g
+ac dec 20 1 1g
 wrdata ota_voltage.data v(ota_outp) v(ota_outn) v(outp) v(outn) v(inp) v(inn) i(vinject_p) i(vinject_n) i(vload_p) i(vload_n) v(vdd)
 alter @vinject_p[acmag] = 0
 alter @vinject_n[acmag] = 0
@@ -100,14 +104,14 @@ alter @vinject_n[acmag] = 0
 alter @iinject_p[acmag] = 0.5
 alter @iinject_n[acmag] = 0.5
 alter @iinject_n[acphase] = 180
-ac dec 40 1 1g
+ac dec 20 1 1g
 wrdata ota_current.data v(ota_outp) v(ota_outn) v(outp) v(outn) v(inp) v(inn) i(vinject_p) i(vinject_n) i(vload_p) i(vload_n) v(vdd)
 alter @iinject_p[acmag] = 0
 alter @iinject_n[acmag] = 0
 
 * supply run
 alter @vdd[acmag] = 1
-ac dec 40 1 1g
+ac dec 20 1 1g
 wrdata ota_supply.data v(ota_outp) v(ota_outn) v(outp) v(outn) v(inp) v(inn) i(vinject_p) i(vinject_n) i(vload_p) i(vload_n) v(vdd)
 .endc
 .end

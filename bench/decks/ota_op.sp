@@ -20,21 +20,21 @@ print v(outp) v(outn) v(cmfb) v(vbp) v(vcasn) v(vcasp) v(xota.tail) v(xota.x1) v
 print i(vdd)
 
 * one finger of each row
-show m.xota.xpair.xma0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xota.xncasl.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xota.xpcasl.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xota.xload.xma0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xota.xtail.xmout0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xota.xtail.xmref0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xnmirror.xmref0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xnmirror.xmout0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xsink.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xndiode.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xnbottom.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xsource1.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xpdiode.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xptop.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xpmirror.xmref0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
-show m.xbias.xpmirror.xmout0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgg
+show m.xota.xpair.xma0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xota.xncasl.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xota.xpcasl.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xota.xload.xma0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xota.xtail.xmout0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xota.xtail.xmref0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xnmirror.xmref0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xnmirror.xmout0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xsink.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xndiode.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xnbottom.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xsource1.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xpdiode.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xptop.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xpmirror.xmref0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xpmirror.xmout0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 .endc
 .end
