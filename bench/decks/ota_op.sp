@@ -32,6 +32,7 @@ show m.xbias.xsink.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs c
 show m.xbias.xndiode.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 show m.xbias.xnbottom.xm0.msky130_fd_pr__nfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 show m.xbias.xsource1.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
+show m.xbias.xsource2.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 show m.xbias.xpdiode.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 show m.xbias.xptop.xm0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
 show m.xbias.xpmirror.xmref0.msky130_fd_pr__pfet_01v8 : id gm gmbs gds vds vdsat cgs cgd cgg
