@@ -15,10 +15,10 @@ survived. Row R5 is a limit of the guard-ring check found with a probe of the
 same kind, and row R6 a systematic offset that the characterisation of the
 MOS pairs found. They are rated on the same scale.
 
-Only the K bank's capacitor arrays, the integrating-capacitor array and the
-library's MOS primitives are built so far, so most rows name the part that
-will carry the check. The rows,
-fault names and corners are those of the specification's limits.
+Only the K bank's capacitor arrays, the integrating-capacitor array, the
+library's MOS primitives and the OTA with its bias are built so far, so most
+rows name the part that will carry the check. The rows, fault names and
+corners are those of the specification's limits.
 
 Findings and cases
 ------------------
@@ -103,8 +103,12 @@ Findings and cases
      - The ota bench closes a differential servo with its pole below 1 Hz. It
        reads the gain from the AC response above that pole and the offset
        from the servo's correction ("Binrez design", section Benches).
-     - Not built yet. The ota bench carries dc_gain_mc and offset over 40
-       samples.
+     - The ota bench (bench/decks/ota.sp with the program ota) on the
+       extracted ota and ota_bias. Over 40 samples at tt its servo holds the
+       outputs within a microvolt of each other, the gain stays between
+       65.68 dB and 68.29 dB against 55 dB in row dc_gain_mc, and the offset
+       reads -3.03 mV to 2.73 mV at mean ± 3 sigma ("OTA and bias", section
+       Results). A run whose outputs sit over 1 mV apart ends with an error.
    * - 6
      - The gate capacitance of the input pair cuts the feedback factor to
        about 0.22, so the first integrator settles in 12 ns at tt and 13 to
@@ -118,11 +122,19 @@ Findings and cases
        shown to fail it. The stage bench prints a settling time even when the
        output never enters the band ("Binrez design", sections OTA and bias,
        Budgets and Faults).
-     - Not built yet. The ota bench carries dc_gain, the stage bench carries
-       settle1 and settle2, and the fault entry ota_pair_shrunk comes with the
-       OTA. The integrating capacitors that load the OTAs are drawn in intcap,
-       and its coefficient bench (intcap) reads every integrator branch at
-       tt, ss and ff, 167.2 fF for C_I of the first integrator at tt
+     - Partly. The pair is 72 µm a side with a 0.45 mA tail, for β·gm of
+       0.76 mS at tt ("OTA and bias", section Sizing), and the ota bench
+       carries dc_gain at tt, ss and ff. The fault entry ota_pair_shrunk
+       (tests/faults/ota_pair_shrunk.patch) is built and is not caught. A
+       pair shrunk to 0.42 µm fingers starves the tail, whose current falls
+       with gm while the output resistances rise, so the gain stays at 66.3 dB
+       at tt and no width fails dc_gain ("OTA and bias", section Shrunk-pair
+       fault). The bench still gives figures for it, because its tail floor
+       is a tenth of the nominal. signoff/pending lists the entry as a miss
+       until the stage bench carries settle1, the row that must catch it. The
+       integrating capacitors that load the OTAs are drawn in intcap, and its
+       coefficient bench (intcap) reads every integrator branch at tt, ss and
+       ff, 167.2 fF for C_I of the first integrator at tt
        ("Integrating-capacitor array", section Coefficients).
    * - 7
      - Model loading, a stage transient of about 65 s per point, a trim bench
@@ -333,7 +345,10 @@ Findings and cases
      - The stretch rows npair_offset and ppair_offset, whose 40 samples at
        commit 2ac07cd gave means of -0.105 mV and 0.364 mV and mean ± 3
        sigma within ±7.45 mV ("Primitive characterisation", section
-       Results).
+       Results). The ota bench's stretch row offset carries the OTA's pair
+       at its 0.45 mA tail. Without mismatch the extracted OTA reads
+       -0.025 mV, and its 40 samples at eb851b6 gave a mean of -0.15 mV
+       ("OTA and bias", section Results).
 
 Layout checks
 -------------

@@ -105,16 +105,16 @@ The ratio of refresh to sensing capacitance sets only the speed of the common-mo
 
 ## OTA and bias
 
-The OTA is a fully differential telescopic cascode with an NMOS input pair and PMOS cascode loads. Its input and output common modes are both 0.9 V, and its CMFB control is a pin, so that the OTA can be measured alone. The signal path uses L of at least 0.5 µm for a DC gain of about 62 dB at tt. The input pair's gate capacitance is large against C_I, so the pair is sized for β·gm, which peaks at about 0.8 mS for W of 40 to 80 µm, not for gm alone. Bias currents are mirrored from IBIAS.
+The OTA is a fully differential telescopic cascode with an NMOS input pair and PMOS cascode loads, the cell `ota` ("OTA and bias"). Its input and output common modes are both 0.9 V, and its CMFB control is the gate of the PMOS loads, a pin of its own, so that the OTA can be measured alone. The signal path uses L of 0.5 µm, for a DC gain of 67.15 dB at tt on the extracted netlist. The input pair's gate capacitance is large against C_I, so the pair is sized for β·gm, which peaks for W of 40 to 80 µm, not for gm alone. The pair is 72 µm a side with a tail of 0.45 mA, and β·gm is 0.76 mS at tt. The cell `ota_bias` takes IBIAS and gives each OTA 20 µA for its 1:26 tail mirror, the two cascode gate voltages and VBP, the reference of the CMFB.
 
 ## Budgets
 
-The rows of the specification hold on the extracted netlists at tt, ss and ff, and the rows marked for mismatch over 40 samples at tt. The estimates come from sizing before layout and are not results of a run, except the area of the drawn K bank.
+The rows of the specification hold on the extracted netlists at tt, ss and ff, and the rows marked for mismatch over 40 samples at tt. The estimates come from sizing before layout and are not results of a run, except the OTA's DC gain and the areas and currents of the drawn cells.
 
 | Row | Figure | Limit | Estimate |
 |---|---|---|---|
-| 1 | OTA DC gain | at least 55 dB | 62 dB at tt |
-| 2 | settling of each integrator to 0.1 % of a 0.5 V step | at most 20 ns | 12 ns at tt, 13 to 14 ns at ss |
+| 1 | OTA DC gain | at least 55 dB | 67.15 dB at tt, 66.47 dB at ff, 65.68 dB in the worst of 40 samples ("OTA and bias", section Results) |
+| 2 | settling of each integrator to 0.1 % of a 0.5 V step | at most 20 ns | the plan's 15.5 ns at tt and 17.3 ns at fast_hot_low, for a telescopic OTA with a 0.45 mA tail, 1.3 pF on each output and an ideal common-mode loop, before extraction |
 | 4 | \|K - 0.027\| after trim | at most 0.0006 | half a step (0.0005) plus about 0.00002 of mismatch |
 | 5 | in-band SQNR gain over K = 0 | at least 7 dB | about 10 dB with matched cancellation |
 
@@ -122,25 +122,25 @@ Rows 3 and 6, current and area, are budgeted part by part.
 
 | Current | Estimate |
 |---|---|
-| OTA tails, two OTAs | 0.6 mA |
-| Bias mirrors | 0.1 mA |
+| OTA tails, two OTAs (drawn) | 0.90 mA |
+| Bias cell (drawn), its two 20 µA tail references included | 0.12 mA |
 | Clock and trim buffers | 0.09 mA |
 | IBIAS | 0.02 mA |
-| Total | 0.81 mA |
+| Total | 1.13 mA |
 | Limit, row 3, bias reference included | 1.5 mA |
 
 | Area | Estimate |
 |---|---|
 | K bank's capacitor arrays (kcap, drawn) | 25,876 µm² |
 | Integrating-capacitor array (intcap, drawn, CMFB capacitors included) | 5,577 µm² |
-| OTAs | 3,000 µm² |
+| OTAs (ota, drawn, two) | 4,363 µm² |
 | Switches and logic | 2,000 µm² |
-| Bias | 800 µm² |
+| Bias (ota_bias, drawn) | 859 µm² |
 | Routing | 5,000 µm² |
-| Total | 42,253 µm² |
+| Total | 43,675 µm² |
 | Limit, row 6, bounding box of the back stage | 50,000 µm² |
 
-The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kcap and intcap ("K bank capacitor arrays", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings.
+The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kcap and intcap ("K bank capacitor arrays", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings. The areas of ota and ota_bias are signoff's too, and the currents of the drawn cells come from the operating point at tt ("OTA and bias", section Bias).
 
 ## Benches
 
@@ -152,7 +152,7 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 | intcap | command, AC charge ratios of the extracted array with each integrator's halves in antiphase | intcap | coefficient1_min, coefficient1_max, coefficient2_min, coefficient2_max of the differential a1, b1 and a2 | built, stretch rows of the project |
 | trim | command, calibrator and loop model | the K bank with its switches, then the K bank inside the back stage | k_error, k_code0, k_code15, step_max, step_min, k_check_dk, notch_dk | planned |
 | kpath | deck, the back stage clocked for several cycles with unequal inputs | backstage | signed K charge per cycle against the loop model | planned |
-| ota | deck, AC and DC with a sub-hertz differential servo | ota | dc_gain_db, pm_deg, psrr_db, offset_mv | planned |
+| ota | deck with the program `ota`, AC and DC with a sub-hertz differential servo and the loop gain by double injection | ota, ota_bias | dc_gain_db, pm_deg, psrr_db, offset_mv | built, rows dc_gain and dc_gain_mc and the stretch rows phase_margin, psrr and offset |
 | stage | deck, transient with 20 MHz clocks and a 0.5 V step | backstage | settle1_ns, settle2_ns, idd_ma | planned |
 | loop | command, loop model on extracted capacitors | backstage | sqnr_gain_db | planned |
 | ktc | command | backstage | noise_uvrms | planned |
@@ -167,7 +167,7 @@ The ota bench closes a differential servo with its pole below 1 Hz, because the 
 
 ## Faults
 
-Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed, centroid_broken and guard_ring_deleted are built. The others come with the parts that they test.
+Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed, centroid_broken and guard_ring_deleted are built and caught. ota_pair_shrunk is built and not caught, because a shrunk pair keeps its DC gain ("OTA and bias", section Shrunk-pair fault), and signoff/pending lists it until the stage bench carries settle1. The others come with the parts that they test.
 
 | Fault | Planted as | Must fail |
 |---|---|---|
@@ -178,7 +178,7 @@ Each fault entry is planted in a copy of the project and must turn a passing row
 | X4 exchanged at the K bank | X4P and X4N exchanged at the K bank's instance in the back stage | the kpath row |
 | phases exchanged at the K bank | PH1 and PH2 exchanged at the K bank's instance | the kpath row |
 | CMFB refresh phase | the CMFB's refresh switches wired to the wrong phase | the stage bench's start-up run |
-| ota_pair_shrunk | the OTA's input pair shrunk to a size shown to fail | dc_gain, and settle1 where it fails too |
+| ota_pair_shrunk | the OTA's input pair shrunk to fingers of 0.42 µm | dc_gain, which it does not fail, and settle1 with the stage bench |
 | guard_ring_deleted | the guard ring of one device group removed | the guard-ring check |
 | centroid_broken | one C_I unit of the integrating-capacitor array swapped with the input unit beside it | the centroid check |
 

@@ -27,7 +27,7 @@ Each bench point runs on one core. The budgets below are the most that one point
 | kwindow | 20 s | 6.3 s, 6.3 s and 5.6 s of analysis at tt, ss and ff in the CI run at f674be0 |
 | intcap | 5 s | 0.89 s, 0.86 s and 0.74 s at tt, ss and ff, the bench with its antiphase drives run again on one core with the header and netlist of the CI run at f674be0 |
 | trim | 20 s | not built yet |
-| ota | 15 s | not built yet |
+| ota | 15 s | 6.1 s and 6.8 s at tt, 5.7 s for sample 1, the runs of `signoff run signoff/backstage.toml` at eb851b6 run again on one core |
 | stage | 30 s | not built yet |
 | mirror | 5 s | 0.38 s to 0.86 s at tt, ss and ff, the runs of `signoff sim signoff/primitives.toml mirror` at 2ac07cd run again on one core |
 | pair | 5 s | 1.23 s to 2.28 s for samples 1 and 2 of `signoff sim signoff/primitives.toml pair` at 2ac07cd, run again on one core |
