@@ -79,7 +79,7 @@ fn voided(test: &str, cells: &str, words: &str) {
     assert!(!folder.join(VOLTAGE_RUN).exists(), "{test}: an AC run went on");
 }
 
-/// The stand-in's gain and loop gain by hand. In the differential half
+/// The stand-in's gain and loop gain in closed form. In the differential half
 /// circuit the summing node divides the output by beta = C_I / (C_I + C_s),
 /// and the output sees C_load and C_I in series with C_s, so
 /// T = gm rout beta / ((1 + s / p2) (1 + s rout C_out)).
