@@ -15,6 +15,7 @@ Every landing records the wall time of its CI run and the slowest parts of it. T
 | 1e72cbb | the same | 2 | 5 min 27 s | release build 93 s, faults 74 s, spec 48 s (kwindow and intcap at tt, ss and ff), clippy build 46 s, test build 43 s, pex 26 s, drc 24 s |
 | f674be0 | the same | 2 | 4 min 34 s | release build 88 s, faults 49 s, test build 39 s, spec 35 s (kwindow and intcap at tt, ss and ff), clippy build 33 s, pex 21 s, drc 20 s, lvs 18 s |
 | 85ce5ee | the same, with both configurations | 2 | 6 min 34 s | backstage faults 58 s, primitives spec 46 s (mirror at tt, ss and ff, pair over 40 samples), backstage spec 39 s, primitives faults 27 s (one fault, rebuilt and checked by the guard-ring check), primitives drc, pex and lvs 23 s, 23 s and 20 s for 17 cells |
+| c6b9267 | the same | 2 | 10 min 16 s | backstage spec 188 s (kwindow and intcap at tt, ss and ff, ota at tt, ss and ff and over 40 samples), release build 106 s, backstage faults 97 s (three faults, ota_pair_shrunk rebuilt, extracted and simulated at three corners), primitives spec 49 s, dev and test builds 46 s and 45 s, backstage pex 35 s for six cells |
 
 The pex check extracts kcap_half, kcap_ref, kcap and, from commit 9cd048d, intcap with `parasitics = "rc"`. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
 
