@@ -1,6 +1,6 @@
 use std::collections::HashMap;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use bench::ngspice;
 
@@ -58,10 +58,6 @@ struct Pair {
     leak: f64,
 }
 
-fn deck(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name)
-}
-
 fn cell(name: &str) -> String {
     fs::read_to_string(common::case("primitives", &format!("{name}.spice"))).unwrap()
 }
@@ -100,13 +96,8 @@ fn mirror(name: &str, drop: f64) -> String {
 /// the deck's own lines without its title and .end.
 fn run(test: &str, name: &str, cells: &str) -> ngspice::Result<HashMap<String, f64>> {
     let folder = common::folder(&format!("decks-{test}"));
-    let text = fs::read_to_string(deck(name)).unwrap();
-    let mut lines = vec![format!("* {test}"), format!(".include \"{}\"", common::case("primitives", "header.spice").display())];
-    lines.push(cells.to_string());
-    lines.extend(text.lines().skip(1).filter(|line| !line.trim().eq_ignore_ascii_case(".end")).map(str::to_string));
-    lines.push(".end".to_string());
-    let path = folder.join("run.sp");
-    fs::write(&path, lines.join("\n") + "\n").unwrap();
+    let models = format!(".include \"{}\"", common::case("primitives", "header.spice").display());
+    let path = common::deck_run(&folder, test, name, &models, cells);
     let output = ngspice::run(&path, &folder.join("run.log"))?;
     ngspice::printed(&output)
 }

@@ -54,12 +54,7 @@ fn stand_in(changes: &[(&str, f64)]) -> String {
 /// own.
 fn run_in(test: &str, header: &str, cells: &str) -> (PathBuf, ngspice::Result<HashMap<String, f64>>) {
     let folder = common::folder(&format!("ota-{test}"));
-    let deck = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/ota.sp")).unwrap();
-    let mut lines = vec![format!("* {test}"), header.to_string(), cells.to_string()];
-    lines.extend(deck.lines().skip(1).filter(|line| !line.trim().eq_ignore_ascii_case(".end")).map(str::to_string));
-    lines.push(".end".to_string());
-    let path = folder.join("run.sp");
-    fs::write(&path, lines.join("\n") + "\n").unwrap();
+    let path = common::deck_run(&folder, test, "ota.sp", header, cells);
     let values = ngspice::run(&path, &folder.join("run.log")).and_then(|output| ngspice::printed(&output));
     (folder, values)
 }
