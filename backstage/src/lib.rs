@@ -1,4 +1,5 @@
 pub mod intcap;
+pub mod kbank;
 pub mod kcap;
 pub mod ota;
 pub mod primitives;
