@@ -95,6 +95,24 @@ pub fn print(figures: &[(String, f64)]) -> Result<()> {
     Ok(())
 }
 
+/// The deck's nets for the ports that a netlist gives its cell, in the
+/// netlist's order and in lower case. The ports must be exactly those that
+/// the bench needs, each once, in any order and case.
+pub fn deck_nets(cell: &str, ports: &[String], wanted: &[impl AsRef<str>]) -> Result<Vec<String>> {
+    let nets: Vec<String> = ports.iter().map(|port| port.to_ascii_lowercase()).collect();
+    let missing = wanted.iter().any(|want| !nets.contains(&want.as_ref().to_ascii_lowercase()));
+    let unknown = ports.iter().any(|port| !wanted.iter().any(|want| port.eq_ignore_ascii_case(want.as_ref())));
+    if missing || unknown || nets.len() != wanted.len() {
+        let wanted: Vec<&str> = wanted.iter().map(AsRef::as_ref).collect();
+        return Err(Error::Ports(format!(
+            "the ports of {cell} are {}, and the bench needs {}",
+            ports.join(" "),
+            wanted.join(" ")
+        )));
+    }
+    Ok(nets)
+}
+
 fn existing(path: &Path) -> Result<PathBuf> {
     fs::canonicalize(path).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
 }
@@ -226,6 +244,19 @@ mod tests {
             assert!(error.to_string().contains("coefficient1_max"), "{error}");
         }
         assert!(print(&[figure("a1", 0.99), figure("a1", 0.98)]).unwrap_err().to_string().contains("twice"));
+    }
+
+    #[test]
+    fn deck_nets_follow_the_netlist_and_refuse_other_ports() {
+        let ports = |names: &[&str]| names.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let wanted = ["SUMP", "SUMN", "VSS"];
+        assert_eq!(deck_nets("cell", &ports(&["vss", "SUMP", "sumn"]), &wanted).unwrap(), ["vss", "sump", "sumn"]);
+        for given in
+            [vec!["SUMP", "SUMN"], vec!["SUMP", "SUMN", "VSS", "VDD"], vec!["SUMP", "SUMP", "VSS"], vec!["SUMP", "SUMN", "VDD"]]
+        {
+            let error = deck_nets("cell", &ports(&given), &wanted).unwrap_err().to_string();
+            assert!(error.contains("the ports of cell are") && error.contains("the bench needs SUMP SUMN VSS"), "{error}");
+        }
     }
 
     #[test]

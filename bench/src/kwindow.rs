@@ -1,7 +1,7 @@
 use std::collections::HashMap;
 use std::path::Path;
 
-use crate::command::{fail, greatest, least, open, plain, write, Inputs};
+use crate::command::{deck_nets, fail, greatest, least, open, plain, write, Inputs};
 pub use crate::command::{Error, Result};
 use crate::netlist::{self, Subcircuit};
 use crate::ngspice::{self, Deck};
@@ -225,17 +225,7 @@ fn pulses(plan: &Schedule, drive: &Drive) -> Vec<(usize, f64)> {
 
 /// The ngspice deck of the bench, around the ports that the netlist gives.
 pub fn deck(header: &Path, netlist: &Path, ports: &[String]) -> Result<String> {
-    let wanted = backstage::kcap::kcap_ports();
-    let given: Vec<String> = ports.iter().map(|port| net(port)).collect();
-    let missing = wanted.iter().any(|port| !given.contains(&net(port)));
-    let unknown = ports.iter().any(|port| !wanted.iter().any(|want| port.eq_ignore_ascii_case(want)));
-    if missing || unknown || given.len() != wanted.len() {
-        return Err(Error::Ports(format!(
-            "the ports of {CELL} are {}, and the bench needs {}",
-            ports.join(" "),
-            wanted.join(" ")
-        )));
-    }
+    let given = deck_nets(CELL, ports, &backstage::kcap::kcap_ports())?;
 
     let plan = schedule();
     let mut deck = Deck::new("kwindow: clocked K bank split");

@@ -1,0 +1,21 @@
+use std::path::Path;
+use std::process::ExitCode;
+
+use bench::command::{self, Result};
+
+fn run() -> Result<()> {
+    let (header, netlist, folder) = command::signoff_inputs()?;
+    let figures = trim::run(&header, &netlist, &folder, trim::CELL)?;
+    command::print(&trim::report(&figures))
+}
+
+/// Prints the coupling of each summing node of an extracted netlist to every
+/// other net, for a hand check of K.
+fn couplings(path: &Path) -> Result<()> {
+    let nets = trim::SUMMING.map(String::from);
+    command::print_couplings(path, trim::CELL, &nets)
+}
+
+fn main() -> ExitCode {
+    command::main("trim", run, couplings)
+}

@@ -39,13 +39,14 @@ The project needs the `signoff` command, and it is the project's sign-off. Its c
 
 ## Layout
 
-The three crates follow the flow of the work. `binrez` draws the primitives, `backstage` builds the block's cells from them, and `bench` measures the cells' extracted netlists under signoff.
+The four crates follow the flow of the work. `binrez` draws the primitives, `backstage` builds the block's cells from them, and `bench` and `trim` measure the cells' extracted netlists under signoff.
 
 | Folder | Contents |
 |---|---|
 | binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MOS devices, pairs and mirrors `mos`, the MiM unit array `mim` and the `guard` ring. A new primitive goes in a module of its own here and implements `cell::Primitive`. |
 | backstage/ | The block's cells (`kcap`, `intcap`, and `ota` with the OTA and its bias cell), the library's test cells (`primitives`) and the program `cells` that writes their views. A new cell of the block goes here and implements the same trait. |
-| bench/ | The benches that signoff runs on the extracted cells, one binary each: the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). The crate also holds the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the parts that every command bench shares (`command`: the error type, file helpers, the pick of greatest and least, and the main programs). A bench whose deck has no per-code structure is a plain ngspice deck under bench/decks/, such as the primitive benches `mirror` and `pair` and the OTA bench `ota`, and signoff fills it with the models of the corner and the extracted cells. The program `ota` reads the files that the ota deck writes and prints its gain, phase margin and supply rejection. |
+| bench/ | The benches that signoff runs on the extracted cells, one binary each: the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). The crate also holds the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the parts that every command bench shares (`command`: the error type, file helpers, the pick of greatest and least, the check of a cell's ports and the main programs). A bench whose deck has no per-code structure is a plain ngspice deck under bench/decks/, such as the primitive benches `mirror` and `pair` and the OTA bench `ota`, and signoff fills it with the models of the corner and the extracted cells. The program `ota` reads the files that the ota deck writes and prints its gain, phase margin and supply rejection. |
+| trim/ | The trim bench `trim`, which clocks the K bank with its own switches through the reference and every trim code and prints the signed K of each code and the greatest and least step between codes. It uses the netlist reader, the ngspice runner and the command parts of `bench`. |
 | spice/, lef/ | Committed SPICE and LEF views, those of the test cells in spice/primitives and lef/primitives, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configurations, the locked limits and the pending list. |
 | check/ | Layout checks in KLayout Python that read the built GDS, the centroid check and the guard-ring check. |
