@@ -1,5 +1,5 @@
 use crate::kcap::{HalfBank, Kcap, Reference, HALVES, KCAP};
-use crate::ota::Row;
+use crate::route::Row;
 use binrez::cell::Direction;
 
 /// The ports of the K bank. The phases and the trim lines come in both

@@ -3,3 +3,4 @@ pub mod kbank;
 pub mod kcap;
 pub mod ota;
 pub mod primitives;
+pub mod route;

@@ -1,4 +1,5 @@
-use backstage::ota::{Bias, Ota, Row, OTA, OTA_BIAS};
+use backstage::ota::{Bias, Ota, OTA, OTA_BIAS};
+use backstage::route::Row;
 use binrez::cell::{Cell, Primitive, Value};
 use binrez::geom::{um, Nm, Rect};
 use binrez::tech;
