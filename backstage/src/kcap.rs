@@ -60,7 +60,7 @@ pub const HALF_PORTS: [&str; 9] = ["A", "SUM", "B", "T0", "T1", "T2", "T3", "VCM
 pub const REFERENCE_PORTS: [&str; 5] = ["SUMP", "SUMN", "XP", "XN", "VSS"];
 
 /// Space between the cells of kcap.
-const SPACING: i64 = 3000;
+pub const SPACING: i64 = 3000;
 
 /// The supply buses of kcap run in met3 across the collector pins, at these
 /// depths below the pins' top edge.
@@ -266,6 +266,33 @@ fn pin_of<'a>(cell: &'a Cell, port: &str) -> Result<&'a binrez::cell::Pin, Error
     cell.pin(port).ok_or_else(|| Error::UnknownPort { cell: cell.name.clone(), port: port.to_string() })
 }
 
+/// The order of the K bank's arrays from left to right, REF for the reference.
+pub const ORDER: [&str; 5] = ["X4P", "I2P", "REF", "X4N", "I2N"];
+
+/// One array of the K bank in its place.
+pub struct PlacedArray {
+    pub name: &'static str,
+    pub cell: Rc<Cell>,
+    pub at: Point,
+}
+
+/// The four half-banks and the reference side by side in ORDER, SPACING
+/// apart, with their tops aligned on the taller cell. kcap and the K bank
+/// with its switches both place their arrays so.
+pub fn place_arrays(half: &Rc<Cell>, reference: &Rc<Cell>) -> Vec<PlacedArray> {
+    let height = |cell: &Cell| cell.bbox().map_or(0, |bbox| bbox.height());
+    let top = height(half).max(height(reference));
+    let mut x = 0;
+    let mut placed = Vec::new();
+    for name in ORDER {
+        let cell = if name == "REF" { reference.clone() } else { half.clone() };
+        let size = cell.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+        placed.push(PlacedArray { name, cell, at: Point::new(x, top - size.height()) });
+        x += size.width() + SPACING;
+    }
+    placed
+}
+
 /// The four half-banks and the reference side by side, tops aligned, with
 /// the shared nets joined above them: VSS and VCM in met3 across the
 /// collector pins, and each summing node in met4 over its own pins.
@@ -285,26 +312,14 @@ impl Primitive for Kcap {
         let half = Rc::new(self.bank.cell()?);
         let reference = Rc::new(self.reference.cell()?);
         let mut cell = Cell::with_ports(&self.name(), &self.ports())?;
-        let half_box = half.bbox().expect("a half-bank has shapes");
-        let reference_box = reference.bbox().expect("the reference has shapes");
-        let top = half_box.height().max(reference_box.height());
-
-        // placement in a row, tops aligned
-        let order = ["X4P", "I2P", "REF", "X4N", "I2N"];
-        let mut x = 0;
-        let mut placed: Vec<(&str, Rc<Cell>, Point)> = Vec::new();
-        for name in order {
-            let child = if name == "REF" { reference.clone() } else { half.clone() };
-            let size = child.bbox().expect("a child has shapes");
-            let at = Point::new(x, top - size.height());
-            x += size.width() + SPACING;
-            placed.push((name, child, at));
-        }
+        let placed = place_arrays(&half, &reference);
+        let top = placed.iter().map(|array| array.at.y + array.cell.bbox().expect("an array has shapes").height()).max();
+        let top = top.expect("kcap has arrays");
 
         // instances and their pins
         let mut sum_pins: Vec<(&str, Rect)> = Vec::new();
         let mut supply_pins: Vec<(&str, Rect)> = Vec::new();
-        for (name, child, at) in &placed {
+        for PlacedArray { name, cell: child, at } in &placed {
             let moved = |port: &str| pin_of(child, port).map(|pin| pin.rect.translate(*at));
             if *name == "REF" {
                 let same: Vec<(&str, &str)> = child.port_names().into_iter().map(|port| (port, port)).collect();
@@ -338,7 +353,8 @@ impl Primitive for Kcap {
         }
 
         // shared supplies in met3 across the collector pins
-        let right = x - SPACING;
+        let last = placed.last().expect("kcap has arrays");
+        let right = last.at.x + last.cell.bbox().expect("an array has shapes").width();
         for (net, depth) in [("VSS", VSS_BUS_DEPTH), ("VCM", VCM_BUS_DEPTH)] {
             let pins: Vec<&Rect> = supply_pins.iter().filter(|(n, _)| *n == net).map(|(_, rect)| rect).collect();
             let y = pins[0].y1 - depth;
