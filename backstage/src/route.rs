@@ -41,12 +41,18 @@ pub(crate) const RING_VIA_PITCH: Nm = 1000;
 pub(crate) const RING_VIA_INSET: Nm = 500;
 /// Step of the search for a free place along a track.
 pub(crate) const STEP: Nm = 50;
+/// met3 and met4 round a via3.
+pub(crate) const VIA3_LANDING: Nm = rule::VIA3_SIZE + 2 * rule::M3_VIA3_ENCLOSURE;
+/// Side of the met3 pad under stacked vias, the least square of m3.6.
+pub(crate) const STACK_PAD: Nm = 490;
 
 const _: () = assert!(LANDING >= rule::VIA2_SIZE + 2 * rule::M3_VIA2_ENCLOSURE);
 const _: () = assert!(LANDING >= rule::VIA1_SIZE + 2 * rule::M2_VIA1_ENCLOSURE);
 const _: () = assert!(WIRE >= rule::M3_WIDTH);
 const _: () = assert!(LINE_PITCH - LANDING >= rule::M2_SPACE);
 const _: () = assert!(GAP >= LANDING + 2 * rule::M3_SPACE);
+const _: () = assert!(VIA3_LANDING >= rule::VIA3_SIZE + 2 * rule::M4_VIA3_ENCLOSURE && VIA3_LANDING >= rule::M4_WIDTH);
+const _: () = assert!(STACK_PAD as i128 * STACK_PAD as i128 >= rule::M3_AREA && STACK_PAD >= VIA3_LANDING);
 
 pub(crate) fn ports(list: &[(&str, Direction)]) -> Vec<Port> {
     list.iter()
@@ -133,6 +139,15 @@ impl Placed {
         Ok(Rect::new(ring.x0, ring.y1 - guard::DEFAULT_WIDTH, ring.x1, ring.y1))
     }
 
+    /// Where a gate pad's via stack sits, PAD_DROP from the pad's centre
+    /// away from the row's tracks, in either orientation of the row.
+    pub(crate) fn pad_point(&self, port: &str) -> Result<Point, Error> {
+        let pad = self.pin(port)?;
+        let tracks_above = self.layer(tech::MET2)?.centre().y > pad.centre().y;
+        let drop = if tracks_above { -PAD_DROP } else { PAD_DROP };
+        Ok(Point::new(pad.centre().x, pad.centre().y + drop))
+    }
+
     pub(crate) fn ring_bottom(&self) -> Result<Rect, Error> {
         let ring = self.ring()?;
         Ok(Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + guard::DEFAULT_WIDTH))
@@ -189,11 +204,12 @@ pub(crate) enum Edge {
 pub(crate) struct Router {
     pub(crate) cell: Cell,
     wires: Vec<(Layer, Rect, String)>,
+    cuts: Vec<(Layer, Rect)>,
 }
 
 impl Router {
     pub(crate) fn new(cell: Cell) -> Router {
-        Router { cell, wires: Vec::new() }
+        Router { cell, wires: Vec::new(), cuts: Vec::new() }
     }
 
     pub(crate) fn place(
@@ -212,15 +228,20 @@ impl Router {
         Ok(Placed { cell: child.clone(), placement })
     }
 
-    pub(crate) fn clash(&self, layer: Layer, rect: Rect, net: &str) -> Option<&str> {
-        let space = if layer == tech::MET1 {
+    fn space(&self, layer: Layer) -> Nm {
+        if layer == tech::MET1 {
             rule::M1_SPACE
         } else if layer == tech::MET2 {
             rule::M2_SPACE
+        } else if layer == tech::MET4 {
+            rule::M4_SPACE
         } else {
             rule::M3_SPACE
-        };
-        let near = rect.grow(space);
+        }
+    }
+
+    pub(crate) fn clash(&self, layer: Layer, rect: Rect, net: &str) -> Option<&str> {
+        let near = rect.grow(self.space(layer));
         self.wires
             .iter()
             .find(|(other, wire, owner)| *other == layer && owner != net && near.overlaps(wire))
@@ -252,16 +273,74 @@ impl Router {
     }
 
     /// A via1 with its met1 landing, under a via2 whose met2 landing it shares.
+    /// Whether a via of one layer at a point keeps its spacing from the
+    /// vias already drawn, which may be of any net. A via drawn twice in
+    /// one place is one via.
+    pub(crate) fn cut_free(&self, layer: Layer, at: Point) -> bool {
+        let (size, space) = if layer == tech::VIA1 {
+            (rule::VIA1_SIZE, rule::VIA1_SPACE)
+        } else if layer == tech::VIA2 {
+            (rule::VIA2_SIZE, rule::VIA2_SPACE)
+        } else {
+            (rule::VIA3_SIZE, rule::VIA3_SPACE)
+        };
+        let cut = square(at, size);
+        let near = cut.grow(space);
+        !self.cuts.iter().any(|(other, rect)| *other == layer && *rect != cut && near.overlaps(rect))
+    }
+
+    fn cut(&mut self, layer: Layer, at: Point, size: Nm) -> Result<(), Error> {
+        if !self.cut_free(layer, at) {
+            return Err(Error::Layout(format!(
+                "{}: a {} at ({}, {}) nm comes nearer another than the spacing",
+                self.cell.name, layer.name, at.x, at.y
+            )));
+        }
+        self.cell.add(layer, square(at, size));
+        self.cuts.push((layer, square(at, size)));
+        Ok(())
+    }
+
     pub(crate) fn via1(&mut self, at: Point, net: &str) -> Result<(), Error> {
         self.add(tech::MET1, Rect::centred(at.x, at.y, row::LANDING_WIDTH, row::LANDING_HEIGHT), net)?;
-        self.cell.add(tech::VIA1, square(at, rule::VIA1_SIZE));
-        Ok(())
+        self.cut(tech::VIA1, at, rule::VIA1_SIZE)
     }
 
     pub(crate) fn via2(&mut self, at: Point, net: &str) -> Result<(), Error> {
         self.add(tech::MET2, square(at, LANDING), net)?;
-        self.cell.add(tech::VIA2, square(at, rule::VIA2_SIZE));
+        self.cut(tech::VIA2, at, rule::VIA2_SIZE)?;
         self.add(tech::MET3, square(at, LANDING), net)
+    }
+
+    pub(crate) fn via3(&mut self, at: Point, net: &str) -> Result<(), Error> {
+        self.add(tech::MET3, square(at, VIA3_LANDING), net)?;
+        self.cut(tech::VIA3, at, rule::VIA3_SIZE)?;
+        self.add(tech::MET4, square(at, VIA3_LANDING), net)
+    }
+
+    /// A met3 pad of the least area under stacked vias that no met3 wire
+    /// leaves.
+    pub(crate) fn pad(&mut self, at: Point, net: &str) -> Result<(), Error> {
+        self.add(tech::MET3, square(at, STACK_PAD), net)
+    }
+
+    /// A met3 wire at x from a via2 at `from` to a via3 into the met4 bus at `to`.
+    pub(crate) fn to_bus(&mut self, x: Nm, from: Nm, to: Nm, net: &str) -> Result<(), Error> {
+        self.via2(Point::new(x, from), net)?;
+        self.add(tech::MET3, Router::vertical(x, from, to), net)?;
+        self.via3(Point::new(x, to), net)
+    }
+
+    /// Whether a wire of `to_bus` at x meets no other net.
+    pub(crate) fn free_to_bus(&self, x: Nm, from: Nm, to: Nm, net: &str) -> bool {
+        let (start, end) = (Point::new(x, from), Point::new(x, to));
+        self.clear(tech::MET2, square(start, LANDING), net)
+            && self.clear(tech::MET3, square(start, LANDING), net)
+            && self.clear(tech::MET3, Router::vertical(x, from, to), net)
+            && self.clear(tech::MET3, square(end, VIA3_LANDING), net)
+            && self.clear(tech::MET4, square(end, VIA3_LANDING), net)
+            && self.cut_free(tech::VIA2, start)
+            && self.cut_free(tech::VIA3, end)
     }
 
     /// A met3 wire as wide as the landings, so that a short one leaves no notch.
@@ -294,13 +373,40 @@ impl Router {
         }) && self.clash(tech::MET3, Router::vertical(x, from, to), net).is_none()
     }
 
+    /// Whether a wire keeps its spacing from every other net and either
+    /// touches or keeps its spacing from its own net's metal, so that it
+    /// leaves no notch.
+    pub(crate) fn clear(&self, layer: Layer, rect: Rect, net: &str) -> bool {
+        let touches = |wire: &Rect| rect.x0 <= wire.x1 && wire.x0 <= rect.x1 && rect.y0 <= wire.y1 && wire.y0 <= rect.y1;
+        let near = rect.grow(self.space(layer));
+        self.clash(layer, rect, net).is_none()
+            && !self
+                .wires
+                .iter()
+                .any(|(other, wire, owner)| *other == layer && owner == net && near.overlaps(wire) && !touches(wire))
+    }
+
+    /// Whether a wire of `riser` at x is clear and its vias keep their spacing.
+    pub(crate) fn free_riser(&self, x: Nm, from: Nm, to: Nm, net: &str) -> bool {
+        [Point::new(x, from), Point::new(x, to)].iter().all(|&end| {
+            self.clear(tech::MET2, square(end, LANDING), net)
+                && self.clear(tech::MET3, square(end, LANDING), net)
+                && self.cut_free(tech::VIA2, end)
+        }) && self.clear(tech::MET3, Router::vertical(x, from, to), net)
+    }
+
     /// The place nearest `prefer` along [x0, x1] where a riser from `from`
     /// to `to` meets no other net.
     pub(crate) fn search(&self, x0: Nm, x1: Nm, prefer: Nm, from: Nm, to: Nm, net: &str) -> Result<Nm, Error> {
+        self.search_by(x0, x1, prefer, net, |x| self.free(x, from, to, net))
+    }
+
+    /// The place nearest `prefer` along [x0, x1] that `free` takes.
+    pub(crate) fn search_by(&self, x0: Nm, x1: Nm, prefer: Nm, net: &str, free: impl Fn(Nm) -> bool) -> Result<Nm, Error> {
         let mut offset = 0;
         while prefer - offset >= x0 || prefer + offset <= x1 {
             for x in [prefer - offset, prefer + offset] {
-                if (x0..=x1).contains(&x) && self.free(x, from, to, net) {
+                if (x0..=x1).contains(&x) && free(x) {
                     return Ok(x);
                 }
             }

@@ -6,9 +6,26 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-/// Every cell of the block, the rows of the OTA and its bias included.
-const BLOCK: [&str; 19] = [
+/// Every cell of the block, the rows of the OTA, its bias and the K bank's
+/// switches included.
+const BLOCK: [&str; 35] = [
     "intcap",
+    "kbank",
+    "kbank_far_nfet",
+    "kbank_far_pfet",
+    "kbank_far_reset",
+    "kbank_half_switches",
+    "kbank_idle",
+    "kbank_input_nfet",
+    "kbank_input_pfet",
+    "kbank_node_reset",
+    "kbank_plate_reset",
+    "kbank_reference_nfet",
+    "kbank_reference_pfet",
+    "kbank_reference_reset",
+    "kbank_reference_switches",
+    "kbank_select_nfet",
+    "kbank_select_pfet",
     "kcap",
     "kcap_half",
     "kcap_ref",

@@ -98,13 +98,17 @@ pub mod rule {
     pub const M1_WIDTH: Nm = 140;
     pub const M1_SPACE: Nm = 140;
     pub const VIA1_SIZE: Nm = 150;
+    pub const VIA1_SPACE: Nm = 170;
     pub const M2_VIA1_ENCLOSURE: Nm = 85;
     pub const M2_SPACE: Nm = 140;
     pub const VIA2_SIZE: Nm = 200;
+    pub const VIA2_SPACE: Nm = 200;
     pub const M2_VIA2_ENCLOSURE: Nm = 85;
     pub const M3_VIA2_ENCLOSURE: Nm = 85;
     pub const M3_WIDTH: Nm = 300;
     pub const M3_SPACE: Nm = 300;
+    /// m3.6: least area of a met3 shape, in nm².
+    pub const M3_AREA: i128 = 240_000;
     pub const VIA3_SIZE: Nm = 200;
     pub const VIA3_SPACE: Nm = 200;
     pub const M3_VIA3_ENCLOSURE: Nm = 90;

@@ -1,4 +1,5 @@
 use backstage::intcap::INTCAP;
+use backstage::kbank::KBANK;
 use backstage::kcap::KCAP;
 use backstage::ota::{OTA, OTA_BIAS};
 use backstage::primitives;
@@ -13,8 +14,8 @@ const GENERATOR: &str = "backstage/src/bin/cells.rs (make views)";
 
 const USAGE: &str = "usage: cells [OUT]
 
-Writes the GDS, SPICE and LEF views of kcap, intcap, ota and ota_bias with
-their cells into OUT/gds, OUT/spice and OUT/lef, and those of the primitive
+Writes the GDS, SPICE and LEF views of kcap, kbank, intcap, ota and ota_bias
+with their cells into OUT/gds, OUT/spice and OUT/lef, and those of the primitive
 library's test cells into the same folders under OUT/primitives. Each set
 replaces its three folders only when every view of it is written. A staging
 folder that a stopped run left in either place is undone or finished first.
@@ -36,19 +37,33 @@ fn write(out: &Path) -> Result<(), Error> {
 
     // every cell built before either set is written
     let kcap = KCAP.cell()?;
+    let kbank = KBANK.cell()?;
     let intcap = INTCAP.cell()?;
     let ota = OTA.cell()?;
     let bias = OTA_BIAS.cell()?;
-    let mut cells: Vec<&Cell> = kcap.hierarchy()?;
-    cells.push(&intcap);
-    cells.extend(ota.hierarchy()?);
-    cells.extend(bias.hierarchy()?);
+    let mut cells: Vec<&Cell> = Vec::new();
+    for cell in [kcap.hierarchy()?, kbank.hierarchy()?, vec![&intcap], ota.hierarchy()?, bias.hierarchy()?].concat() {
+        once(&mut cells, cell)?;
+    }
     let primitives = primitives::cells()?;
     let primitive_cells: Vec<&Cell> = primitives.iter().collect();
 
     views::write_all(&cells, out, GENERATOR, &kit)?;
     views::write_all(&primitive_cells, &primitives_out, GENERATOR, &kit)?;
     Ok(())
+}
+
+/// Adds a cell unless the list holds it already, as kbank holds the arrays
+/// of kcap. Two different cells under one name are refused.
+fn once<'a>(cells: &mut Vec<&'a Cell>, cell: &'a Cell) -> Result<(), Error> {
+    match cells.iter().find(|other| other.name == cell.name) {
+        Some(other) if *other == cell => Ok(()),
+        Some(_) => Err(Error::CellNameClash(cell.name.clone())),
+        None => {
+            cells.push(cell);
+            Ok(())
+        }
+    }
 }
 
 enum Command {

@@ -1,0 +1,72 @@
+# kbank_far_pfet abstract written by backstage/src/bin/cells.rs (make views)
+VERSION 5.8 ; 
+MACRO kbank_far_pfet
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 4.9 BY 6.15 ;
+    PIN D 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.99 4.4 3.91 4.69 ; 
+        END 
+    END D 
+    PIN G 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met1 ;
+                RECT 1.165 3.46 1.455 3.75 ; 
+        END 
+    END G 
+    PIN S 
+        DIRECTION INOUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.99 3.92 3.91 4.21 ; 
+        END 
+    END S 
+    PIN B 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.18 0.18 4.72 0.59 ; 
+        END 
+    END B 
+    OBS 
+        LAYER li1 ;
+            RECT 0.18 0.18 4.72 0.59 ; 
+            RECT 0.18 0.59 0.59 5.56 ; 
+            RECT 0.18 5.56 4.72 5.97 ; 
+            RECT 1.225 3.52 2.825 3.69 ; 
+            RECT 1.655 1.105 1.825 3.135 ; 
+            RECT 1.655 4.89 2.135 5.06 ; 
+            RECT 2.115 1.105 2.285 3.135 ; 
+            RECT 2.575 1.105 2.745 3.135 ; 
+            RECT 3.035 1.105 3.205 3.135 ; 
+            RECT 3.185 4.89 3.665 5.06 ; 
+            RECT 3.495 1.105 3.665 3.135 ; 
+            RECT 4.31 0.59 4.72 5.56 ; 
+        LAYER met1 ;
+            RECT 0.18 0.59 0.59 5.56 ; 
+            RECT 0.18 5.56 4.72 5.97 ; 
+            RECT 1.61 3.905 1.87 4.225 ; 
+            RECT 1.625 1.075 1.855 4.065 ; 
+            RECT 1.625 3.92 1.855 5.12 ; 
+            RECT 2.07 3.905 2.33 4.225 ; 
+            RECT 2.085 1.075 2.315 4.065 ; 
+            RECT 2.53 4.385 2.79 4.705 ; 
+            RECT 2.545 1.075 2.775 4.545 ; 
+            RECT 2.99 3.905 3.25 4.225 ; 
+            RECT 3.005 1.075 3.235 4.065 ; 
+            RECT 3.45 3.905 3.71 4.225 ; 
+            RECT 3.465 1.075 3.695 4.065 ; 
+            RECT 3.465 3.92 3.695 5.12 ; 
+            RECT 4.31 0.59 4.72 5.56 ; 
+    END 
+END kbank_far_pfet 
+END LIBRARY 
+

@@ -1,0 +1,8 @@
+* kbank_reference_nfet netlist written by backstage/src/bin/cells.rs (make views)
+
+.subckt kbank_reference_nfet D G S B
+XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM2 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM3 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+.ends kbank_reference_nfet
