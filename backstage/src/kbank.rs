@@ -138,6 +138,15 @@ const IMPLANT_SPACE: Nm = 380;
 const LINE_GAP: Nm = 500;
 const FLAVOUR_GAP: Nm = 500;
 const GROUP_GAP: Nm = 500;
+/// The VSS wall keeps this far above the arrays' keep-out, and its layers
+/// are joined at this pitch.
+const WALL_CLEARANCE: Nm = 100;
+const WALL_VIA_PITCH: Nm = 10_000;
+/// The VSS shield beside node A's riser is this wide, keeps this far
+/// from the next array and reaches this far below the riser.
+const SHIELD_WIDTH: Nm = 400;
+const SHIELD_CLEARANCE: Nm = 300;
+const SHIELD_REACH: Nm = 1000;
 /// Collector lines under the first line: B and T0 to T3.
 const COLLECTOR_LINES: [&str; 5] = ["B", "T0", "T1", "T2", "T3"];
 
@@ -245,6 +254,9 @@ struct Frame {
     shield: (Nm, Nm),
     sum: (Nm, Nm),
     top: Nm,
+    /// the VSS wall along the array's top edge, between its keep-out and
+    /// the strip
+    wall: (Nm, Nm),
 }
 
 impl Frame {
@@ -280,7 +292,10 @@ impl Frame {
         let shield = turn + VIA3_LANDING / 2 + rule::M3_SPACE;
         let sum = (shield + SHIELD_OVERHANG, shield + SHIELD_OVERHANG + SUM_WIDTH);
         let shield = (shield, sum.1 + SHIELD_OVERHANG);
-        Ok(Frame { low, bottom: low - below, lines, first, second, buses, turn, shield, sum, top: shield.1 + unit::PIN_LENGTH })
+        let keepout = array.flat_keepouts().iter().map(|area| area.y1).max().unwrap_or(bbox.y1) - bbox.y1;
+        let wall = (keepout + WALL_CLEARANCE, -rule::M3_SPACE);
+        let top = shield.1 + unit::PIN_LENGTH;
+        Ok(Frame { low, bottom: (low - below).min(wall.0), lines, first, second, buses, turn, shield, sum, top, wall })
     }
 
     fn bus(&self, net: &str) -> Result<Rect, Error> {
@@ -501,26 +516,23 @@ fn shield_to_bus(router: &mut Router, frame: &Frame, x: Nm) -> Result<(), Error>
     router.add(tech::MET3, Rect::new(x - LANDING / 2, from, x + LANDING / 2, frame.shield.1), "VCM")
 }
 
-/// An input carried from the track of a first-line row through that of
-/// the row above it to a met2 pin at the top edge, passing under the
-/// shield and the summing node.
-fn input_to_top(
-    router: &mut Router,
-    frame: &Frame,
-    lower: (&Placed, &str),
-    upper: (&Placed, &str),
-    net: &str,
-) -> Result<(), Error> {
+/// An input carried in met3 from the track of a first-line row through
+/// that of the row above it to the top of the second line, and on in met2
+/// under the buses, the shield and the summing node to a pin at the top
+/// edge, so that the shield lies between the input and the summing node.
+fn input_to_top(router: &mut Router, frame: &Frame, lower: (&Placed, &str), upper: (&Placed, &str), net: &str) -> Result<(), Error> {
     let (low, high) = (lower.0.pin(lower.1)?, upper.0.pin(upper.1)?);
-    let (from, via) = (middle(&low), middle(&high));
+    let (from, via, turn) = (middle(&low), middle(&high), upper.0.bbox().y1);
     let span = overlap(lower.0.diffusion()?, upper.0.diffusion()?);
     let (x0, x1) = (span.0 + LANDING / 2, span.1 - LANDING / 2);
     let x = router.search_by(x0, x1, snap((x0 + x1) / 2), net, |x| {
-        router.free_riser(x, from, via, net) && router.free_riser(x, via, frame.turn, net)
+        router.free_riser(x, from, via, net)
+            && router.free_riser(x, via, turn, net)
+            && router.clear(tech::MET2, Rect::new(x - LANDING / 2, turn, x + LANDING / 2, frame.top), net)
     })?;
     router.riser(x, from, via, net)?;
-    router.riser(x, via, frame.turn, net)?;
-    router.add(tech::MET2, Rect::new(x - LANDING / 2, frame.turn, x + LANDING / 2, frame.shield.1), net)?;
+    router.riser(x, via, turn, net)?;
+    router.add(tech::MET2, Rect::new(x - LANDING / 2, turn, x + LANDING / 2, frame.shield.1), net)?;
     router.pin(tech::M2, Rect::new(x - LANDING / 2, frame.shield.1, x + LANDING / 2, frame.top), net)
 }
 
@@ -660,8 +672,10 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
 
     // VCM collector up to its bus, VSS collector onto the node reset's ring
     let vcm = pin("VCM")?;
+    let turn = frame.wall.1 + rule::M3_SPACE + LANDING / 2;
     router.pin(tech::M2, Rect::new(vcm.x0, frame.bottom, vcm.x1, 0), "VCM")?;
-    router.to_bus(vcm.centre().x, frame.bottom / 2, frame.bus_centre("VCM")?, "VCM")?;
+    router.add(tech::MET2, Rect::new(vcm.x0, 0, vcm.x1, turn + LANDING / 2), "VCM")?;
+    router.to_bus(vcm.centre().x, turn, frame.bus_centre("VCM")?, "VCM")?;
     let vss = pin("VSS")?;
     let side = reset[0].ring_bottom()?;
     let half = binrez::mos::row::LANDING_WIDTH / 2;
@@ -670,6 +684,24 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     }
     router.pin(tech::M2, Rect::new(vss.x0, frame.bottom, vss.x1, 0), "VSS")?;
     router.via1(Point::new(vss.centre().x, middle(&side)), "VSS")?;
+
+    // A wall on VSS in met2, met3 and met4 along the array's top edge
+    // stands between F, whose bus runs inside the array along that edge,
+    // and the collector lines above. Without it T0 couples 0.03 fF to F,
+    // which is 4 % of the step of one unit.
+    let start = pin("SUM")?.x1 + rule::M4_SPACE;
+    let end = vss.centre().x + STACK_PAD / 2;
+    let lower = pin("B")?.x0 - rule::M2_SPACE;
+    let (y0, y1) = frame.wall;
+    router.add(tech::MET2, Rect::new(start, y0, lower, y1), "VSS")?;
+    router.add(tech::MET3, Rect::new(start, y0, end, y1), "VSS")?;
+    router.add(tech::MET4, Rect::new(start, y0, end, y1), "VSS")?;
+    let y = snap((y0 + y1) / 2);
+    for x in crate::route::along(start + LANDING, lower - LANDING, WALL_VIA_PITCH) {
+        router.via2(Point::new(x, y), "VSS")?;
+        router.via3(Point::new(x, y), "VSS")?;
+    }
+    router.via2(Point::new(vss.centre().x, y), "VSS")?;
 
     // collectors of B and T0 to T3 on lines under the first line
     for net in COLLECTOR_LINES {
@@ -944,10 +976,16 @@ impl Primitive for Kbank {
             cell.add_instance(&format!("{name}_SWITCHES"), half_switches.clone(), at, &nets)?;
             strips.push((name, at));
 
-            // node A from the array's pin up the gap to the strip
+            // Node A rises from the array's pin up the gap to the strip. A
+            // VSS shield in met4 rises beside it at the far side of the gap
+            // to the lowest bus, because the neighbouring array's summing
+            // node runs up its left edge and would take 0.6 fF from A.
             let exit = pin_of(&array.cell, "A")?.translate(array.at);
             let wire = at.rect(&pin_rect(&half_switches, "A", tech::M4)?);
             cell.add(tech::MET4, Rect::new(wire.x0, exit.y0, wire.x1, wire.y1));
+            let edge = array.at.x + extent(&array.cell).width() + SPACING - SHIELD_CLEARANCE;
+            let bus = at.rect(&pin_rect(&half_switches, "VSS", tech::M4)?);
+            cell.add(tech::MET4, Rect::new(edge - SHIELD_WIDTH, exit.y0 - SHIELD_REACH, edge, bus.y1));
         }
 
         // pins
