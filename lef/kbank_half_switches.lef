@@ -915,7 +915,7 @@ MACRO kbank_half_switches
             RECT 67.185 2.22 69.645 2.51 ; 
             RECT 67.32 2.69 67.69 3.06 ; 
             RECT 68.44 2.18 68.81 2.55 ; 
-            RECT 69.23 5.86 69.6 6.23 ; 
+            RECT 69.13 5.86 69.5 6.23 ; 
             RECT 69.275 1.7 69.645 2.07 ; 
         LAYER met3 ;
             RECT 0 19.8 72.71 20.7 ; 
@@ -1050,10 +1050,10 @@ MACRO kbank_half_switches
             RECT 68.435 7.13 68.815 7.51 ; 
             RECT 68.44 2.18 68.81 2.55 ; 
             RECT 68.44 2.365 68.81 7.32 ; 
+            RECT 69.125 7.13 69.505 7.51 ; 
+            RECT 69.13 5.86 69.5 6.23 ; 
+            RECT 69.13 6.045 69.5 7.32 ; 
             RECT 69.215 1.64 69.705 2.13 ; 
-            RECT 69.225 7.13 69.605 7.51 ; 
-            RECT 69.23 5.86 69.6 6.23 ; 
-            RECT 69.23 6.045 69.6 7.32 ; 
             RECT 71.455 7.93 71.835 8.31 ; 
             RECT 71.46 8.12 71.83 20.7 ; 
         LAYER met4 ;

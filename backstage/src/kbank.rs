@@ -427,7 +427,7 @@ fn spans(rows: &[&Placed], port: &str) -> Result<(Rect, Rect), Error> {
 fn gate_to_bus(router: &mut Router, frame: &Frame, row: &Placed, net: &str) -> Result<(), Error> {
     let at = row.pad_point("G")?;
     router.via1(at, net)?;
-    router.to_bus(at.x, at.y, frame.bus_centre(net)?, net)
+    router.riser_to_bus(at.x, at.y, frame.bus_centre(net)?, net)
 }
 
 /// A track, of one row or of neighbours joined, carried up to its bus
@@ -438,7 +438,7 @@ fn track_to_bus(router: &mut Router, frame: &Frame, rows: &[&Placed], port: &str
     let prefer = snap((span.x0 + span.x1) / 2);
     let x =
         router.search_by(span.x0 + LANDING / 2, span.x1 - LANDING / 2, prefer, net, |x| router.free_to_bus(x, from, to, net))?;
-    router.to_bus(x, from, to, net)
+    router.riser_to_bus(x, from, to, net)
 }
 
 /// A riser between two heights at the free place nearest the middle of a span.
@@ -484,7 +484,7 @@ fn ring_to_bus(router: &mut Router, frame: &Frame, row: &Placed, net: &str) -> R
             && router.free_to_bus(x, from, to, net)
     })?;
     router.via1(Point::new(x, from), net)?;
-    router.to_bus(x, from, to, net)
+    router.riser_to_bus(x, from, to, net)
 }
 
 /// A via1, via2 and via3 stacked at one point, on a met3 pad of the least area.
@@ -520,7 +520,13 @@ fn shield_to_bus(router: &mut Router, frame: &Frame, x: Nm) -> Result<(), Error>
 /// that of the row above it to the top of the second line, and on in met2
 /// under the buses, the shield and the summing node to a pin at the top
 /// edge, so that the shield lies between the input and the summing node.
-fn input_to_top(router: &mut Router, frame: &Frame, lower: (&Placed, &str), upper: (&Placed, &str), net: &str) -> Result<(), Error> {
+fn input_to_top(
+    router: &mut Router,
+    frame: &Frame,
+    lower: (&Placed, &str),
+    upper: (&Placed, &str),
+    net: &str,
+) -> Result<(), Error> {
     let (low, high) = (lower.0.pin(lower.1)?, upper.0.pin(upper.1)?);
     let (from, via, turn) = (middle(&low), middle(&high), upper.0.bbox().y1);
     let span = overlap(lower.0.diffusion()?, upper.0.diffusion()?);
@@ -667,7 +673,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     let (x0, x1) = (nfet.diffusion()?.x0, pfet.diffusion()?.x1);
     let prefer = snap((nfet.pin("S")?.x1 + pfet.pin("S")?.x0) / 2);
     let x = router.search_by(x0, x1, prefer, "SUM", |x| router.free_to_bus(x, from, frame.turn, "SUM"))?;
-    router.to_bus(x, from, frame.turn, "SUM")?;
+    router.riser_to_bus(x, from, frame.turn, "SUM")?;
     router.add(tech::MET4, Rect::new(x - VIA3_LANDING / 2, frame.turn, x + VIA3_LANDING / 2, frame.sum.1), "SUM")?;
 
     // VCM collector up to its bus, VSS collector onto the node reset's ring
@@ -675,7 +681,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     let turn = frame.wall.1 + rule::M3_SPACE + LANDING / 2;
     router.pin(tech::M2, Rect::new(vcm.x0, frame.bottom, vcm.x1, 0), "VCM")?;
     router.add(tech::MET2, Rect::new(vcm.x0, 0, vcm.x1, turn + LANDING / 2), "VCM")?;
-    router.to_bus(vcm.centre().x, turn, frame.bus_centre("VCM")?, "VCM")?;
+    router.riser_to_bus(vcm.centre().x, turn, frame.bus_centre("VCM")?, "VCM")?;
     let vss = pin("VSS")?;
     let side = reset[0].ring_bottom()?;
     let half = binrez::mos::row::LANDING_WIDTH / 2;

@@ -325,13 +325,13 @@ impl Router {
     }
 
     /// A met3 wire at x from a via2 at `from` to a via3 into the met4 bus at `to`.
-    pub(crate) fn to_bus(&mut self, x: Nm, from: Nm, to: Nm, net: &str) -> Result<(), Error> {
+    pub(crate) fn riser_to_bus(&mut self, x: Nm, from: Nm, to: Nm, net: &str) -> Result<(), Error> {
         self.via2(Point::new(x, from), net)?;
         self.add(tech::MET3, Router::vertical(x, from, to), net)?;
         self.via3(Point::new(x, to), net)
     }
 
-    /// Whether a wire of `to_bus` at x meets no other net.
+    /// Whether a wire of `riser_to_bus` at x is clear and its vias keep their spacing.
     pub(crate) fn free_to_bus(&self, x: Nm, from: Nm, to: Nm, net: &str) -> bool {
         let (start, end) = (Point::new(x, from), Point::new(x, to));
         self.clear(tech::MET2, square(start, LANDING), net)
@@ -373,17 +373,20 @@ impl Router {
         }) && self.clash(tech::MET3, Router::vertical(x, from, to), net).is_none()
     }
 
-    /// Whether a wire keeps its spacing from every other net and either
-    /// touches or keeps its spacing from its own net's metal, so that it
-    /// leaves no notch.
+    /// Whether a wire keeps its spacing from every other net and, unless it
+    /// lies within a wire of its own net, either touches or keeps its
+    /// spacing from its own net's metal, so that it leaves no notch.
     pub(crate) fn clear(&self, layer: Layer, rect: Rect, net: &str) -> bool {
+        let own = |wire: &(Layer, Rect, String)| wire.0 == layer && wire.2 == net;
+        if self.clash(layer, rect, net).is_some() {
+            return false;
+        }
+        if self.wires.iter().any(|wire| own(wire) && wire.1.contains(&rect)) {
+            return true;
+        }
         let touches = |wire: &Rect| rect.x0 <= wire.x1 && wire.x0 <= rect.x1 && rect.y0 <= wire.y1 && wire.y0 <= rect.y1;
         let near = rect.grow(self.space(layer));
-        self.clash(layer, rect, net).is_none()
-            && !self
-                .wires
-                .iter()
-                .any(|(other, wire, owner)| *other == layer && owner == net && near.overlaps(wire) && !touches(wire))
+        !self.wires.iter().any(|wire| own(wire) && near.overlaps(&wire.1) && !touches(&wire.1))
     }
 
     /// Whether a wire of `riser` at x is clear and its vias keep their spacing.
@@ -527,6 +530,69 @@ mod tests {
         assert_eq!(blocked(250, 200).search(-3000, 3000, 0, 0, 1000, "B").unwrap(), 700);
         assert_eq!(blocked(200, 200).search(-3000, 3000, 0, 0, 1000, "B").unwrap(), -700);
         assert_eq!(blocked(200, 200).search(-3000, 3000, 2000, 0, 1000, "B").unwrap(), 2000);
+    }
+
+    #[test]
+    fn met4_keeps_its_wider_spacing() {
+        let mut router = Router::new(Cell::new("test"));
+        router.add(tech::MET4, Rect::new(0, 0, 400, 2000), "A").unwrap();
+        router.add(tech::MET4, Rect::new(800, 0, 1200, 2000), "B").unwrap();
+        let error = router.add(tech::MET4, Rect::new(-705, 0, -305, 2000), "C").unwrap_err().to_string();
+        assert!(error.contains("C on met4") && error.contains("nearer A"), "{error}");
+    }
+
+    #[test]
+    fn a_wire_touches_its_own_net_or_keeps_the_spacing_from_it() {
+        let router = blocked(200, 200);
+        assert!(router.clear(tech::MET3, Rect::new(200, 0, 500, 2000), "A"));
+        assert!(router.clear(tech::MET3, Rect::new(500, 0, 800, 2000), "A"));
+        assert!(router.clear(tech::MET3, Rect::new(-100, 500, 100, 900), "A"));
+        assert!(!router.clear(tech::MET3, Rect::new(495, 0, 795, 2000), "A"));
+        assert!(!router.clear(tech::MET3, Rect::new(-795, 0, -495, 2000), "A"));
+        assert!(!router.clear(tech::MET3, Rect::new(495, 0, 795, 2000), "B"));
+        assert!(router.clear(tech::MET3, Rect::new(500, 0, 800, 2000), "B"));
+    }
+
+    #[test]
+    fn a_via_keeps_its_spacing_from_others_or_is_the_same_via() {
+        let mut router = Router::new(Cell::new("test"));
+        router.via2(Point::new(0, 0), "A").unwrap();
+        assert!(router.cut_free(tech::VIA2, Point::new(0, 0)));
+        assert!(router.cut_free(tech::VIA2, Point::new(400, 0)));
+        assert!(!router.cut_free(tech::VIA2, Point::new(395, 0)));
+        assert!(!router.cut_free(tech::VIA2, Point::new(-395, 0)));
+        assert!(router.cut_free(tech::VIA3, Point::new(395, 0)));
+        let error = router.via2(Point::new(0, -395), "A").unwrap_err().to_string();
+        assert!(error.contains("via2 at (0, -395)") && error.contains("nearer another"), "{error}");
+    }
+
+    #[test]
+    fn a_second_riser_to_a_bus_leaves_no_notch_beside_the_first() {
+        // The met3 of two risers of one net either merges or keeps 300 nm,
+        // so the second stands 680 nm from the first, its via3 landings of
+        // 380 nm 300 nm apart. Their met4 landings lie within the bus.
+        let mut router = Router::new(Cell::new("test"));
+        router.add(tech::MET4, Rect::new(-5000, 1800, 5000, 2200), "A").unwrap();
+        router.riser_to_bus(0, 0, 2000, "A").unwrap();
+        let x = router.search_by(180, 3000, 180, "A", |x| router.free_to_bus(x, 0, 2000, "A")).unwrap();
+        assert_eq!(x, 680);
+        let x = router.search_by(-3000, -180, -180, "A", |x| router.free_to_bus(x, 0, 2000, "A")).unwrap();
+        assert_eq!(x, -680);
+        assert!(!router.free_to_bus(680, 0, 2000, "B"));
+    }
+
+    #[test]
+    fn a_pad_stack_stands_off_the_tracks_in_either_orientation() {
+        let mos = binrez::mos::Mos::new("probe", binrez::mos::Flavour::Nfet, Finger::new(2000, 150), 2);
+        let cell = Rc::new(binrez::cell::Primitive::cell(&mos).unwrap());
+        let nets = [("D", "D"), ("G", "G"), ("S", "S"), ("B", "B")];
+        let mut router = Router::new(Cell::new("test"));
+        let upright = router.place("UP", &cell, Placement::at(Point::new(0, 0)), &nets).unwrap();
+        let turned = router.place("DOWN", &cell, Placement::new(Point::new(0, 20000), Orientation::MirrorX), &nets).unwrap();
+        for (row, drop) in [(&upright, -PAD_DROP), (&turned, PAD_DROP)] {
+            let pad = row.pin("G").unwrap();
+            assert_eq!(row.pad_point("G").unwrap(), Point::new(pad.centre().x, pad.centre().y + drop));
+        }
     }
 
     #[test]
