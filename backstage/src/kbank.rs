@@ -1,10 +1,12 @@
-use crate::kcap::{place_arrays, HalfBank, Kcap, Reference, HALVES, KCAP, SPACING};
-use crate::route::{extent, line, middle, ports, snap, square, Placed, Router, Row, LANDING, STACK_PAD, VIA3_LANDING, WIRE};
+use crate::kcap::{place_arrays, HalfBank, Kcap, Reference, HALF_PORTS, HALVES, KCAP, SPACING};
+use crate::route::{
+    along, extent, line, middle, ports, snap, square, Placed, Router, Row, LANDING, STACK_PAD, STEP, VIA3_LANDING, WIRE,
+};
 use binrez::cell::{Cell, Direction, Port, Primitive, Usage};
 use binrez::geom::{Nm, Orientation, Placement, Point, Rect};
 use binrez::guard;
 use binrez::mim::unit;
-use binrez::mos::{Flavour, Mos};
+use binrez::mos::{row, Flavour, Mos};
 use binrez::tech::{self, rule, Layer};
 use binrez::Error;
 use std::rc::Rc;
@@ -120,7 +122,8 @@ impl Kbank {
 pub const HALF_SWITCHES: &str = "kbank_half_switches";
 pub const REFERENCE_SWITCHES: &str = "kbank_reference_switches";
 
-/// The control lines, each a met4 bus across the switch strip, bottom up.
+/// The control lines and supplies, each a met4 bus across the switch strip,
+/// bottom up.
 pub const BUSES: [&str; 15] = [
     "VSS", "VCM", "PH2E", "PH2", "PH1", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PH1B", "TRIMB0", "TRIMB1", "TRIMB2", "TRIMB3", "VDD",
 ];
@@ -462,7 +465,7 @@ fn ring_to_bus(router: &mut Router, frame: &Frame, row: &Placed, net: &str) -> R
     if to - VIA3_LANDING / 2 >= ring.y0 + side && to + VIA3_LANDING / 2 <= ring.y1 - side {
         for x in [ring.x0 + side / 2, ring.x1 - side / 2] {
             let at = Point::new(x, to);
-            let landing = Rect::centred(x, to, binrez::mos::row::LANDING_WIDTH, binrez::mos::row::LANDING_HEIGHT);
+            let landing = Rect::centred(x, to, row::LANDING_WIDTH, row::LANDING_HEIGHT);
             let free = router.clear(tech::MET1, landing, net)
                 && router.clear(tech::MET2, square(at, LANDING), net)
                 && router.clear(tech::MET3, square(at, STACK_PAD), net)
@@ -478,7 +481,7 @@ fn ring_to_bus(router: &mut Router, frame: &Frame, row: &Placed, net: &str) -> R
     let from = middle(&edge);
     let (x0, x1) = (edge.x0 + side + LANDING / 2, edge.x1 - side - LANDING / 2);
     let x = router.search_by(x0, x1, snap((x0 + x1) / 2), net, |x| {
-        let landing = Rect::centred(x, from, binrez::mos::row::LANDING_WIDTH, binrez::mos::row::LANDING_HEIGHT);
+        let landing = Rect::centred(x, from, row::LANDING_WIDTH, row::LANDING_HEIGHT);
         router.clear(tech::MET1, landing, net)
             && router.cut_free(tech::VIA1, Point::new(x, from))
             && router.free_to_bus(x, from, to, net)
@@ -557,7 +560,7 @@ fn clear_start(frame: &Frame, rows: &[Switch], x: Nm, risers: &[Nm], reach: Nm) 
         if pads.iter().all(|pad| risers.iter().all(|riser| (x + shift + pad - riser).abs() >= clearance)) {
             return Ok(x + shift);
         }
-        shift += crate::route::STEP;
+        shift += STEP;
     }
     Err(Error::Layout(format!(
         "kbank: no place within {reach} nm for the second line above x = {x} nm (base {} nm)",
@@ -603,14 +606,14 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     ];
     let far = place_line(&mut router, &far_rows, 0, frame.low)?;
 
-    // node reset with its drain track ending over the exit of node A
+    // node reset at node A's exit
     let a = pin("A")?;
     let a_x = a.x1 - unit::WIRE / 2;
     let reset_rows = [Switch::new("NODE_RESET", cell("node_reset"), "A", "PH2E", "VSS")];
     let reset_x = a_x + LANDING / 2 - local_pin(cell("node_reset"), "D")?.x1;
     let reset = place_line(&mut router, &reset_rows, reset_x, frame.low)?;
 
-    // first line, between the far switches and the node reset
+    // first line of nfets
     let mut first_rows = vec![
         Switch::new("INPUT_NFET", cell("input_nfet"), "B", "PH1", "IN"),
         Switch::new("PLATE_RESET", cell("plate_reset"), "B", "PH2", "VCM"),
@@ -631,7 +634,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     }
     let first = place_line(&mut router, &first_rows, start, frame.first)?;
 
-    // second line over the first, clear of the gate risers that pass it
+    // second line of pfets
     let mut second_rows = vec![Switch::new("INPUT_PFET", cell("input_pfet"), "IN", "PH1B", "B")];
     for bit in 0..4 {
         let (bar, plate) = (format!("TRIMB{bit}"), format!("T{bit}"));
@@ -642,7 +645,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     let second_x = clear_start(&frame, &second_rows, start, &passing, 4 * LANDING)?;
     let second = place_line(&mut router, &second_rows, second_x, frame.second)?;
 
-    // F and A, each a via stack on its drain track and met4 down to the array's pin
+    // F and A down to the array
     for (net, track, x, wire) in [
         ("F", far[0].pin("D")?, pin("SUM")?.centre().x, pin("SUM")?),
         ("A", reset[0].pin("D")?, a_x, Rect::new(a_x - unit::WIRE / 2, 0, a_x + unit::WIRE / 2, 0)),
@@ -667,7 +670,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
         gate_to_bus(&mut router, &frame, row, &switch.gate)?;
     }
 
-    // summing node from the far switches' sources, up past the buses and over the shield
+    // summing node to its bus
     let (nfet, pfet) = (&far[1], &far[2]);
     let from = middle(&nfet.pin("S")?);
     let (x0, x1) = (nfet.diffusion()?.x0, pfet.diffusion()?.x1);
@@ -676,7 +679,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     router.riser_to_bus(x, from, frame.turn, "SUM")?;
     router.add(tech::MET4, Rect::new(x - VIA3_LANDING / 2, frame.turn, x + VIA3_LANDING / 2, frame.sum.1), "SUM")?;
 
-    // VCM collector up to its bus, VSS collector onto the node reset's ring
+    // VCM and VSS collectors
     let vcm = pin("VCM")?;
     let turn = frame.wall.1 + rule::M3_SPACE + LANDING / 2;
     router.pin(tech::M2, Rect::new(vcm.x0, frame.bottom, vcm.x1, 0), "VCM")?;
@@ -684,7 +687,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     router.riser_to_bus(vcm.centre().x, turn, frame.bus_centre("VCM")?, "VCM")?;
     let vss = pin("VSS")?;
     let side = reset[0].ring_bottom()?;
-    let half = binrez::mos::row::LANDING_WIDTH / 2;
+    let half = row::LANDING_WIDTH / 2;
     if vss.centre().x - half < side.x0 || vss.centre().x + half > side.x1 {
         return Err(Error::Layout("kbank: the VSS collector lies off the node reset's ring".to_string()));
     }
@@ -693,8 +696,9 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
 
     // A wall on VSS in met2, met3 and met4 along the array's top edge
     // stands between F, whose bus runs inside the array along that edge,
-    // and the collector lines above. Without it T0 couples 0.03 fF to F,
-    // which is 4 % of the step of one unit.
+    // and the collector lines above. A trim plate's coupling to F adds to
+    // that plate's weight directly, and T0's would otherwise be a few per
+    // cent of its own unit.
     let start = pin("SUM")?.x1 + rule::M4_SPACE;
     let end = vss.centre().x + STACK_PAD / 2;
     let lower = pin("B")?.x0 - rule::M2_SPACE;
@@ -703,13 +707,13 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     router.add(tech::MET3, Rect::new(start, y0, end, y1), "VSS")?;
     router.add(tech::MET4, Rect::new(start, y0, end, y1), "VSS")?;
     let y = snap((y0 + y1) / 2);
-    for x in crate::route::along(start + LANDING, lower - LANDING, WALL_VIA_PITCH) {
+    for x in along(start + LANDING, lower - LANDING, WALL_VIA_PITCH) {
         router.via2(Point::new(x, y), "VSS")?;
         router.via3(Point::new(x, y), "VSS")?;
     }
     router.via2(Point::new(vss.centre().x, y), "VSS")?;
 
-    // collectors of B and T0 to T3 on lines under the first line
+    // collector lines
     for net in COLLECTOR_LINES {
         let (collector, y) = (pin(net)?, collector_line(&frame, net));
         router.pin(tech::M2, Rect::new(collector.x0, frame.bottom, collector.x1, 0), net)?;
@@ -743,7 +747,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     // input
     input_to_top(&mut router, &frame, (&first[0], "S"), (&second[0], "D"), "IN")?;
 
-    // VCM from the resets and the idle switches, VSS from the node reset's source
+    // sources to their buses
     track_to_bus(&mut router, &frame, &[&far[0]], "S", "VCM")?;
     track_to_bus(&mut router, &frame, &[&first[1], &first[2]], "S", "VCM")?;
     track_to_bus(&mut router, &frame, &[&first[5], &first[6]], "S", "VCM")?;
@@ -757,7 +761,7 @@ fn draw_half(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Error> 
     ring_to_bus(&mut router, &frame, &first[0], "VSS")?;
     ring_to_bus(&mut router, &frame, &second[0], "VDD")?;
 
-    // shield joined to VCM right of the node reset
+    // shield to VCM
     shield_to_bus(&mut router, &frame, snap((reset[0].bbox().x1 + slot) / 2))?;
     finish(router)
 }
@@ -791,7 +795,7 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
     let sums = [("SUMN", 0, sumn.centre().x + SUM_WIDTH / 2), ("SUMP", sump.centre().x - SUM_WIDTH / 2, slot)];
     draw_buses(&mut router, &frame, slot, &sums)?;
 
-    // first line, the XN side's reset drain over the XN collector
+    // first line of nfets
     let first_rows = [
         Switch::new("RESET_P", cell("reference_reset"), "CXP", "PH2", "VCM"),
         Switch::new("NFET_P", cell("reference_nfet"), "CXP", "PH1", "XP"),
@@ -803,7 +807,7 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
     let start = cxn.x1 - local_pin(cell("reference_reset"), "D")?.x1 - starts[3];
     let first = place_line(&mut router, &first_rows, start, frame.first)?;
 
-    // second line centred over the nfets
+    // pfets over the nfets
     let second_rows = [
         Switch::new("PFET_P", cell("reference_pfet"), "CXP", "PH1B", "XP"),
         Switch::new("PFET_N", cell("reference_pfet"), "CXN", "PH1B", "XN"),
@@ -822,7 +826,7 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
         gate_to_bus(&mut router, &frame, row, &switch.gate)?;
     }
 
-    // summing nodes from the array's pins up past the buses and over the shield
+    // summing nodes to their buses
     for (net, wire) in [("SUMN", sumn), ("SUMP", sump)] {
         let x = wire.centre().x;
         let from = frame.bottom / 2;
@@ -833,13 +837,13 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
         router.add(tech::MET4, Rect::new(x - VIA3_LANDING / 2, frame.turn, x + VIA3_LANDING / 2, frame.sum.1), net)?;
     }
 
-    // XN collector straight up into its reset's drain track, VSS collector onto that reset's ring
+    // XN and VSS collectors
     let track = first[3].pin("D")?;
     router.pin(tech::M2, Rect::new(cxn.x0, frame.bottom, cxn.x1, 0), "CXN")?;
     router.add(tech::MET2, Rect::new(cxn.x0, 0, cxn.x1, track.y1), "CXN")?;
     let vss = pin("VSS")?;
     let side = first[3].ring_bottom()?;
-    let half = binrez::mos::row::LANDING_WIDTH / 2;
+    let half = row::LANDING_WIDTH / 2;
     if vss.centre().x - half < side.x0 || vss.centre().x + half > side.x1 {
         return Err(Error::Layout("kbank: the VSS collector lies off the reference reset's ring".to_string()));
     }
@@ -848,7 +852,7 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
     router.add(tech::MET2, Rect::new(vss.x0, 0, vss.x1, middle(&side) + landing), "VSS")?;
     router.via1(Point::new(vss.centre().x, middle(&side)), "VSS")?;
 
-    // XP collector on a line under the first line
+    // XP collector line
     let cxp = pin("XP")?;
     let y = frame.lines[0];
     router.pin(tech::M2, Rect::new(cxp.x0, frame.bottom, cxp.x1, 0), "CXP")?;
@@ -857,7 +861,7 @@ fn draw_reference(switches: &Switches, array: &Cell) -> Result<(Cell, Point), Er
     let x = riser_in(&mut router, (span.x0, span.x1.min(cxp.x0)), y, middle(&track), "CXP")?;
     router.add(tech::MET2, Rect::new(x - LANDING / 2, y - WIRE / 2, cxp.x1, y + WIRE / 2), "CXP")?;
 
-    // plates of the pfets from the nfets' drain tracks
+    // plates of the pfets
     for (net, lower, upper) in [("CXP", [&first[0], &first[1]], &second[0]), ("CXN", [&first[2], &first[3]], &second[1])] {
         let (track, span) = spans(&lower, "D")?;
         let reach = overlap(span, upper.diffusion()?);
@@ -953,6 +957,7 @@ impl Primitive for Kbank {
         let mut cell = Cell::with_ports(&self.name(), &self.ports())?;
 
         // arrays and their switches
+        let switch_ports = half_switch_ports();
         let mut strips: Vec<(&str, Placement)> = Vec::new();
         for array in &placed {
             let name = array.name;
@@ -967,26 +972,31 @@ impl Primitive for Kbank {
                 strips.push((name, at));
                 continue;
             }
-            let sum = HALVES.iter().find(|(half, _)| *half == name).map(|(_, sum)| *sum).unwrap_or("SUMP");
-            let local = |part: &str| format!("{name}_{part}");
-            let own: Vec<(String, String)> =
-                ["A", "B", "T0", "T1", "T2", "T3"].iter().map(|part| (part.to_string(), local(part))).collect();
-            let mut nets: Vec<(&str, &str)> = own.iter().map(|(port, net)| (port.as_str(), net.as_str())).collect();
-            let (far, f) = (local("F"), "F");
-            let mut array_nets = nets.clone();
-            array_nets.extend([("SUM", far.as_str()), ("VCM", "VCM"), ("VSS", "VSS")]);
+            let sum = HALVES.iter().find(|(half, _)| *half == name).map(|(_, sum)| *sum);
+            let sum = sum.ok_or_else(|| Error::Layout(format!("kbank: {name} feeds no summing node")))?;
+            let net = |part: &str| match part {
+                "IN" => name.to_string(),
+                "SUM" => sum.to_string(),
+                "A" | "B" | "T0" | "T1" | "T2" | "T3" | "F" => format!("{name}_{part}"),
+                other => other.to_string(),
+            };
+            let array_nets: Vec<(&str, String)> =
+                HALF_PORTS.iter().map(|port| (*port, net(if *port == "SUM" { "F" } else { port }))).collect();
+            let array_nets: Vec<(&str, &str)> = array_nets.iter().map(|(port, net)| (*port, net.as_str())).collect();
             cell.add_instance(name, array.cell.clone(), Placement::at(array.at), &array_nets)?;
             let at = Placement::at(Point::new(array.at.x + half_shift.x, top + half_shift.y));
-            nets.extend([("IN", name), (f, far.as_str()), ("SUM", sum)]);
-            nets.extend(BUSES.iter().map(|bus| (*bus, *bus)));
-            cell.add_instance(&format!("{name}_SWITCHES"), half_switches.clone(), at, &nets)?;
+            let switch_nets: Vec<(&str, String)> =
+                switch_ports.iter().map(|port| (port.name.as_str(), net(&port.name))).collect();
+            let switch_nets: Vec<(&str, &str)> = switch_nets.iter().map(|(port, net)| (*port, net.as_str())).collect();
+            cell.add_instance(&format!("{name}_SWITCHES"), half_switches.clone(), at, &switch_nets)?;
             strips.push((name, at));
 
             // Node A rises from the array's pin up the gap to the strip. A
             // VSS shield in met4 rises beside it at the far side of the gap
             // to the lowest bus, because the neighbouring array's summing
-            // node runs up its left edge and would take 0.6 fF from A.
-            let exit = pin_of(&array.cell, "A")?.translate(array.at);
+            // node runs up its left edge, and a coupling between them adds
+            // to C_B.
+            let exit = local_pin(&array.cell, "A")?.translate(array.at);
             let wire = at.rect(&pin_rect(&half_switches, "A", tech::M4)?);
             cell.add(tech::MET4, Rect::new(wire.x0, exit.y0, wire.x1, wire.y1));
             let edge = array.at.x + extent(&array.cell).width() + SPACING - SHIELD_CLEARANCE;
@@ -995,42 +1005,26 @@ impl Primitive for Kbank {
         }
 
         // pins
-        let (first, first_at) = strips
-            .first()
-            .map(|(_, at)| (&half_switches, *at))
-            .ok_or_else(|| Error::Layout("kbank has no arrays".to_string()))?;
+        let bbox = cell.bbox().ok_or_else(|| Error::Layout("kbank is empty".to_string()))?;
+        let first = strips.first().map(|(_, at)| *at).ok_or_else(|| Error::Layout("kbank has no arrays".to_string()))?;
         for bus in BUSES {
-            let rect = first_at.rect(&pin_rect(first, bus, tech::M4)?);
+            let rect = first.rect(&pin_rect(&half_switches, bus, tech::M4)?);
             cell.add_pin(bus, tech::M4, Rect::new(rect.x0, rect.y0, rect.x0 + unit::PIN_LENGTH, rect.y1))?;
         }
-        let reference_at = strips
-            .iter()
-            .find(|(name, _)| *name == "REF")
-            .map(|(_, at)| *at)
-            .ok_or_else(|| Error::Layout("kbank has no reference".to_string()))?;
+        let reference_at = strips.iter().find(|(name, _)| *name == "REF").map(|(_, at)| *at);
+        let reference_at = reference_at.ok_or_else(|| Error::Layout("kbank has no reference".to_string()))?;
         let sumn = reference_at.rect(&pin_rect(&reference_switches, "SUMN", tech::M4)?);
         let sump = reference_at.rect(&pin_rect(&reference_switches, "SUMP", tech::M4)?);
-        let right = strips
-            .iter()
-            .map(|(name, at)| at.rect(&extent(if *name == "REF" { &reference_switches } else { &half_switches })).x1)
-            .max()
-            .unwrap_or(0);
-        cell.add_pin("SUMN", tech::M4, Rect::new(first_at.rect(&extent(first)).x0, sumn.y0, sumn.x1, sumn.y1))?;
-        cell.add_pin("SUMP", tech::M4, Rect::new(sump.x0, sump.y0, right, sump.y1))?;
+        cell.add_pin("SUMN", tech::M4, Rect::new(bbox.x0, sumn.y0, sumn.x1, sumn.y1))?;
+        cell.add_pin("SUMP", tech::M4, Rect::new(sump.x0, sump.y0, bbox.x1, sump.y1))?;
         for port in ["XP", "XN"] {
             cell.add_pin(port, tech::M2, reference_at.rect(&pin_rect(&reference_switches, port, tech::M2)?))?;
         }
-        for (name, at) in &strips {
-            if *name != "REF" {
-                cell.add_pin(name, tech::M2, at.rect(&pin_rect(&half_switches, "IN", tech::M2)?))?;
-            }
+        for (name, at) in strips.iter().filter(|(name, _)| *name != "REF") {
+            cell.add_pin(name, tech::M2, at.rect(&pin_rect(&half_switches, "IN", tech::M2)?))?;
         }
 
-        cell.add(tech::BOUNDARY, cell.bbox().ok_or_else(|| Error::Layout("kbank is empty".to_string()))?);
+        cell.add(tech::BOUNDARY, bbox);
         Ok(cell)
     }
-}
-
-fn pin_of(cell: &Cell, port: &str) -> Result<Rect, Error> {
-    local_pin(cell, port)
 }
