@@ -2,7 +2,7 @@
 
 Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez design".
 
-That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. "MOS primitives" gives the transistors, pairs and mirrors that every switch, OTA and bias of the block is drawn from, with their test cells, and "Primitive characterisation" their benches. The first cells of the block are the capacitor arrays of the K bank and the integrating-capacitor array, followed by the OTA and its bias cell, `ota` and `ota_bias`, drawn as rows of those primitives. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Guard-ring check" gives the check that holds every MOS device to a closed tap ring of its type. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
+That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. "MOS primitives" gives the transistors, pairs and mirrors that every switch, OTA and bias of the block is drawn from, with their test cells, and "Primitive characterisation" their benches. The first cells of the block are the capacitor arrays of the K bank and the integrating-capacitor array, followed by the OTA and its bias cell, `ota` and `ota_bias`, drawn as rows of those primitives, and by the K bank with its switches. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch, and "K bank switches" gives the bank with its 82 switches, the cell `kbank`, with its ports and layout. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Guard-ring check" gives the check that holds every MOS device to a closed tap ring of its type. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
 
 ## Commands
 
@@ -44,7 +44,7 @@ The three crates follow the flow of the work. `binrez` draws the primitives, `ba
 | Folder | Contents |
 |---|---|
 | binrez/ | The primitive library: `tech` (layers and rule values of sky130A, and the kit's device models), `geom` (rectangles, orientations and placements), `cell` (the `Primitive` trait, cells, device records and instances), the writers `gds`, `lef` and `spice`, the placement `pattern`, the MOS devices, pairs and mirrors `mos`, the MiM unit array `mim` and the `guard` ring. A new primitive goes in a module of its own here and implements `cell::Primitive`. |
-| backstage/ | The block's cells (`kcap`, `intcap`, and `ota` with the OTA and its bias cell), the library's test cells (`primitives`) and the program `cells` that writes their views. A new cell of the block goes here and implements the same trait. |
+| backstage/ | The block's cells (`kcap`, `kbank`, `intcap`, and `ota` with the OTA and its bias cell), the row placement and channel router that the OTA and the K bank's switches share (`route`), the library's test cells (`primitives`) and the program `cells` that writes their views. A new cell of the block goes here and implements the same trait. |
 | bench/ | The benches that signoff runs on the extracted cells, one binary each: the K-window bench `kwindow` and the coefficient bench `intcap` (module `coefficients`). The crate also holds the SPICE netlist reader `netlist`, the ngspice runner `ngspice` and the parts that every command bench shares (`command`: the error type, file helpers, the pick of greatest and least, and the main programs). A bench whose deck has no per-code structure is a plain ngspice deck under bench/decks/, such as the primitive benches `mirror` and `pair` and the OTA bench `ota`, and signoff fills it with the models of the corner and the extracted cells. The program `ota` reads the files that the ota deck writes and prints its gain, phase margin and supply rejection. |
 | spice/, lef/ | Committed SPICE and LEF views, those of the test cells in spice/primitives and lef/primitives, written by `make views` and held to the build by signoff's rebuilt check. |
 | signoff/ | The sign-off configurations, the locked limits and the pending list. |

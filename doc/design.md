@@ -131,16 +131,16 @@ Rows 3 and 6, current and area, are budgeted part by part.
 
 | Area | Estimate |
 |---|---|
-| K bank's capacitor arrays (kcap, drawn) | 25,876 µm² |
+| K bank with its switches (kbank, drawn) | 31,351 µm² |
 | Integrating-capacitor array (intcap, drawn, CMFB capacitors included) | 5,577 µm² |
 | OTAs (ota, drawn, two) | 4,363 µm² |
 | Switches and logic | 2,000 µm² |
 | Bias (ota_bias, drawn) | 859 µm² |
 | Routing | 5,000 µm² |
-| Total | 43,675 µm² |
+| Total | 49,150 µm² |
 | Limit, row 6, bounding box of the back stage | 50,000 µm² |
 
-The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kcap and intcap ("K bank capacitor arrays", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings. The areas of ota and ota_bias are signoff's too, and the currents of the drawn cells come from the operating point at tt ("OTA and bias", section Bias).
+The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kbank and intcap ("K bank switches", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings. The bank's arrays alone, kcap, take 25,876 µm², and its switches add a strip 20.50 µm high above them. The row for switches and logic is the estimate from before the bank's switches were drawn, and the integrators' and the CMFB's switches and the buffers still need it. The areas of ota and ota_bias are signoff's too, and the currents of the drawn cells come from the operating point at tt ("OTA and bias", section Bias).
 
 ## Benches
 

@@ -1,6 +1,6 @@
 # K bank capacitor arrays
 
-The K branch scales the sum X4 + I2 of the back stage by K and adds it to the front quantizer's summing node, as "Binrez design" describes in its section K bank. Each of the four half-banks drives its bottom plates from one input (X4P, X4N, I2P or I2N). Their top plates share node A, and node A reaches the summing node through the series capacitor C_B. The reference branch C_X sets the unit of K. This document covers the capacitor arrays without their switches, which are the cells `kcap_half`, `kcap_ref` and `kcap`.
+The K branch scales the sum X4 + I2 of the back stage by K and adds it to the front quantizer's summing node, as "Binrez design" describes in its section K bank. Each of the four half-banks drives its bottom plates from one input (X4P, X4N, I2P or I2N). Their top plates share node A, and node A reaches the summing node through the series capacitor C_B. The reference branch C_X sets the unit of K. This document covers the capacitor arrays without their switches, which are the cells `kcap_half`, `kcap_ref` and `kcap`, and "K bank switches" covers the bank with its switches, the cell `kbank`.
 
 ## Sizing
 
@@ -58,7 +58,7 @@ The sizes are those of the committed LEF views, and the areas agree with signoff
 
 kcap places the cells in the order X4P, I2P, reference, X4N, I2N. The VCM and VSS buses run in met3 across the collector pins of all five cells, and the summing-node buses run in met4 5 µm above the cells.
 
-kcap takes 25,876 µm² of the 50,000 µm² that row 6 of the specification allows for the whole back stage, which leaves about 24,000 µm² for the integrating capacitors, the OTAs and the switches ("Binrez design", section Budgets). The five cells themselves cover 22,520 µm², and the rest of kcap's bounding box is spacing and the room beside the shorter reference array.
+kcap takes 25,876 µm² of the 50,000 µm² that row 6 of the specification allows for the whole back stage, which leaves about 24,000 µm² for the integrating capacitors, the OTAs and the switches ("Binrez design", section Budgets). The bank's own switches take part of that room ("K bank switches", section Cells). The five cells themselves cover 22,520 µm², and the rest of kcap's bounding box is spacing and the room beside the shorter reference array.
 
 ## Layout
 
