@@ -63,7 +63,7 @@ The arrays stand as in kcap, X4P, I2P, the reference, X4N and I2N in a row, 3 µ
 
 The buses run across the whole cell over both lines of rows, bottom up in the order VSS, VCM, PH2E, PH2, PH1, TRIM0 to TRIM3, PH1B, TRIMB0 to TRIMB3 and VDD. Each gate pad rises in met3 to its bus, each source track that goes to VCM or VSS rises to its bus from along its row's diffusion, and each group of abutting rings meets its supply bus through a via stack.
 
-In a half-bank's strip the far switches stand low at the left, over the array's F pin. F leaves that pin in met4, reaches a via stack on the far reset's drain track 0.685 µm above the array's top edge and runs on the joined drain tracks of the three far rows. The node reset stands low at the right, with its drain track ending over node A's exit. Node A rises in met4 from its pin on the array's right edge up the 3 µm gap to that track. A VSS shield in met4 rises beside it at the far side of the gap to the VSS bus, because the next array's summing node runs up that array's left edge, and a coupling between the two would add to C_B. Apart from the rows' own source tracks beside their drain tracks, no wire crosses or runs beside F or node A.
+In a half-bank's strip the far switches stand low at the left, over the array's F pin. F leaves that pin in met4, reaches a via stack on the far reset's drain track 0.685 µm above the array's top edge and runs on the joined drain tracks of the three far rows. The node reset stands low at the right, with its drain track ending over node A's exit. Node A rises in met4 from its pin on the array's right edge up the 3 µm gap to that track. A VSS shield in met4 rises beside it at the far side of the gap to the VSS bus, because the next array's summing node runs up that array's left edge, and a coupling between the two would add to C_B. Apart from VSS and the rows' own source tracks beside their drain tracks, no wire crosses or runs beside F or node A.
 
 Between the far switches and the node reset, the collectors of B and T0 to T3 leave the array's top edge in met2 and turn left on lines under the first line of rows. That line holds the input nfet, the plate reset and the select and idle nfets of each trim bit side by side, and the input and select pfets form the second line above it. F's bus runs inside the array along its top edge, under the collector lines, so a VSS wall in met2, met3 and met4 runs along that edge between them, from the F pin to the VSS collector. A coupling of a trim plate to F adds to that plate's weight directly, so the lines must not see F.
 
