@@ -174,10 +174,12 @@ XC168 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 
 .subckt kbank_far_reset D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_far_reset
 
 .subckt kbank_far_nfet D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_far_nfet
 
 .subckt kbank_far_pfet D G S B
@@ -187,6 +189,7 @@ XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 .subckt kbank_node_reset D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_node_reset
 
 .subckt kbank_input_nfet D G S B
@@ -209,6 +212,7 @@ XM7 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 
 .subckt kbank_idle D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_idle
 
 .subckt kbank_select_nfet D G S B

@@ -2,4 +2,5 @@
 
 .subckt kbank_far_reset D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_far_reset

@@ -2,10 +2,12 @@
 
 .subckt kbank_far_reset D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_far_reset
 
 .subckt kbank_far_nfet D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_far_nfet
 
 .subckt kbank_far_pfet D G S B
@@ -15,6 +17,7 @@ XM1 D G S B sky130_fd_pr__pfet_01v8 W=2 L=0.15
 
 .subckt kbank_node_reset D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_node_reset
 
 .subckt kbank_input_nfet D G S B
@@ -37,6 +40,7 @@ XM7 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 
 .subckt kbank_idle D G S B
 XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=2 L=0.15
 .ends kbank_idle
 
 .subckt kbank_select_nfet D G S B

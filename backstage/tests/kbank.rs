@@ -158,7 +158,7 @@ fn the_bank_holds_the_transistors_of_its_switch_sizes() {
         *fingers.entry((model.clone(), *width, *length)).or_default() += count;
     }
     let expected: BTreeMap<(String, Nm, Nm), usize> =
-        BTreeMap::from([((NFET.to_string(), 2000, 150), 132), ((PFET.to_string(), 2000, 150), 120)]);
+        BTreeMap::from([((NFET.to_string(), 2000, 150), 160), ((PFET.to_string(), 2000, 150), 120)]);
     assert_eq!(fingers, expected);
 
     // rows by model, W, L and finger count
@@ -202,7 +202,7 @@ fn each_array_meets_its_switches_on_its_own_nets() {
 
 #[test]
 fn the_changed_size_of_one_switch_reaches_the_netlist() {
-    let switches = Switches { idle: Row::new(2000, 150, 2), ..SWITCHES };
+    let switches = Switches { idle: Row::new(2000, 150, 1), ..SWITCHES };
     let bank = Kbank { switches: switches.clone(), ..KBANK };
     let mut found = transistors(&netlist(&bank), "kbank");
     found.sort();
@@ -281,11 +281,11 @@ fn fingers_under_the_kit_width_are_refused() {
 
 #[test]
 fn a_first_line_wider_than_its_room_is_refused() {
-    // The first line has 3.95 um to spare between the far switches and the
-    // node reset, and each finger takes 0.46 um.
+    // The first line has room between the far switches and the node reset
+    // for one more finger of the plate reset, and each finger takes 0.46 um.
     let scratch = Scratch::new("widest");
-    write(&Kbank { switches: Switches { plate_reset: Row::new(2000, 150, 16), ..SWITCHES }, ..KBANK }, &scratch.0.join("out"))
+    write(&Kbank { switches: Switches { plate_reset: Row::new(2000, 150, 9), ..SWITCHES }, ..KBANK }, &scratch.0.join("out"))
         .unwrap();
-    let message = refused("too-wide", Switches { plate_reset: Row::new(2000, 150, 17), ..SWITCHES });
+    let message = refused("too-wide", Switches { plate_reset: Row::new(2000, 150, 10), ..SWITCHES });
     assert!(message.contains("first line") && message.contains("far switches"), "{message}");
 }
