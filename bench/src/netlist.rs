@@ -141,7 +141,7 @@ fn without_comment(line: &str) -> &str {
 }
 
 /// The words of a statement, with spaces around '=' closed up.
-fn words(statement: &str) -> Vec<String> {
+pub fn words(statement: &str) -> Vec<String> {
     let mut text = statement.to_string();
     loop {
         let closed = text.replace(" =", "=").replace("= ", "=").replace("\t=", "=").replace("=\t", "=");
@@ -286,7 +286,7 @@ fn capacitor(words: &[String]) -> std::result::Result<Capacitor, String> {
 
 /// An instance line: name, nodes, the cell, then key=value parameters whose
 /// values must be numbers.
-fn instance(words: &[String]) -> std::result::Result<Instance, String> {
+pub fn instance(words: &[String]) -> std::result::Result<Instance, String> {
     let split = words.iter().position(|word| word.contains('=')).unwrap_or(words.len());
     if split < 3 {
         return Err("an instance needs a node and a cell".to_string());

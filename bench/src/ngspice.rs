@@ -93,14 +93,24 @@ pub fn write(path: &Path, text: &str) -> Result<()> {
 /// its output, which is also kept in the log. A non-zero exit or an error
 /// line in the output is an error.
 pub fn run(deck: &Path, log: &Path) -> Result<String> {
+    launch(deck, log, None)
+}
+
+/// As `run`, with `param` measures printed to the given digits after the
+/// point in place of ngspice's five. ngspice reads them from the variable
+/// NGSPICE_MEAS_PRECISION, which leaves the other measures at six.
+pub fn run_with_param_digits(deck: &Path, log: &Path, digits: usize) -> Result<String> {
+    launch(deck, log, Some(digits))
+}
+
+fn launch(deck: &Path, log: &Path, digits: Option<usize>) -> Result<String> {
     let folder = deck.parent().unwrap_or(Path::new("."));
-    let done = Command::new("ngspice")
-        .arg("-b")
-        .arg(deck)
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .map_err(|error| Error::Start { reason: error.to_string() })?;
+    let mut command = Command::new("ngspice");
+    command.arg("-b").arg(deck).current_dir(folder).env("OMP_NUM_THREADS", "1");
+    if let Some(digits) = digits {
+        command.env("NGSPICE_MEAS_PRECISION", digits.to_string());
+    }
+    let done = command.output().map_err(|error| Error::Start { reason: error.to_string() })?;
     let output = String::from_utf8_lossy(&done.stdout).to_string() + &String::from_utf8_lossy(&done.stderr);
     write(log, &output)?;
     if !done.status.success() {

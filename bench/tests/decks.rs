@@ -224,3 +224,26 @@ fn pair_deck_fails_on_a_missing_or_garbled_cell() {
     let garbled = pairs(Pair::default(), Pair::default()).replace("XB0 DB GB_inner S B", "XB0 DB GB_inner");
     voided("pair-garbled", "pair.sp", &garbled, "too few nodes");
 }
+
+#[test]
+fn param_measures_print_the_digits_asked_for() {
+    let folder = common::folder("decks-param-digits");
+    let deck = "param digits\nv1 a 0 pwl(0 1469.123456789 1u 1469.126543219)\nr1 a 0 1k\n\
+                .meas tran x_a find v(a) at=0.1u\n.meas tran x_b find v(a) at=0.9u\n.meas tran x param='x_b-x_a'\n\
+                .tran 1n 1u\n.end\n";
+    let path = folder.join("digits.sp");
+    fs::write(&path, deck).unwrap();
+
+    // 0.8 of the ramp's 0.00308643 V, which the readings alone give as 0.002
+    let exact = 0.8 * (1469.126543219 - 1469.123456789);
+    let output = ngspice::run_with_param_digits(&path, &folder.join("digits.log"), 12).unwrap();
+    let values = ngspice::printed(&output).unwrap();
+    let found = ngspice::value(&values, "x").unwrap();
+    assert!((found - exact).abs() < 1e-12, "{found} against {exact}");
+    let readings = ngspice::value(&values, "x_b").unwrap() - ngspice::value(&values, "x_a").unwrap();
+    assert!((readings - exact).abs() > 1e-4, "{readings}");
+
+    let output = ngspice::run(&path, &folder.join("digits.log")).unwrap();
+    let found = ngspice::value(&ngspice::printed(&output).unwrap(), "x").unwrap();
+    assert!((found - exact).abs() > 1e-9 && (found - exact).abs() < 1e-8, "{found} against {exact}");
+}
