@@ -1,10 +1,15 @@
 use std::collections::HashMap;
+use std::fs;
 use std::path::Path;
 
 use backstage::kbank::{CODES, KBANK, PORTS};
 use bench::command::{deck_nets, fail, greatest, least, open, plain, write, Inputs};
 pub use bench::command::{Error, Result};
 use bench::ngspice::{self, Deck};
+
+pub mod reduce;
+
+use reduce::reduce;
 
 /// The cell that the bench clocks, as the extracted netlist names it.
 pub const CELL: &str = "kbank";
@@ -24,6 +29,10 @@ pub const VIN: f64 = 0.25;
 /// Cycles of each level. The first takes the new input and code, and the
 /// charge is read in the last.
 pub const CYCLES_PER_LEVEL: usize = 4;
+
+/// Digits after the point of each level's charge, which ngspice takes as
+/// the difference of two readings of the running integral and prints.
+const CHARGE_DIGITS: usize = 12;
 
 const PERIOD_NS: f64 = 50.0;
 const EDGE_NS: f64 = 0.2;
@@ -85,7 +94,7 @@ impl Level {
     }
 
     /// The name of the charge into a summing node over the last PH1, which
-    /// the measures NAME_a and NAME_b bracket.
+    /// ngspice works out from the readings NAME_a and NAME_b.
     pub fn measure(&self, summing: &str) -> String {
         let sign = if self.volts > 0.0 { "up" } else { "down" };
         let drive = match self.drive {
@@ -167,6 +176,19 @@ fn net(name: &str) -> String {
     name.to_ascii_lowercase()
 }
 
+/// The ports that the deck drives from ideal sources whose current it does
+/// not read. That is every port but the summing nodes, whose current it
+/// integrates.
+pub fn held_ports() -> Vec<String> {
+    let mut ports: Vec<String> = ["VDD", "VSS", "VCM"].map(String::from).to_vec();
+    ports.extend(PHASES.iter().map(|phase| phase.port.to_string()));
+    ports.extend(REFERENCE_INPUTS.iter().chain(&CODE_INPUTS).map(|(input, _)| input.to_string()));
+    for bit in 0..KBANK.half_bank().trim.len() {
+        ports.extend([format!("TRIM{bit}"), format!("TRIMB{bit}")]);
+    }
+    ports
+}
+
 /// The ngspice deck of the bench, around the ports that the netlist gives
 /// the cell.
 pub fn deck(header: &Path, netlist: &Path, cell: &str, ports: &[String]) -> Result<String> {
@@ -218,13 +240,16 @@ pub fn deck(header: &Path, netlist: &Path, cell: &str, ports: &[String]) -> Resu
     }
     deck.blank();
 
-    // charge of each level's last PH1
+    // The running integral reaches thousands of fC, so ngspice takes each
+    // level's charge itself, at full precision, rather than the reader from
+    // two printed readings.
     for level in &levels {
         for summing in SUMMING {
             let name = level.measure(summing);
             let node = net(summing);
             deck.line(format!(".meas tran {name}_a find v(q_{node}) at={:.1}n", at(level.last(), READ_BEFORE_NS)));
             deck.line(format!(".meas tran {name}_b find v(q_{node}) at={:.1}n", at(level.last(), READ_AFTER_NS)));
+            deck.line(format!(".meas tran {name} param='{name}_b-{name}_a'"));
         }
     }
     deck.blank();
@@ -243,15 +268,10 @@ pub struct Figures {
     pub step_min: f64,
 }
 
-/// Charge in fC between the two readings of a measure.
-fn charge(values: &HashMap<String, f64>, name: &str) -> Result<f64> {
-    Ok(ngspice::value(values, &format!("{name}_b"))? - ngspice::value(values, &format!("{name}_a"))?)
-}
-
-/// Charge of a level's last PH1 into SUMP less that into SUMN.
+/// Charge in fC of a level's last PH1 into SUMP less that into SUMN.
 fn differential(values: &HashMap<String, f64>, level: &Level) -> Result<f64> {
     let [p, n] = SUMMING.map(|summing| level.measure(summing));
-    Ok(charge(values, &p)? - charge(values, &n)?)
+    Ok(ngspice::value(values, &p)? - ngspice::value(values, &n)?)
 }
 
 /// The differential charge at +VIN less that at -VIN, which cancels the
@@ -291,14 +311,38 @@ pub fn report(figures: &Figures) -> Vec<(String, f64)> {
     lines
 }
 
+/// The netlist that the deck includes: the one given, or one with the
+/// cell's parallel fingers merged.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Fingers {
+    AsGiven,
+    Merged,
+}
+
 /// The whole bench on the named cell: read the netlist, write the deck in
 /// the folder, run it and work out the figures.
-pub fn run(header: &Path, netlist: &Path, folder: &Path, cell: &str) -> Result<Figures> {
+pub fn run(header: &Path, netlist: &Path, folder: &Path, cell: &str, fingers: Fingers) -> Result<Figures> {
     let Inputs { header, netlist, folder, cell: subcircuit } = open(header, netlist, folder, cell)?;
 
+    // merged fingers, counted on stderr, as signoff reads figures from stdout
+    let included = match fingers {
+        Fingers::AsGiven => netlist,
+        Fingers::Merged => {
+            let text =
+                fs::read_to_string(&netlist).map_err(|error| Error::File { path: netlist.clone(), reason: error.to_string() })?;
+            let held = held_ports();
+            let reduced = reduce(&text, cell, &held.iter().map(String::as_str).collect::<Vec<_>>())?;
+            let summary = reduced.summary(cell);
+            eprintln!("trim: {summary}");
+            let path = folder.join("reduced.spice");
+            write(path.clone(), format!("* {summary}\n{}", reduced.text))?;
+            path
+        }
+    };
+
     let path = folder.join("trim.sp");
-    ngspice::write(&path, &deck(&header, &netlist, cell, &subcircuit.ports)?)?;
-    let output = ngspice::run(&path, &folder.join("trim.log"))?;
+    ngspice::write(&path, &deck(&header, &included, cell, &subcircuit.ports)?)?;
+    let output = ngspice::run_with_param_digits(&path, &folder.join("trim.log"), CHARGE_DIGITS)?;
     let figures = figures(&ngspice::printed(&output)?)?;
 
     // K of every code, for the record
@@ -358,6 +402,35 @@ mod tests {
         assert!((0..4).all(|bit| !reference.trim(bit)));
         assert_eq!(code.measure("SUMN"), "code10_up_sumn");
         assert_eq!(reference.measure("SUMP"), "ref_down_sump");
+    }
+
+    #[test]
+    fn held_ports_are_every_port_but_the_summing_nodes_each_with_its_source() {
+        let held = held_ports();
+        let mut expected: Vec<&str> = PORTS.iter().map(|(port, _)| *port).filter(|port| !SUMMING.contains(port)).collect();
+        let mut found: Vec<&str> = held.iter().map(String::as_str).collect();
+        expected.sort();
+        found.sort();
+        assert_eq!(found, expected);
+
+        let ports: Vec<String> = PORTS.iter().map(|(port, _)| port.to_string()).collect();
+        let text = deck(Path::new("header.spice"), Path::new("kbank.spice"), CELL, &ports).unwrap();
+        for port in held.iter().map(|port| net(port)).chain(SUMMING.map(net)) {
+            assert!(text.lines().any(|line| line.starts_with(&format!("v{port} {port} 0 "))), "{port}");
+        }
+    }
+
+    #[test]
+    fn each_charge_is_the_difference_of_its_readings_in_ngspice() {
+        let ports: Vec<String> = PORTS.iter().map(|(port, _)| port.to_string()).collect();
+        let text = deck(Path::new("header.spice"), Path::new("kbank.spice"), CELL, &ports).unwrap();
+        for level in schedule() {
+            for summing in SUMMING {
+                let name = level.measure(summing);
+                let line = format!(".meas tran {name} param='{name}_b-{name}_a'");
+                assert_eq!(text.lines().filter(|found| *found == line).count(), 1, "{line}");
+            }
+        }
     }
 
     #[test]

@@ -5,7 +5,7 @@ use bench::command::{self, Result};
 
 fn run() -> Result<()> {
     let (header, netlist, folder) = command::signoff_inputs()?;
-    let figures = trim::run(&header, &netlist, &folder, trim::CELL)?;
+    let figures = trim::run(&header, &netlist, &folder, trim::CELL, trim::Fingers::Merged)?;
     command::print(&trim::report(&figures))
 }
 

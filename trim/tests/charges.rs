@@ -13,10 +13,12 @@ mod common;
 const REFERENCE_FC: f64 = 1469.0;
 const NOMINAL_STEP: f64 = 0.00098;
 
-/// The measures of a run with the given K curve, as ngspice prints them. C_X
-/// delivers `reference` fC between its two levels, every level's readings
-/// start from a baseline of their own, and both summing nodes take the same
-/// injected charge, which the differential charge drops.
+/// The measures of a run with the given K curve, as ngspice prints them:
+/// two readings of the running integral, which reaches thousands of fC,
+/// and the charge between them with twelve digits after the point. C_X delivers `reference` fC between its two
+/// levels, every level's readings start from a baseline of their own, and
+/// both summing nodes take the same injected charge, which the differential
+/// charge drops.
 fn output(k: &[f64], reference: f64) -> String {
     let mut lines = vec!["Circuit: trim: K of every trim code of kbank".to_string()];
     for (index, level) in schedule().iter().enumerate() {
@@ -25,13 +27,14 @@ fn output(k: &[f64], reference: f64) -> String {
             Drive::Reference => reference * half,
             Drive::Code(code) => -2.0 * k[code as usize] * reference * half,
         };
-        let baseline = 150.0 - 7.5 * index as f64;
+        let baseline = 1800.0 - 7.5 * index as f64;
         for (summing, sign) in [("SUMP", 1.0), ("SUMN", -1.0)] {
             let name = level.measure(summing);
             let before = sign * baseline;
             let after = before + sign * differential / 2.0 + 0.37;
-            lines.push(format!("{name}_a = {before:e}"));
-            lines.push(format!("{name}_b = {after:e}"));
+            lines.push(format!("{name}_a = {before:.6e}"));
+            lines.push(format!("{name}_b = {after:.6e}"));
+            lines.push(format!("{name} = {:.12e}", after - before));
         }
     }
     lines.join("\n") + "\n"
@@ -78,6 +81,21 @@ fn figures_recover_the_curve_through_baselines_and_injection() {
     let mut expected: Vec<String> = (0..16).map(|code| format!("k_code{code}")).collect();
     expected.extend(["step_max".to_string(), "step_min".to_string()]);
     assert_eq!(names, expected);
+}
+
+#[test]
+fn figures_take_the_charges_and_not_the_readings() {
+    let k = curve(0.0196, &[NOMINAL_STEP; 15]);
+    let good = output(&k, REFERENCE_FC);
+    let readings_zeroed: String = good
+        .lines()
+        .map(|line| match line.split_once(" = ") {
+            Some((name, _)) if name.ends_with("_a") || name.ends_with("_b") => format!("{name} = 0\n"),
+            _ => format!("{line}\n"),
+        })
+        .collect();
+    assert_ne!(readings_zeroed, good);
+    assert_eq!(read(&readings_zeroed).unwrap(), read(&good).unwrap());
 }
 
 #[test]
@@ -150,17 +168,20 @@ fn changed(change: impl Fn(&str) -> Option<String>) -> String {
 fn broken() -> Vec<(&'static str, String, &'static str)> {
     let good = output(&curve(0.0196, &[NOMINAL_STEP; 15]), REFERENCE_FC);
     let replace = |prefix: &'static str, value: &'static str| {
-        move |line: &str| Some(if line.starts_with(prefix) { format!("{prefix} = {value}") } else { line.to_string() })
+        move |line: &str| {
+            Some(if line.starts_with(&format!("{prefix} ")) { format!("{prefix} = {value}") } else { line.to_string() })
+        }
     };
     vec![
-        ("missing", changed(|line| (!line.starts_with("code9_down_sumn_b ")).then(|| line.to_string())), "code9_down_sumn_b"),
-        ("garbled", changed(replace("code3_up_sump_a", "1.2x5e2")), "code3_up_sump_a"),
-        ("failed", changed(replace("ref_up_sump_b", "failed")), "ref_up_sump_b"),
-        ("nan", changed(replace("code15_up_sumn_a", "nan")), "code15_up_sumn_a"),
+        ("missing", changed(|line| (!line.starts_with("code9_down_sumn ")).then(|| line.to_string())), "code9_down_sumn"),
+        ("garbled", changed(replace("code3_up_sump", "1.2x5e2")), "code3_up_sump"),
+        ("failed", changed(replace("ref_up_sump", "failed")), "ref_up_sump"),
+        ("nan", changed(replace("code15_up_sumn", "nan")), "code15_up_sumn"),
+        ("reading", changed(replace("code4_down_sumn_b", "failed")), "code4_down_sumn_b"),
         (
             "repeated",
-            changed(|line| Some(if line.starts_with("code0_up_sump_a ") { format!("{line}\n{line}") } else { line.to_string() })),
-            "code0_up_sump_a",
+            changed(|line| Some(if line.starts_with("code0_up_sump ") { format!("{line}\n{line}") } else { line.to_string() })),
+            "code0_up_sump",
         ),
         ("truncated", good[..good.len() / 2].to_string(), "printed no value"),
         ("empty", String::new(), "printed no value"),

@@ -4,7 +4,7 @@ use std::process::Command;
 use backstage::kbank::{CODES, KBANK, PORTS};
 use bench::netlist::{read_netlist, Subcircuit};
 use bench::ngspice;
-use trim::{deck, CELL};
+use trim::{deck, Fingers, CELL};
 
 mod common;
 
@@ -53,6 +53,8 @@ fn command_gives_the_closed_form_k_of_the_stand_in() {
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     let printed = ngspice::printed(&String::from_utf8_lossy(&done.stdout)).unwrap();
     assert_eq!(printed.len(), CODES as usize + 2, "{printed:?}");
+    let counts = "trim: kbank: 0 transistors, 0 left out and the rest merged into 0 instances\n";
+    assert_eq!(String::from_utf8_lossy(&done.stderr), counts);
 
     for code in 0..CODES {
         let found = printed[&format!("k_code{code}")];
@@ -76,6 +78,37 @@ fn command_gives_the_closed_form_k_of_the_stand_in() {
 }
 
 #[test]
+fn merged_fingers_give_the_k_of_the_fingers_apart() {
+    let header = common::case("fingers_header.spice");
+    let netlist = common::case("fingers.spice");
+    let run = |fingers: Fingers| {
+        let work = common::folder(&format!("trim-fingers-{fingers:?}"));
+        let figures = trim::run(&header, &netlist, &work, CELL, fingers).unwrap();
+        (work, figures)
+    };
+    let (apart_folder, apart) = run(Fingers::AsGiven);
+    let (merged_folder, merged) = run(Fingers::Merged);
+    for code in 0..CODES as usize {
+        let (apart, merged) = (apart.k[code], merged.k[code]);
+        assert!((apart - merged).abs() <= 1e-9, "code {code}: K {merged} merged against {apart} apart");
+        assert!((merged - closed_form(code as u32)).abs() <= 1e-3 * merged, "code {code}: K {merged}");
+    }
+
+    // each deck includes its own netlist, and the merged one the reduction with its counts
+    let included = |folder: &std::path::Path| {
+        let deck = fs::read_to_string(folder.join("trim.sp")).unwrap();
+        deck.lines().filter(|line| line.starts_with(".include ")).nth(1).unwrap().to_string()
+    };
+    assert!(included(&apart_folder).ends_with("/fingers.spice\""), "{}", included(&apart_folder));
+    assert!(included(&merged_folder).ends_with("/reduced.spice\""), "{}", included(&merged_folder));
+    assert!(!apart_folder.join("reduced.spice").exists());
+    let reduced = fs::read_to_string(merged_folder.join("reduced.spice")).unwrap();
+    assert!(reduced.starts_with("* kbank: 12 transistors, 1 left out and the rest merged into 6 instances\n"));
+    let node = "xx4p_node0 X4P_A PH2E VSS VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=4.62 as=0.31 ps=2.31 w=2 l=0.15 m=3 mult=3";
+    assert!(reduced.lines().any(|line| line == node), "{reduced}");
+}
+
+#[test]
 fn every_planted_bank_reads_as_broken() {
     let high = common::row("k_high");
     assert_eq!(high.figure, "trim.k_code15");
@@ -85,7 +118,7 @@ fn every_planted_bank_reads_as_broken() {
         let first = fs::read_to_string(&netlist).unwrap().lines().next().unwrap().to_string();
         assert!(first.starts_with("* Planted: "), "{name}: {first}");
 
-        let figures = trim::run(&common::case("header.spice"), &netlist, &work, CELL).unwrap();
+        let figures = trim::run(&common::case("header.spice"), &netlist, &work, CELL, Fingers::Merged).unwrap();
         assert!(!high.holds(figures.k[15]), "{name} holds {}: K(15) = {}", high.name, figures.k[15]);
         for (code, k) in figures.k.iter().enumerate() {
             let good = closed_form(code as u32);
@@ -116,14 +149,18 @@ fn deck_follows_the_netlists_port_order_and_refuses_other_ports() {
 #[test]
 fn run_names_a_missing_cell_or_file() {
     let work = common::folder("trim-missing");
-    let header = common::case("header.spice");
-    let error = trim::run(&header, &common::case("kbank.spice"), &work, "kcap").unwrap_err().to_string();
-    assert!(error.contains("kcap"), "{error}");
-    let error = trim::run(&header, &common::case("absent.spice"), &work, CELL).unwrap_err().to_string();
-    assert!(error.contains("absent.spice"), "{error}");
-    let error = trim::run(&common::case("absent.spice"), &common::case("kbank.spice"), &work, CELL).unwrap_err().to_string();
-    assert!(error.contains("absent.spice"), "{error}");
-    assert!(!work.join("trim.sp").exists());
+    for fingers in [Fingers::AsGiven, Fingers::Merged] {
+        let run = |header: &str, netlist: &str, cell: &str| {
+            trim::run(&common::case(header), &common::case(netlist), &work, cell, fingers).unwrap_err().to_string()
+        };
+        let error = run("header.spice", "kbank.spice", "kcap");
+        assert!(error.contains("kcap"), "{error}");
+        let error = run("header.spice", "absent.spice", CELL);
+        assert!(error.contains("absent.spice"), "{error}");
+        let error = run("absent.spice", "kbank.spice", CELL);
+        assert!(error.contains("absent.spice"), "{error}");
+        assert!(!work.join("trim.sp").exists() && !work.join("reduced.spice").exists());
+    }
 }
 
 #[test]
