@@ -176,11 +176,14 @@ fn net(name: &str) -> String {
     name.to_ascii_lowercase()
 }
 
-/// The ports that the deck drives from ideal sources whose current it does
-/// not read. That is every port but the summing nodes, whose current it
-/// integrates.
+/// The ports that the deck holds with ideal sources, which is every port.
+/// The summing nodes count among them although the deck integrates their
+/// current, because a device wholly on them and the other held ports sees
+/// no voltage move and passes only its junction leakage, some fA against
+/// the fC that a level reads.
 pub fn held_ports() -> Vec<String> {
     let mut ports: Vec<String> = ["VDD", "VSS", "VCM"].map(String::from).to_vec();
+    ports.extend(SUMMING.map(String::from));
     ports.extend(PHASES.iter().map(|phase| phase.port.to_string()));
     ports.extend(REFERENCE_INPUTS.iter().chain(&CODE_INPUTS).map(|(input, _)| input.to_string()));
     for bit in 0..KBANK.half_bank().trim.len() {
@@ -405,9 +408,9 @@ mod tests {
     }
 
     #[test]
-    fn held_ports_are_every_port_but_the_summing_nodes_each_with_its_source() {
+    fn held_ports_are_every_port_each_with_its_source() {
         let held = held_ports();
-        let mut expected: Vec<&str> = PORTS.iter().map(|(port, _)| *port).filter(|port| !SUMMING.contains(port)).collect();
+        let mut expected: Vec<&str> = PORTS.iter().map(|(port, _)| *port).collect();
         let mut found: Vec<&str> = held.iter().map(String::as_str).collect();
         expected.sort();
         found.sort();
@@ -415,7 +418,7 @@ mod tests {
 
         let ports: Vec<String> = PORTS.iter().map(|(port, _)| port.to_string()).collect();
         let text = deck(Path::new("header.spice"), Path::new("kbank.spice"), CELL, &ports).unwrap();
-        for port in held.iter().map(|port| net(port)).chain(SUMMING.map(net)) {
+        for port in held.iter().map(|port| net(port)) {
             assert!(text.lines().any(|line| line.starts_with(&format!("v{port} {port} 0 "))), "{port}");
         }
     }

@@ -162,7 +162,7 @@ fn the_reduced_stand_in_reads_back_with_its_ports() {
     let held: Vec<String> = trim::held_ports();
     let found = reduce(&text, "kbank", &held.iter().map(String::as_str).collect::<Vec<_>>()).unwrap();
     assert_eq!(read_netlist(&found.text, "kbank").unwrap().ports, ports);
-    assert_eq!((found.transistors, found.instances, found.left_out), (12, 6, 1));
+    assert_eq!((found.transistors, found.instances, found.left_out), (12, 5, 3));
 }
 
 #[test]

@@ -103,7 +103,7 @@ fn merged_fingers_give_the_k_of_the_fingers_apart() {
     assert!(included(&merged_folder).ends_with("/reduced.spice\""), "{}", included(&merged_folder));
     assert!(!apart_folder.join("reduced.spice").exists());
     let reduced = fs::read_to_string(merged_folder.join("reduced.spice")).unwrap();
-    assert!(reduced.starts_with("* kbank: 12 transistors, 1 left out and the rest merged into 6 instances\n"));
+    assert!(reduced.starts_with("* kbank: 12 transistors, 3 left out and the rest merged into 5 instances\n"));
     let node = "xx4p_node0 X4P_A PH2E VSS VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=4.62 as=0.31 ps=2.31 w=2 l=0.15 m=3 mult=3";
     assert!(reduced.lines().any(|line| line == node), "{reduced}");
 }

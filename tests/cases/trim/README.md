@@ -9,7 +9,7 @@ The tests of the trim bench (trim/tests/) run its deck on these stand-ins of the
 | late.spice | Planted: the half-banks' bottom plates take the input in PH2 and VCM in PH1. |
 | floating.spice | Planted: the far plate of C_B has no reset switch. |
 | swapped.spice | Planted: SUMP and SUMN are exchanged at the half-banks' far switches. |
-| fingers.spice | kbank.spice with the input switches and node reset of X4P as fingers of the kit's transistor names, some turned round, one of another width, and dummies on X4P, X4P_B and SUMN. |
+| fingers.spice | kbank.spice with the input switches and node reset of X4P as fingers of the kit's transistor names, some turned round, one of another width, and dummies on X4P, X4P_B and SUMN, which the reduction leaves out where a dummy lies wholly on held ports. |
 | fingers_header.spice | The header for fingers.spice, with level-1 stand-ins of the kit's nfet and pfet that take ad, as, pd, ps and mult. |
 | fingers_hand.spice | Hand-written cases of the reduction in a cell bank, read with A, G, H, VDD and VSS driven. |
 | fingers_hand.reduced.spice | What the reduction must make of fingers_hand.spice. |
