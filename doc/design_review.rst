@@ -15,8 +15,8 @@ survived. Row R5 is a limit of the guard-ring check found with a probe of the
 same kind, and row R6 a systematic offset that the characterisation of the
 MOS pairs found. They are rated on the same scale.
 
-Only the K bank's capacitor arrays, the integrating-capacitor array, the
-library's MOS primitives and the OTA with its bias are built so far, so most
+Only the K bank with its switches, the integrating-capacitor array, the
+library's MOS primitives and the OTA with its bias are built so far, so many
 rows name the part that will carry the check. The rows, fault names and
 corners are those of the specification's limits.
 
@@ -42,10 +42,14 @@ Findings and cases
        is in place at the decision. X4 and I2 are held through PH1, so the
        timing of the loop model is unchanged ("Binrez design", section Phase
        plan).
-     - Not built yet. The trim bench on the extracted K bank clocks the bank
-       with the block's phases for several cycles per level and reads
-       the charge of the last cycle. The K-path bench of row S1 carries the
-       phases at the K bank's instance in the back stage.
+     - The trim bench on the extracted kbank clocks the bank with the block's
+       phases, four cycles at each input level, and reads the charge of the
+       last PH1. The planted stand-in late.spice in tests/cases/trim/, whose
+       half-banks take their input in PH2, reads K(15) of -0.032050 against
+       0.032050 for the good stand-in, and its test in trim/tests/stand_in.rs
+       requires K(15) under 0.034 and K near 0 or negative at every code
+       ("K bank", section Faults and planted cases). The K-path bench of row
+       S1 carries the phases at the K bank's instance in the back stage.
    * - 2
      - Only node A was reset, so the switch-side plate of C_B kept the charge
        of the last cycle. The K path then blocks DC, and the loop loses its
@@ -54,9 +58,12 @@ Findings and cases
      - Blocker
      - Both plates of C_B are reset in PH2 ("Binrez design", section Phase
        plan).
-     - Not built yet. The trim bench on the extracted K bank reads the last of
-       several clocked cycles per level, so a path with memory reads K near 0
-       and fails k_error.
+     - The kbank cell resets F, the far plate of C_B, to VCM in PH2 through
+       its far reset. The trim bench reads the last of four clocked cycles at
+       each level, and the planted stand-in floating.spice, which has no far
+       reset, reads K of 0.0000011 to 0.0000025 at every code, which fails
+       k_high and would fail k_error ("K bank", section Faults and planted
+       cases).
    * - 3
      - With C_B = 2 and node A routed over a shared array under met5, the
        node-A parasitic reached 75 to 90 fF. Near 100 fF no whole number of
@@ -76,12 +83,15 @@ Findings and cases
        for each half-bank and K(0), K(15) and the largest and smallest step at
        tt, ss and ff, with the sampling switches as ideal elements of the
        bench. With 71 attenuation units the window holds at all three corners,
-       and node A has 25.4 fF outside its units ("K bank capacitor arrays",
+       and node A has 25.4 fF outside its units ("K bank",
        section K window). Under the kit's mismatch model the tightest steps
-       sit about 5.7 standard deviations inside the step limit ("K bank
-       capacitor arrays", section Mismatch). The trim bench on the extracted
-       K bank, not built yet, carries k_low, k_high, k_step and k_monotonic at
-       the three corners and over 40 samples with the bank's own switches.
+       sit about 5.7 standard deviations inside the step limit ("K bank",
+       section Mismatch). The trim bench on the extracted kbank carries k_low,
+       k_high, k_step and k_monotonic at the three corners and over 40
+       samples with the bank's own switches, and all eight pass. Its switches
+       add 7.7 fF to node A, m_d = 71 stays the only whole value with room on
+       both sides, and the tightest row is k_step at ss, 1.1 % under its limit
+       ("K bank", sections Range rows and Choice of m_d).
    * - 4
      - Under the plan's inter-stage convention a K term that enters with a
        positive sign makes the zeros real (1.179 and 0.848) and removes the
@@ -92,9 +102,12 @@ Findings and cases
        branch is cross-coupled, so the banks driven by X4P and I2P deliver
        their charge to SUMN. The calibrator reports the signed ratio of K
        charge to C_X charge, and the loop model uses that signed value.
-     - Not built yet. The trim bench on the extracted K bank reports the
-       signed K, so a wrong sign fails k_error and notch. The K-path bench of
-       row S1 carries the sign at the back stage's ports.
+     - The trim bench on the extracted kbank reports the signed K of every
+       code, positive for the cross-coupled branch. The planted stand-in
+       swapped.spice, with SUMP and SUMN exchanged at the half-banks' far
+       switches, reads K(15) of -0.032050 and fails k_high ("K bank", section
+       Faults and planted cases). The K-path bench of row S1 carries the sign
+       at the back stage's ports.
    * - 5
      - A mismatch sample has an input-referred offset of about 1 mV, while the
        open-loop input range at 62 dB is about 0.7 mV. About half of 40
@@ -147,9 +160,13 @@ Findings and cases
        landing records the wall time of the run and its slowest bench
        ("Binrez design", section Benches).
      - The CI run of every landing, whose wall time and slowest bench go into
-       the project's run record ("Run times"). The stage and trim benches,
-       which set most of the time, are not built yet. intcap adds 140 MiM
-       devices to the extraction and about 1 s per corner of bench time.
+       the project's run record ("Run times"). The trim bench steps its
+       levels within one transient rather than with alterparam, and after it
+       merges the extracted switches' parallel fingers a point takes under
+       20 s of one core against 156 s as extracted ("K bank", section Trim
+       bench). The stage bench, which sets the rest of the time, is not built
+       yet. intcap adds 140 MiM devices to the extraction and about 1 s per
+       corner of bench time.
    * - 8
      - The loop was fed the same extracted K that its notch was compared with.
        With MSB and LSB exchanged, the calibrator asks for code 7, the bank
@@ -173,8 +190,12 @@ Findings and cases
        and names k_monotonic. The fault trim_bits_swapped changes the switch
        wiring alone and names k_monotonic, k_step and notch ("Binrez design",
        section Faults).
-     - Not built yet. The three fault entries come with the K bank and run
-       on the trim bench.
+     - Partly. The entries k_unit_removed (k_high), k_msb_unit_removed
+       (k_monotonic), trim_bits_swapped_monotonic and trim_bits_swapped_step
+       are built and each fails its row at all three corners on the trim
+       bench ("K bank", section Faults and planted cases). The entry of
+       trim_bits_swapped for notch comes with the calibrator and the loop
+       model.
    * - S1
      - No bench runs the K path of the assembled back stage. X4P and X4N, or
        SUMP and SUMN, exchanged at the K bank's instance give K = -0.027 and
@@ -225,7 +246,9 @@ Findings and cases
        and I2 driven at their ports, and the K rows take their figures from
        that run. The summing-node wires stay shielded with VCM at the top
        level too ("Binrez design", sections K bank and Benches).
-     - Not built yet. The trim bench on the extracted back stage carries it.
+     - Not built yet. The trim bench reads the K bank extracted alone, and
+       its deck writer takes the cell's name so that it can read the bank
+       inside the extracted back stage when that exists.
    * - R1
      - The centroid check grouped units by the label text of their nets. With
        T0's labels deleted from kcap_half it passed and listed a group under
@@ -305,13 +328,13 @@ Findings and cases
        an earlier draw as benign.
      - Major
      - The verdict is corrected. m_d stays at 71, whose tightest step margin
-       is at least 5.5 standard deviations at tt, ss and ff ("K bank
-       capacitor arrays", sections Mismatch and Choice of m_d).
-     - Not covered by a built row. The specification's row k_step_mc, which
-       the trim bench runs over 40 mismatch samples at tt, must catch it, and
-       all 40 samples pass the fault with a chance of about 4 %. signoff/pending
-       lists it as miss:md_70_survivor until that row exists and fails the
-       fault (section Survivors of the fault draw).
+       is at least 5.5 standard deviations at tt, ss and ff ("K bank",
+       sections Mismatch and Choice of m_d).
+     - Not covered by a built row. The trim bench's row k_step_mc passed the
+       fault in all 40 samples, with a largest step of 0.0009944, because the
+       bench reads the mean of the four halves, whose steps spread by half as
+       much as a single half's. signoff/pending lists it as
+       miss:md_70_survivor (section Survivors of the fault draw).
    * - R5
      - The guard-ring check reads only the tap and its implants. A p-tap ring
        round an nfet with its licon, li1, mcon and met1 removed and its tap
@@ -406,19 +429,22 @@ under the limit, which is 1.6 to 2.4 standard deviations of the kit's unit
 mismatch. The steps from an even code switch T0 alone and fail together within
 a half, and the steps from 1 to 2, 5 to 6, 9 to 10 and 13 to 14 add to them,
 so about 8 % of dies at tt and 20 % at ff fail k_step. The design's m_d = 71
-keeps at least 5.5 standard deviations at every corner ("K bank capacitor
-arrays", sections Mismatch and Choice of m_d, from ``signoff sim
+keeps at least 5.5 standard deviations at every corner ("K bank",
+sections Mismatch and Choice of m_d, from ``signoff sim
 signoff/backstage.toml kwindow`` at tt, ss and ff at commit e3270d3, with
 ``HalfBank::md`` set to 70 for the fault and set back afterwards).
 
 The K-window rows run no mismatch samples, so they cannot see the fault. The
-row that must catch it is the specification's k_step_mc, which the trim bench
-runs over 40 mismatch samples at tt. With 8 % of dies failing at tt, all 40
-samples pass with a chance of about 4 %. The samples have fixed seeds, so the
-first run of that row on the fault settles whether it catches it. The trim
-bench is not built yet, and signoff/pending lists the fault as
-miss:md_70_survivor until k_step_mc exists and fails it. No fault entry names
-it yet.
+specification's row k_step_mc, which the trim bench runs over 40 mismatch
+samples at tt, was expected to catch it. It does not. ``signoff sim
+signoff/backstage.toml trim --corner tt`` at commit 64b1f49 with
+``HalfBank::md`` set to 70 in a copy passed all 40 samples with a largest step
+of 0.0009944, and the three corners with 0.000997 at ss ("K bank", section
+Choice of m_d). The trim bench reads the branch as the loop uses it, the mean
+of the four halves, so a step's mismatch spreads half as much as in the single
+halves of the estimate above. The fault leaves the branch 0.3 % of room at ss,
+and signoff/pending lists it as miss:md_70_survivor, a fault that no built row
+fails. No fault entry names it.
 
 The second draw, with seed 9127, was made outside the project and reported to
 it. It took its faults from the unit swaps and count changes of intcap and the

@@ -9,10 +9,13 @@ fn run() -> Result<()> {
     command::print(&trim::report(&figures))
 }
 
-/// Prints the coupling of each summing node of an extracted netlist to every
-/// other net, for a hand check of K.
+/// Prints the coupling of each summing node, node A and far plate of an
+/// extracted netlist to every other net, for a hand check of K.
 fn couplings(path: &Path) -> Result<()> {
-    let nets = trim::SUMMING.map(String::from);
+    let mut nets: Vec<String> = trim::SUMMING.map(String::from).to_vec();
+    for (half, _) in backstage::kbank::KBANK.halves() {
+        nets.extend([format!("{half}_A"), format!("{half}_F")]);
+    }
     command::print_couplings(path, trim::CELL, &nets)
 }
 

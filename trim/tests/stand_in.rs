@@ -164,13 +164,17 @@ fn run_names_a_missing_cell_or_file() {
 }
 
 #[test]
-fn command_lists_the_summing_nodes_couplings_and_refuses_unknown_arguments() {
+fn command_lists_the_couplings_of_the_summing_nodes_and_each_node_a_and_refuses_unknown_arguments() {
     let run = |arguments: &[&str]| Command::new(env!("CARGO_BIN_EXE_trim")).args(arguments).output().unwrap();
     let done = run(&["--couplings", common::case("kbank.spice").to_str().unwrap()]);
     assert!(done.status.success(), "{}", String::from_utf8_lossy(&done.stderr));
     let listed = String::from_utf8_lossy(&done.stdout).to_string();
     assert!(listed.lines().any(|line| line == "SUMP XP_B 734.4500"), "{listed}");
     assert!(listed.lines().any(|line| line == "SUMN XN_B 734.4500"), "{listed}");
+    for half in ["X4P", "X4N", "I2P", "I2N"] {
+        assert!(listed.lines().any(|line| line.starts_with(&format!("{half}_A "))), "{half}: {listed}");
+        assert!(listed.lines().any(|line| line.starts_with(&format!("{half}_F "))), "{half}: {listed}");
+    }
 
     for arguments in [vec!["frobnicate"], vec!["--couplings"]] {
         let done = run(&arguments);

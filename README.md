@@ -2,7 +2,7 @@
 
 Binrez is a typed Rust library of layout primitives for the SkyWater SKY130 process (sky130A under `$PDK_ROOT`). Each primitive is one Rust value, and three writers turn that value into its SPICE subcircuit, its GDS and its LEF, so that a unit count or a width is stated once. The library is proved on one block laid out whole, the back stage of a global-resonance cascade sigma-delta modulator, as described in "Binrez design".
 
-That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. "MOS primitives" gives the transistors, pairs and mirrors that every switch, OTA and bias of the block is drawn from, with their test cells, and "Primitive characterisation" their benches. The first cells of the block are the capacitor arrays of the K bank and the integrating-capacitor array, followed by the OTA and its bias cell, `ota` and `ota_bias`, drawn as rows of those primitives, and by the K bank with its switches. "K bank capacitor arrays" gives their sizing, their ports, the parasitic capacitance of node A, the K window at three corners and the margin of each trim step under mismatch, and "K bank switches" gives the bank with its 82 switches, the cell `kbank`, with its ports and layout. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Guard-ring check" gives the check that holds every MOS device to a closed tap ring of its type. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
+That document gives the modulator loop and the sign of K, the phase plan, the ports of the back stage, the sizing of the K bank, the capacitor, current and area budgets, the benches and the fault entries. "MOS primitives" gives the transistors, pairs and mirrors that every switch, OTA and bias of the block is drawn from, with their test cells, and "Primitive characterisation" their benches. The first cells of the block are the capacitor arrays of the K bank and the integrating-capacitor array, followed by the OTA and its bias cell, `ota` and `ota_bias`, drawn as rows of those primitives, and by the K bank with its switches. "K bank" gives their sizing, the bank's 82 switches, the cells and ports of kcap and kbank with their layout, the parasitic capacitance of node A, the K window of the bare arrays, K of every trim code of the bank from the trim bench at three corners, the range rows over mismatch, the choice of m_d and the bank's faults. "Integrating-capacitor array" gives the groups, ports and routing of the integrators' and CMFB's capacitors, the centroid check that holds every array of the block to its centre, and the integrator coefficients at three corners. "Guard-ring check" gives the check that holds every MOS device to a closed tap ring of its type. "Design review table" lists the findings of the reviews of the plan and of the built arrays with what covers each, the fault that survived the random fault draws and the probe of mismatch across alterparam and reset, and "Run times" records the time of each CI run.
 
 ## Commands
 

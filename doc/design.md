@@ -82,13 +82,13 @@ Two effects narrow the window further.
 - Mismatch. A step moves by the mismatch of the units that switch in it, so the step from code 7 to 8, with 15 units, spreads by 0.149 % × sqrt(15) = 0.58 % of a step. The nominal largest step is held near 0.000985 or below, about 1.5 % under the limit.
 - Cap corners. The unit is 23.48 fF at cap high and 16.61 fF at cap low, while p is fixed in fF. Measured in units, p moves by 0.0176 unit for each fF between the two corners. The coupling of each unit's own pad to its bottom plate lies in parallel with every unit of every branch and largely cancels in K, so the part of p that matters is node A's capacitance outside the units, held below 35 fF.
 
-C_B = 4 makes D = 110 + p, about 118 at tt, so one unit of m_d moves the step by about 0.85 %, half of what C_B = 2 would give, and the 3 % window holds three whole values of m_d. m_d is chosen from the extracted p at cap high and cap low together, for a step of about 0.000980 at tt. The drawn arrays have m_d = 71 and C_X = 37. Their largest step is 0.000988 at tt, 1.2 % under the limit, because each input of C_X couples to the opposite summing node ("K bank capacitor arrays", section K window). m_d is chosen again when the bank's switches add their junction capacitance to p. If no whole m_d fits, C_X may move between 36 and 38 units. "K bank capacitor arrays", section K window, gives the extracted K window, and its section Mismatch gives the margin of each step in standard deviations.
+C_B = 4 makes D = 110 + p, about 118 at tt, so one unit of m_d moves the step by about 0.85 %, half of what C_B = 2 would give, and the 3 % window holds three whole values of m_d. m_d is chosen from the extracted p at cap high and cap low together, for a step of about 0.000980 at tt. The drawn arrays have m_d = 71 and C_X = 37. Their largest step is 0.000988 at tt, 1.2 % under the limit, because each input of C_X couples to the opposite summing node ("K bank", section K window). With the bank's switches in place, node A carries 7.7 fF more, and the trim bench at tt, ss and ff found 71 the only whole m_d that meets every K range row with room on both sides, so C_X stays at 37 units ("K bank", section Choice of m_d). "K bank", section K window, gives the extracted K window, and its section Mismatch gives the margin of each step in standard deviations.
 
 Coupling from any other net onto node A or the summing node adds to K directly, 0.0007 of K for 0.5 fF. Each half-bank is therefore a compact common-centroid array of its own with a dummy ring, node A is a met4 grid over its own units only with no met5 above it, no foreign wire crosses a half-bank, and the summing-node wires are shielded with VCM. C_X is a separate common-centroid array, because K is trimmed and a gradient between the two arrays is trimmed with it. The four half-banks share one TRIM code.
 
 ## Capacitors
 
-The unit is a 3 µm × 3 µm sky130_fd_pr__cap_mim_m3_1. With the kit's area capacitance of 2 fF/µm² and a plate growth dw of 0.15 µm it is 19.85 fF at tt, 23.48 fF at cap high and 16.61 fF at cap low. Every ratio-critical capacitor is a whole number of identical units, so the cap corners move the units of a ratio by the same factor. Parasitic capacitance does not follow the corners. The kit's mismatch model gives a unit 0.149 % of standard deviation ("K bank capacitor arrays", section Mismatch).
+The unit is a 3 µm × 3 µm sky130_fd_pr__cap_mim_m3_1. With the kit's area capacitance of 2 fF/µm² and a plate growth dw of 0.15 µm it is 19.85 fF at tt, 23.48 fF at cap high and 16.61 fF at cap low. Every ratio-critical capacitor is a whole number of identical units, so the cap corners move the units of a ratio by the same factor. Parasitic capacitance does not follow the corners. The kit's mismatch model gives a unit 0.149 % of standard deviation ("K bank", section Mismatch).
 
 | Capacitor | Units | At tt | Array |
 |---|---|---|---|
@@ -140,7 +140,7 @@ Rows 3 and 6, current and area, are budgeted part by part.
 | Total | 49,150 µm² |
 | Limit, row 6, bounding box of the back stage | 50,000 µm² |
 
-The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kbank and intcap ("K bank switches", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings. The bank's arrays alone, kcap, take 25,876 µm², and its switches add a strip 20.50 µm high above them. The row for switches and logic is the estimate from before the bank's switches were drawn, and the integrators' and the CMFB's switches and the buffers still need it. The areas of ota and ota_bias are signoff's too, and the currents of the drawn cells come from the operating point at tt ("OTA and bias", section Bias).
+The figures of the K bank and the integrating-capacitor array are signoff's areas of the drawn kbank and intcap ("K bank", section Cells, and "Integrating-capacitor array", section Cell). They are larger than a plain count of sites suggests, because each site is 4.48 µm × 4.89 µm and the arrays carry collectors, buses and guard rings. The bank's arrays alone, kcap, take 25,876 µm², and its switches add a strip 20.50 µm high above them. The row for switches and logic is the estimate from before the bank's switches were drawn, and the integrators' and the CMFB's switches and the buffers still need it. The areas of ota and ota_bias are signoff's too, and the currents of the drawn cells come from the operating point at tt ("OTA and bias", section Bias).
 
 ## Benches
 
@@ -150,7 +150,7 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 |---|---|---|---|---|
 | kwindow | command, ideal switches in the bench | kcap | k_code0, k_code15, step_max, step_min, c_unit_ff, and p of each half-bank | built, binding rows of the project |
 | intcap | command, AC charge ratios of the extracted array with each integrator's halves in antiphase | intcap | coefficient1_min, coefficient1_max, coefficient2_min, coefficient2_max of the differential a1, b1 and a2 | built, stretch rows of the project |
-| trim | command, calibrator and loop model | the K bank with its switches, then the K bank inside the back stage | k_error, k_code0, k_code15, step_max, step_min, k_check_dk, notch_dk | planned |
+| trim | command, the K bank clocked with its own switches through the reference and every code | kbank, then the K bank inside the back stage | k_code0 to k_code15, step_max, step_min, and with the calibrator and loop model k_error, k_check_dk, notch_dk | built, rows k_low, k_high, k_step and k_monotonic with their twins over mismatch, the calibrator planned |
 | kpath | deck, the back stage clocked for several cycles with unequal inputs | backstage | signed K charge per cycle against the loop model | planned |
 | ota | deck with the program `ota`, AC and DC with a sub-hertz differential servo and the loop gain by double injection | ota, ota_bias | dc_gain_db, pm_deg, psrr_db, offset_mv | built, rows dc_gain and dc_gain_mc and the stretch rows phase_margin, psrr and offset |
 | stage | deck, transient with 20 MHz clocks and a 0.5 V step | backstage | settle1_ns, settle2_ns, idd_ma | planned |
@@ -159,15 +159,15 @@ Every bench runs under signoff on extracted netlists at tt, ss and ff, and the b
 | mirror | deck, 20 µA into each 1:4 mirror with its output held at 0.9 V | nmirror_1to4, pmirror_1to4 | nmirror_error_pct, pmirror_error_pct | built, binding budget rows and stretch rows of the library |
 | pair | deck, a DC sweep of the differential input over 40 mismatch samples | npair_abba, ppair_abba | npair_offset_mv, ppair_offset_mv | built, stretch rows of the library |
 
-The mirror and pair benches run under signoff/primitives.toml on the library's test cells ("Primitive characterisation"). The kwindow bench holds the K window of the bare arrays to the specification's K limits at tt, ss and ff, in rows of the project's own configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), until the trim bench takes over those limits with the bank's switches in place.
+The mirror and pair benches run under signoff/primitives.toml on the library's test cells ("Primitive characterisation"). The kwindow bench holds the K window of the bare arrays to the specification's K limits at tt, ss and ff, in rows of the project's own configuration (kwindow_low, kwindow_high, kwindow_step and kwindow_monotonic), beside the trim bench, which carries the specification's rows on the bank with its switches.
 
-The trim bench is one ngspice process per point that steps the reference and all 16 codes with alterparam, because each load of the kit's models takes about 6 s. With KLU a clocked cycle of the extracted arrays costs about 0.19 s, so the 20 s of a trim point hold about 100 cycles ("Run times", section K-window bench speed), and the number of levels and cycles per level is set by that budget. It takes its models and seed from signoff's header and sets no seed of its own, so that a mismatch sample keeps its draw across each reset ("Design review table", section Mismatch across alterparam and reset). The calibrator picks the code from the untrimmed measurement and the bank's typed weights, as a tester would, and does not pick the nearest of the 16 measured values, which would hide a wiring fault. The loop is fed the clocked response of the K path at that code, and the K that its notch implies is compared with the K that the typed weights predict.
+The trim bench is one ngspice process per point that clocks the reference and all 16 codes in one transient, four cycles at each of two input levels, because each load of the kit's models takes about 6 s. It merges the parallel fingers of the extracted switches before it simulates, which takes a point from 156 s to under 20 s of one core ("K bank", section Trim bench). It takes its models and seed from signoff's header and sets no seed of its own, so that a mismatch sample keeps its draw across each reset ("Design review table", section Mismatch across alterparam and reset). The calibrator picks the code from the untrimmed measurement and the bank's typed weights, as a tester would, and does not pick the nearest of the 16 measured values, which would hide a wiring fault. The loop is fed the clocked response of the K path at that code, and the K that its notch implies is compared with the K that the typed weights predict.
 
 The ota bench closes a differential servo with its pole below 1 Hz, because the open-loop input range at 62 dB is under a millivolt and a mismatch sample would otherwise pin an output. One stage run at each corner starts the CMFB nodes well away from their final value and requires both output common modes to return to 0.9 V, and the other stage runs start them from .ic to hold the CI budget. The stage bench prints a settling time even when the output never enters the band, so that a slow circuit fails its row instead of voiding the run.
 
 ## Faults
 
-Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed, centroid_broken and guard_ring_deleted are built and caught. ota_pair_shrunk is built and not caught, because a shrunk pair keeps its DC gain ("OTA and bias", section Shrunk-pair fault), and signoff/pending lists it until the stage bench carries settle1. The others come with the parts that they test.
+Each fault entry is planted in a copy of the project and must turn a passing row or check into a failing one. kwindow_msb_unit_removed, k_unit_removed, k_msb_unit_removed, centroid_broken and guard_ring_deleted are built and caught, and so are the two entries of trim_bits_swapped for k_monotonic and k_step ("K bank", section Faults and planted cases). The entry of trim_bits_swapped for notch comes with the calibrator. ota_pair_shrunk is built and not caught, because a shrunk pair keeps its DC gain ("OTA and bias", section Shrunk-pair fault), and signoff/pending lists it until the stage bench carries settle1. The others come with the parts that they test.
 
 | Fault | Planted as | Must fail |
 |---|---|---|
@@ -182,4 +182,4 @@ Each fault entry is planted in a copy of the project and must turn a passing row
 | guard_ring_deleted | the guard ring of one device group removed | the guard-ring check |
 | centroid_broken | one C_I unit of the integrating-capacitor array swapped with the input unit beside it | the centroid check |
 
-A fault that only moves K within the trim range can pass every row that runs without mismatch, because the trim absorbs it. "Design review table", section Survivors of the fault draw, records one such fault, m_d reduced from 71 to 70, which leaves the steps too little room for mismatch. The specification's row k_step_mc must catch it, and signoff/pending lists it until that row exists.
+A fault that only moves K within the trim range can pass every row that runs without mismatch, because the trim absorbs it. "Design review table", section Survivors of the fault draw, records one such fault, m_d reduced from 71 to 70, which leaves the steps too little room for mismatch. The trim bench's row k_step_mc passes it too, because the bench reads the mean of the four halves, and signoff/pending lists it as a miss.

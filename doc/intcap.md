@@ -46,7 +46,7 @@ The size is that of the committed LEF view, and the area agrees with signoff's f
 
 Each pair of rows about the centre holds one part of the block as point images of each other. The middle pair holds the first integrator's P half and the next pair its N half. In these rows C_I takes both ends and the two middle sites, and the two input groups alternate between them. Every input unit then has as many neighbours on its own top net as the C_I units have on the summing node and on the right plate that joins it in PH2, so the fringe between neighbouring units adds alike to both sides of the coefficient. The outer two pairs hold the second integrator's halves, with C_I and its input alternating over eight columns and the CMFB capacitors of one OTA in the last four. Every group has as many units on each side of the centre in both directions, so the pattern is common-centroid for every group. tests/cases/patterns/intcap.txt holds the pattern as the library reads it.
 
-The bottom plates reach met1 tracks under their row through a via2 and a met2 stub, and the tracks end on met2 collectors right of the array, as in the K bank's arrays ("K bank capacitor arrays", section Layout). The top plates run on met4 lanes in the row gaps, a routing of the library's MiM array called channels. Each unit sends its top plate on a met4 stub to the gap beside it, on the side of the centre for the summing and CM nodes and away from it for the others. The lanes leave on the left, where a via3 lands each lane on the met3 collector of its net, and the collectors rise to the pins.
+The bottom plates reach met1 tracks under their row through a via2 and a met2 stub, and the tracks end on met2 collectors right of the array, as in the K bank's arrays ("K bank", section Layout). The top plates run on met4 lanes in the row gaps, a routing of the library's MiM array called channels. Each unit sends its top plate on a met4 stub to the gap beside it, on the side of the centre for the summing and CM nodes and away from it for the others. The lanes leave on the left, where a via3 lands each lane on the met3 collector of its net, and the collectors rise to the pins.
 
 A stub may only cross a gap's nearer lanes beyond their ends, so a row that sends two nets into one gap holds them in separate blocks of columns, and the library refuses a pattern that does not. This is why the CMFB capacitors sit at the end of their rows. The plates' extensions, which hold the vias of the bottom plates, face away from the centre, so a row's summing-node lane lies on its side without extensions. Every lane keeps the met4 space from the extensions, and the gaps are widened for up to five lanes.
 

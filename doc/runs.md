@@ -27,7 +27,7 @@ Each bench point runs on one core. The budgets below are the most that one point
 |---|---|---|
 | kwindow | 20 s | 6.3 s, 6.3 s and 5.6 s of analysis at tt, ss and ff in the CI run at f674be0 |
 | intcap | 5 s | 0.89 s, 0.86 s and 0.74 s at tt, ss and ff, the bench with its antiphase drives run again on one core with the header and netlist of the CI run at f674be0 |
-| trim | 20 s | not built yet |
+| trim | 20 s | 20.6 s to 25.4 s of analysis at tt in four runs of one point at 64b1f49, over the budget (section Trim bench speed) |
 | ota | 15 s | 6.1 s and 6.8 s at tt, 5.7 s for sample 1, the runs of `signoff run signoff/backstage.toml` at eb851b6 run again on one core |
 | stage | 30 s | not built yet |
 | mirror | 5 s | 0.38 s to 0.86 s at tt, ss and ff, the runs of `signoff sim signoff/primitives.toml mirror` at 2ac07cd run again on one core |
@@ -51,6 +51,19 @@ Three ways to shorten it were tried on the bench of commit 159e8ab, with its cyc
 
 The figures compared are K(0), K(15) and the largest and smallest step. A first time step of 5 ns or a largest step of 25 ns left attempt 2 at 16.8 s and 20.4 s of analysis. Attempt 2 meets the budget only barely, so the bench uses attempt 3, KLU with one cycle per level. The bench's ideal switches reset node A and every bottom plate in each PH2, so no charge carries over from one cycle to the next, and the figures of one, two and four cycles agree to 2e-8.
 
-In the same change the bench began to read the charge into both summing nodes and to take K from their difference, which moved the figures by 0.36 %. "K bank capacitor arrays", section K window, gives the reason and the new figures.
+In the same change the bench began to read the charge into both summing nodes and to take K from their difference, which moved the figures by 0.36 %. "K bank", section K window, gives the reason and the new figures.
 
-The trim bench clocks the bank with its switches for several cycles per level. On these arrays with KLU a clocked cycle costs about 0.19 s, so 20 s buys about 100 cycles before the switches' devices add their own cost. Sixteen codes and the reference at two input levels and four cycles each are 136 cycles, about 26 s on the bare arrays, and the trim bench needs fewer levels or fewer cycles per level to fit its budget.
+## Trim bench speed
+
+The trim bench clocks the bank with its switches through the reference and all 16 codes at two input levels, four cycles each, 136 cycles in one transient. On the bare arrays with KLU a clocked cycle cost about 0.19 s, so the budget of 20 s held about 100 cycles before the switches added their own cost. Each attempt below ran one point at tt on one core with `signoff sim signoff/backstage.toml trim --corner tt --samples 0 -j 1`, and the times are ngspice's analysis time and its whole run.
+
+| Attempt | Commit | Netlist | Transistor instances | Analysis | Whole run |
+|---|---|---|---|---|---|
+| the bank extracted with capacitances only | e5ab6d4 | as extracted | 416 | 156.3 s | 158.8 s |
+| the parallel fingers merged and the transistors wholly on held ports left out | 15003e2 | reduced by the bench | 118 | 28.4 s | 29.5 s |
+| the one-finger switches drawn with two fingers, so that their dummies lie on held ports | 2a59364 | reduced by the bench | 94 | 18.5 s | 19.2 s |
+| the summing nodes counted among the held ports | 64b1f49 | reduced by the bench | 90 | 25.4 s | 26.5 s |
+
+The kit's transistor model carries a body-resistance network, so each instance costs several nodes and a full model evaluation at every Newton step, and the count of instances sets the time. The same deck's time moved by up to a third between runs on a quiet and a busy machine, so each time here is of one run and not a bound. The bank was never run with wire resistance extracted, because the capacitance-only netlist was already eight times over the budget. The reduced and the full netlist gave the same K to 4.9e-7 at commit 15003e2 ("K bank", section Trim bench).
+
+The deck of the last attempt, run again three times by hand with `ngspice -b trim.sp` in a copy of its run folder on the same machine, took 23.1 s, 23.1 s and 20.6 s of analysis, and a deck like that of the second attempt took 25.2 s at first and 30.0 s later in the session. So a point sits at or over its budget of 20 s, and signoff/pending lists it as miss:trim_point_time. Changes of the solver's settings were tried by hand on copies of those decks and not kept, because each moved K or saved nothing. On the deck like the second attempt's, trtol = 50 cut the Newton iterations by a quarter and moved K by 1.4e-5, reltol = 3e-3 moved K by 7.5e-6, and clock edges of 0.5 ns in place of 0.2 ns and a largest step of 5 ns or 25 ns in place of 10 ns left the count of time points as it was or raised it. On the last attempt's deck, trtol = 10 moved K by 2.7e-6, and a print step of 10 ns changed nothing. The 136 cycles and the 90 instances of kit transistors with their body networks are what the budget must hold, and a shorter point needs a trim path with fewer transistors, which is a change of the circuit.
