@@ -66,4 +66,4 @@ The trim bench clocks the bank with its switches through the reference and all 1
 
 The kit's transistor model carries a body-resistance network, so each instance costs several nodes and a full model evaluation at every Newton step, and the count of instances sets the time. The same deck's time moved by up to a third between runs on a quiet and a busy machine, so each time here is of one run and not a bound. The bank was never run with wire resistance extracted, because the capacitance-only netlist was already eight times over the budget. The reduced and the full netlist gave the same K to 4.9e-7 at commit 15003e2 ("K bank", section Trim bench).
 
-The deck of the last attempt, run again three times by hand with `ngspice -b trim.sp` in a copy of its run folder on the same machine, took 23.1 s, 23.1 s and 20.6 s of analysis, and a deck like that of the second attempt took 25.2 s at first and 30.0 s later in the session. So a point sits at or over its budget of 20 s, and signoff/pending lists it as miss:trim_point_time. Changes of the solver's settings were tried by hand on copies of those decks and not kept, because each moved K or saved nothing. On the deck like the second attempt's, trtol = 50 cut the Newton iterations by a quarter and moved K by 1.4e-5, reltol = 3e-3 moved K by 7.5e-6, and clock edges of 0.5 ns in place of 0.2 ns and a largest step of 5 ns or 25 ns in place of 10 ns left the count of time points as it was or raised it. On the last attempt's deck, trtol = 10 moved K by 2.7e-6, and a print step of 10 ns changed nothing. The 136 cycles and the 90 instances of kit transistors with their body networks are what the budget must hold, and a shorter point needs a trim path with fewer transistors, which is a change of the circuit.
+The deck of the last attempt, run again three times with `ngspice -b trim.sp` in a copy of its run folder on the same machine, took 23.1 s, 23.1 s and 20.6 s of analysis, and a deck like that of the second attempt took 25.2 s at first and 30.0 s later in the session. So a point sits at or over its budget of 20 s, and signoff/pending lists it as miss:trim_point_time. Changes of the solver's settings were tried on copies of those decks and not kept, because each moved K or saved nothing. On the deck like the second attempt's, trtol = 50 cut the Newton iterations by a quarter and moved K by 1.4e-5, reltol = 3e-3 moved K by 7.5e-6, and clock edges of 0.5 ns in place of 0.2 ns and a largest step of 5 ns or 25 ns in place of 10 ns left the count of time points as it was or raised it. On the last attempt's deck, trtol = 10 moved K by 2.7e-6, and a print step of 10 ns changed nothing. The 136 cycles and the 90 instances of kit transistors with their body networks are what the budget must hold, and a shorter point needs a trim path with fewer transistors, which is a change of the circuit.
