@@ -40,7 +40,7 @@ CXP and CXN are the bottom plates of C_X, its XP and XN pins. Every finger is 2 
 
 In PH2 the plate reset holds B at VCM, and through the select switches of the enabled groups their plates too. The idle switches hold the plates of the disabled groups at VCM in both phases. The node reset ties node A to VSS and the far reset ties F to VCM, so both plates of C_B start each PH1 from the same charge. In PH1 the input switch moves B and the enabled plates to IN, node A floats, and the far switch joins F to the summing node, so the K charge is in place when the front quantizer decides at the end of PH1. The node reset opens on PH2E, so node A floats before the bottom plates move. C_X follows the same phases through its reference switches.
 
-Node A resets to VSS and not to VCM on purpose. An nfet with 1.8 V of gate drive conducts about twenty times better than one at mid-rail, and node A's level does not enter K. Every node that swings about VCM passes through a transmission gate, because near 0.9 V an nfet and a pfet of this kit each conduct poorly, the nfet losing its drive towards the upper end of the swing and the pfet towards the lower. The resets to VCM are nfets, since the nodes that they pull return to VCM from either side and the nfet's source then sits at VCM or below. The input and reference gates carry the largest plates, 20 to 35 units of B and the 37 units of C_X, and are the widest. The idle, node reset, far and far reset rows have two fingers rather than one, so that both of their dummy fingers sit on a net that the trim bench holds with a source, which brings the bench near its budget (section Trim bench).
+Node A resets to VSS and not to VCM on purpose. An nfet whose source sits at VSS has the whole 1.8 V of gate drive and conducts far better than one at mid-rail, and node A's level does not enter K. Every node that swings about VCM passes through a transmission gate, because near 0.9 V an nfet and a pfet of this kit each conduct poorly, the nfet losing its drive towards the upper end of the swing and the pfet towards the lower. The resets to VCM are nfets, since the nodes that they pull return to VCM from either side and the nfet's source then sits at VCM or below. The input and reference gates carry the largest plates, 20 to 35 units of B and the 37 units of C_X, and are the widest. The idle, node reset, far and far reset rows have two fingers rather than one, so that both of their dummy fingers sit on a net that the trim bench holds with a source, which brings the bench near its budget (section Trim bench).
 
 ## Cells
 
@@ -52,7 +52,7 @@ Node A resets to VSS and not to VCM on purpose. An nfet with 1.8 V of gate drive
 | kbank | the five arrays in the row of kcap, each with its strip of switches above it | 350.09 µm × 89.55 µm = 31,351 µm² |
 | kbank_half_switches | the 19 switches of one half-bank, placed four times | 72.71 µm × 21.70 µm |
 | kbank_reference_switches | the 6 switches of C_X | 59.25 µm × 21.70 µm |
-| kbank_input_nfet and twelve more | one MOS row for each field of the switch sizes, named kbank_ and the field | 4.33 µm to 7.66 µm wide, 6.04 µm (nfet) or 6.15 µm (pfet) high |
+| kbank_input_nfet and twelve more | one MOS row for each field of the switch sizes, named kbank_ and the field | 4.79 µm to 7.66 µm wide, 6.04 µm (nfet) or 6.15 µm (pfet) high |
 
 The sizes are those of the committed LEF views, and the areas agree with signoff's figures of the runs named under K window and Checks. The sites are on a pitch of 4.48 µm across and 4.89 µm along the columns, and a half-bank has 0.6 µm more on each side of its centre row for node A's exit. The extra 0.41 µm along the columns holds the via2 and via3 of each bottom plate, which Magic's rules keep 0.1 µm and 0.14 µm from the MiM cap.
 
@@ -132,7 +132,7 @@ Between the far switches and the node reset, the collectors of B and T0 to T3 le
 
 The summing node rises in met3 from the far switches' sources past the buses and joins its bus in met4 above them. That bus lies over a VCM shield in met3 that is 0.2 µm wider on each side, as "Binrez design", section K bank, asks. Each input rises in met3 from its nfet through its pfet to the top of the second line, and from there runs on in met2 under the buses, the shield and the summing node to its pin at the top edge, so that the shield lies between the input and the summing node.
 
-The strip of C_X holds the two plate resets and the two reference nfets in its first line, with the XN side's reset over the XN collector, and the two reference pfets above the nfets. The XP collector runs left on a line under the first line. SUMN and SUMP rise in met3 from the reference array's pins at its left end to their bus segments, which end there.
+The strip of C_X holds the two reference resets and the two reference nfets in its first line, with the XN side's reset over the XN collector, and the two reference pfets above the nfets. The XP collector runs left on a line under the first line. SUMN and SUMP rise in met3 from the reference array's pins at its left end to their bus segments, which end there.
 
 ## Abstract
 
@@ -195,7 +195,7 @@ The bench steps first through the reference and then through codes 0 to 15, each
 
 The difference of the two input levels cancels the charge that the switches inject, the factor 2 counts X4 and I2, whose sum the loop multiplies by K, and the sign makes the cross-coupled branch positive. A path that keeps charge from one cycle to the next reads near 0 in the last of four cycles, and one that delivers its charge in PH2 reads negative. The bench prints k_code0 to k_code15, step_max and step_min, and writes trim.csv in its run folder. A reference charge that is not positive, or a measure that ngspice leaves out, prints twice or prints as a value that is not a finite number, fails the run and prints no figure. The deck sets no seed of its own, so a mismatch sample keeps signoff's draw through the run ("Design review table", section Mismatch across alterparam and reset). The cell's name is a parameter of the deck writer, so that the bench can read the K bank inside the larger extracted back stage.
 
-Magic's netlist holds each finger of a switch row as a transistor of its own, 444 in all with the dummy fingers, and the kit's transistor model carries a body-resistance network, so the netlist as extracted took 156 s of one core a point. The bench therefore writes a reduced copy of the cell into its run folder and includes that. Fingers with the same gate, bulk, model, W and L between the same two nets become one instance with `m` and the kit's `mult` set to their count, the latter so that the mismatch term of the merged row is that of its fingers together, with the mean junction area and perimeter of the fingers. A transistor whose four terminals are all ports held by the bench's sources sees no voltage move and is left out. Every other line stays as extracted. This leaves 90 instances of the 444. At commit 15003e2, before the one-finger switches had two fingers, the reduced and the full netlist gave the same K to 4.9e-7 at tt, inside the 3.9e-6 by which ngspice's default time-step tolerance moves K. With the reduction a point takes 20.6 s to 25.4 s of analysis on one core at commit 64b1f49, at or over its budget of 20 s ("Run times", section Trim bench speed).
+Magic's netlist holds each finger of a switch row as a transistor of its own, 444 in all with the dummy fingers, and the kit's transistor model carries a body-resistance network, so at commit e5ab6d4, with 416 of them, the netlist as extracted took 156 s of one core a point. The bench therefore writes a reduced copy of the cell into its run folder and includes that. Fingers with the same gate, bulk, model, W and L between the same two nets become one instance with `m` and the kit's `mult` set to their count, the latter so that the mismatch term of the merged row is that of its fingers together, with the mean junction area and perimeter of the fingers. A transistor whose four terminals are all ports held by the bench's sources sees no voltage move and is left out. Every other line stays as extracted. This leaves 90 instances of the 444. At commit 15003e2, before the one-finger switches had two fingers, the reduced and the full netlist gave the same K to 4.9e-7 at tt, inside the 3.9e-6 by which ngspice's default time-step tolerance moves K. With the reduction a point takes 20.6 s to 25.4 s of analysis on one core at commit 64b1f49, at or over its budget of 20 s ("Run times", section Trim bench speed).
 
 ## K of every code
 
