@@ -171,18 +171,8 @@ fn at(cycle: usize, within_ns: f64) -> f64 {
 }
 
 fn pwl(points: &[(f64, f64)]) -> String {
-    if points.len() < 2 {
-        return format!("dc {}", points.first().map_or(VCM, |point| point.1));
-    }
-    let mut text = String::from("pwl(");
-    for (index, (time, volts)) in points.iter().enumerate() {
-        if index % 4 == 0 {
-            text.push_str("\n+");
-        }
-        text.push_str(&format!(" {time:.4}n {volts:.6}"));
-    }
-    text.push(')');
-    text
+    let points: Vec<(f64, String)> = points.iter().map(|(time, volts)| (*time, format!("{volts:.6}"))).collect();
+    ngspice::pwl(&points)
 }
 
 /// A bottom plate at VCM that moves by the given volts in PH1 of the cycles

@@ -85,6 +85,26 @@ impl Deck {
     }
 }
 
+/// A piecewise-linear source through points of time in ns and value, four
+/// points a line, or a constant source when it has a single point.
+pub fn pwl(points: &[(f64, String)]) -> String {
+    match points {
+        [] => "dc 0".to_string(),
+        [(_, value)] => format!("dc {value}"),
+        _ => {
+            let mut text = String::from("pwl(");
+            for (index, (time, value)) in points.iter().enumerate() {
+                if index % 4 == 0 {
+                    text.push_str("\n+");
+                }
+                text.push_str(&format!(" {time:.4}n {value}"));
+            }
+            text.push(')');
+            text
+        }
+    }
+}
+
 pub fn write(path: &Path, text: &str) -> Result<()> {
     fs::write(path, text).map_err(|error| Error::File { path: path.to_path_buf(), reason: error.to_string() })
 }
@@ -251,6 +271,15 @@ mod tests {
         for line in lines {
             assert_eq!(errors(&format!("Circuit: x\n{line}\nDone\n")), [line.trim()], "{line}");
         }
+    }
+
+    #[test]
+    fn pwl_puts_four_points_a_line_and_holds_a_single_point() {
+        let points: Vec<(f64, String)> = (0..5).map(|index| (index as f64 * 2.5, format!("{index}"))).collect();
+        assert_eq!(pwl(&points), "pwl(\n+ 0.0000n 0 2.5000n 1 5.0000n 2 7.5000n 3\n+ 10.0000n 4)");
+        assert_eq!(pwl(&points[..1]), "dc 0");
+        assert_eq!(pwl(&[(3.0, "0.9".to_string())]), "dc 0.9");
+        assert_eq!(pwl(&[]), "dc 0");
     }
 
     #[test]

@@ -146,18 +146,7 @@ fn held(levels: &[Level], value: impl Fn(&Level) -> String) -> String {
             points.push((at(level.first, CHANGE_END_NS), after));
         }
     }
-    if points.len() == 1 {
-        return format!("dc {}", points[0].1);
-    }
-    let mut text = String::from("pwl(");
-    for (index, (time, value)) in points.iter().enumerate() {
-        if index % 4 == 0 {
-            text.push_str("\n+");
-        }
-        text.push_str(&format!(" {time:.1}n {value}"));
-    }
-    text.push(')');
-    text
+    ngspice::pwl(&points)
 }
 
 fn pulse(phase: &Phase) -> String {
@@ -453,7 +442,7 @@ mod tests {
             .map(|(index, volts)| Level { drive: Drive::Reference, volts: *volts, first: 4 * index })
             .collect();
         let source = held(&levels, |level| format!("{}", level.volts));
-        assert_eq!(source, "pwl(\n+ 0.0n 0 401.0n 0 403.0n 1)");
+        assert_eq!(source, "pwl(\n+ 0.0000n 0 401.0000n 0 403.0000n 1)");
         assert_eq!(held(&levels[..2], |level| format!("{}", level.volts)), "dc 0");
     }
 }
