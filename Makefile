@@ -28,11 +28,12 @@ centroid: cells
 guard: cells
 	$(PYTHON_EXE) check/guard_ring.py build/gds/*.gds build/primitives/gds/*.gds
 
-# the ota bench at the crossing corners of the locked limits, outside CI
-CROSSINGS = slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+# the ota and trim benches at the crossing corners of the locked limits,
+# outside CI, in one run so that one folder keeps every corner
+CROSSINGS = slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 crossings: cells
-	@for corner in $(CROSSINGS); do signoff sim signoff/backstage.toml ota --corner $$corner --samples 0 || exit 1; done
+	signoff sim signoff/backstage.toml ota trim --corner $(CROSSINGS) --samples 0
 
 test:
 	$(CARGO) fmt --all --check

@@ -14,7 +14,7 @@ That document gives the modulator loop and the sign of K, the phase plan, the po
 | `make cells` | Builds the program `cells` and writes the GDS, SPICE and LEF of every cell of the block into build/gds, build/spice and build/lef, and those of the primitive test cells into the same folders under build/primitives, replacing each set of three folders together once every view of it is written. A run that is stopped leaves its staging folder in build/, and the next run first makes the views whole again from it (section Views). |
 | `make centroid` | Builds the cells as `make cells` does, then runs the centroid check ("Integrating-capacitor array", section Centroid check) on the GDS of kcap_half, kcap_ref, kcap and intcap in build/gds and of mim_1to2 in build/primitives/gds, with the KLayout Python named by `PYTHON_EXE`. |
 | `make guard` | Builds the cells as `make cells` does, then runs the guard-ring check ("Guard-ring check") on every GDS in build/gds and build/primitives/gds, with the same Python. |
-| `make crossings` | Builds the cells, then runs the ota bench once at each crossing corner of the locked limits with `signoff sim` on the extracted netlists ("OTA and bias", section Crossing corners). CI does not run it. |
+| `make crossings` | Builds the cells, then runs the ota and trim benches once at each crossing corner of the locked limits with `signoff sim` on the extracted netlists ("OTA and bias", section Crossing corners, and "K bank", section Crossing corners). CI does not run it. |
 
 Both `make` and `make test` need the machine's toolchain: Rust (cargo), ngspice, Magic, Netgen and KLayout on PATH, a Python that imports KLayout's `klayout` module, named by `PYTHON_EXE` (by default /opt/eda/bin/python3), the sky130A kit under `$PDK_ROOT`, and `signoff`. CI runs `bash .ci/run`, which checks for these tools, installs the Debian packages it uses, runs `make test` and `signoff lock`, builds the cells, runs the centroid check and the guard-ring check, runs `signoff run` on each configuration and prints the open items of signoff/pending.
 

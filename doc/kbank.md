@@ -241,6 +241,20 @@ The tightest row is k_step at ss, 1.1 % under its limit. Over the 40 samples the
 
 At one point the bench agrees with the extracted capacitances. `target/release/trim --couplings NETLIST` lists the couplings of each summing node, node A and far plate, and from the netlist of the extraction named under Node-A parasitic, at tt the X4N half has C_B = 4 × 19.845 + 4.64 = 84.02 fF between node A and F, m0 = 20 × 19.845 + 24.92 = 421.83 fF between node A and B, and node A = 110 × 19.845 + 164.92 + 2.80 = 2350.67 fF in all, with the node reset's 2.80 fF. The reference on XP is 37 × 19.845 + 39.38 = 773.64 fF to SUMP, less 2.90 fF to SUMN, plus 0.01 fF from the XP input wire, 770.74 fF of differential capacitance, and XN gives 770.82 fF. The charge of the half for 1 V on its input is 84.02 × 421.83 / 2350.67 = 15.077 fC, and the couplings of F to B (0.0063 fF) and of the input wire to its own summing node (0.0090 fF) add 0.015 fC directly. Against the mean reference of 770.78 fF, K(0) is 15.092 / 770.78 = 0.019581, and the mean of the four halves, which differ by less than 0.01 %, is 0.019582 against the bench's 0.019572 at tt, a difference of 9.6e-6. A solve of the whole network of the extracted capacitances at code 0, with all four nodes A floating and every input and plate that moves counted, by a short script that the project does not hold, gives 0.019583, 1.1e-5 over the bench. The rest is the bench's own resolution, which ngspice's default time-step tolerance sets at a few 1e-6 of K, and the plates' settling within PH1, which the capacitances alone do not hold.
 
+## Crossing corners
+
+The crossing corners of the locked limits are a study outside CI, and `make crossings` runs the trim bench at each of them. The table comes from `signoff sim signoff/backstage.toml trim --corner slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0` at commit f4cdbdd.
+
+| Corner | K(0) | K(15) | Largest step | Smallest step |
+|---|---|---|---|---|
+| slow_cold, ss at −40 C, cap high | 0.019587 | 0.034084 | 0.001022, from code 5 to 6 | 0.000736, from code 7 to 8 |
+| fast_hot_low, ff at 85 C and 1.71 V, cap low | 0.019559 | 0.034254 | 0.000984 | 0.000952 |
+| slow_fast_passives, ss with cap low | 0.019556 | 0.034244 | 0.000984 | 0.000951 |
+| fast_slow_passives, ff with cap high | 0.019586 | 0.034294 | 0.000983 | 0.000961 |
+| Limit of the binding rows | at most 0.020 | at least 0.034 | at most 0.001 | at least 0.0005 |
+
+Three crossings stay within the rows, since a MiM ratio moves with neither temperature nor supply. At slow_cold the switches settle too slowly. At −40 C the slow transistors' thresholds rise, and near 0.9 V both devices of a transmission gate conduct little, so the plates of the enabled groups end PH1 short of their input. The shortfall grows with the plate that a gate drives, and every select gate has the same size while the groups hold 1 to 8 units, so T3 falls furthest behind. The step from code 7 to 8, where T3 replaces T0 to T2, shrinks to 0.000736, the steps around it swing from 0.000938 to 0.001022, and K(15) keeps only 0.2 % over its limit. The specification binds its rows at 27 C, so no row fails, and signoff/pending lists the finding as miss:kbank_slow_cold. The cure is a select gate that grows with its group, so that every group settles alike, with wider input and reference gates, and the strip has no room for it today.
+
 ## Mismatch
 
 Signoff loads the kit's combined continuous models. In libs.tech/combined/continuous/models_capacitors.spice the capacitance of sky130_fd_pr__cap_mim_m3_1 carries the mismatch factor `sw_mm_cmim/sqrt(wc*lc*mult)`, and models_global.spice sets sw_mm_cmim = 4.7e-3. A mismatch sample turns the term on with MC_MM_SWITCH = 1. The 3 µm unit has wc = lc = 3.15 µm at tt, so each unit has an independent standard deviation of 4.7e-3 / 3.15 = 0.149 %.
