@@ -16,8 +16,9 @@ Every landing records the wall time of its CI run and the slowest parts of it. T
 | f674be0 | the same | 2 | 4 min 34 s | release build 88 s, faults 49 s, test build 39 s, spec 35 s (kwindow and intcap at tt, ss and ff), clippy build 33 s, pex 21 s, drc 20 s, lvs 18 s |
 | 85ce5ee | the same, with both configurations | 2 | 6 min 34 s | backstage faults 58 s, primitives spec 46 s (mirror at tt, ss and ff, pair over 40 samples), backstage spec 39 s, primitives faults 27 s (one fault, rebuilt and checked by the guard-ring check), primitives drc, pex and lvs 23 s, 23 s and 20 s for 17 cells |
 | c6b9267 | the same | 2 | 10 min 16 s | backstage spec 188 s (kwindow and intcap at tt, ss and ff, ota at tt, ss and ff and over 40 samples), release build 106 s, backstage faults 97 s (three faults, ota_pair_shrunk rebuilt, extracted and simulated at three corners), primitives spec 49 s, dev and test builds 46 s and 45 s, backstage pex 35 s for six cells |
+| 9374236 | the same | 2 | 25 min 55 s | backstage spec 781 s (ota and trim at tt, ss and ff and over 40 samples each, kwindow and intcap at tt, ss and ff), backstage faults 367 s (seven faults, six caught), release build 102 s, test build 70 s, backstage pex and lvs 54 s each for seven cells, primitives faults 52 s and spec 50 s |
 
-The pex check extracts kcap_half, kcap_ref, kcap and, from commit 9cd048d, intcap with `parasitics = "rc"`. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
+The pex check extracts kcap_half, kcap_ref, kcap and, from commit 9cd048d, intcap with `parasitics = "rc"`, and from commit e5ab6d4 kbank with capacitances only. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
 
 ## Bench budgets
 
@@ -66,4 +67,4 @@ The trim bench clocks the bank with its switches through the reference and all 1
 
 The kit's transistor model carries a body-resistance network, so each instance costs several nodes and a full model evaluation at every Newton step, and the count of instances sets the time. The same deck's time moved by up to a third between runs on a quiet and a busy machine, so each time here is of one run and not a bound. The bank was never run with wire resistance extracted, because the capacitance-only netlist was already eight times over the budget. The reduced and the full netlist gave the same K to 4.9e-7 at commit 15003e2 ("K bank", section Trim bench).
 
-The deck of the last attempt, run again three times with `ngspice -b trim.sp` in a copy of its run folder on the same machine, took 23.1 s, 23.1 s and 20.6 s of analysis, and a deck like that of the second attempt took 25.2 s at first and 30.0 s later in the session. So a point sits at or over its budget of 20 s, and signoff/pending lists it as miss:trim_point_time. Changes of the solver's settings were tried on copies of those decks and not kept, because each moved K or saved nothing. On the deck like the second attempt's, trtol = 50 cut the Newton iterations by a quarter and moved K by 1.4e-5, reltol = 3e-3 moved K by 7.5e-6, and clock edges of 0.5 ns in place of 0.2 ns and a largest step of 5 ns or 25 ns in place of 10 ns left the count of time points as it was or raised it. On the last attempt's deck, trtol = 10 moved K by 2.7e-6, and a print step of 10 ns changed nothing. The 136 cycles and the 90 instances of kit transistors with their body networks are what the budget must hold, and a shorter point needs a trim path with fewer transistors, which is a change of the circuit.
+In the CI run at 9374236 the 43 trim points took 17.4 s to 28.3 s of analysis, 23.9 s at the median, with both cores busy. The deck of the last attempt, run again three times with `ngspice -b trim.sp` in a copy of its run folder on the same machine, took 23.1 s, 23.1 s and 20.6 s of analysis, and a deck like that of the second attempt took 25.2 s at first and 30.0 s later in the session. So a point sits at or over its budget of 20 s, and signoff/pending lists it as miss:trim_point_time. Changes of the solver's settings were tried on copies of those decks and not kept, because each moved K or saved nothing. On the deck like the second attempt's, trtol = 50 cut the Newton iterations by a quarter and moved K by 1.4e-5, reltol = 3e-3 moved K by 7.5e-6, and clock edges of 0.5 ns in place of 0.2 ns and a largest step of 5 ns or 25 ns in place of 10 ns left the count of time points as it was or raised it. On the last attempt's deck, trtol = 10 moved K by 2.7e-6, and a print step of 10 ns changed nothing. The 136 cycles and the 90 instances of kit transistors with their body networks are what the budget must hold, and a shorter point needs a trim path with fewer transistors, which is a change of the circuit.
