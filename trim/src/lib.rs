@@ -295,6 +295,30 @@ pub fn figures(values: &HashMap<String, f64>) -> Result<Figures> {
     Ok(Figures { step_max: greatest(steps.iter().copied())?, step_min: least(steps.iter().copied())?, k })
 }
 
+/// The figures from ngspice's output. Each level's charge must carry the
+/// digits that the bench asked for, because an ngspice that ignores
+/// NGSPICE_MEAS_PRECISION prints six and quantises K by about 1e-6.
+pub fn read_output(output: &str) -> Result<Figures> {
+    let values = ngspice::printed(output)?;
+    let charges: Vec<String> =
+        schedule().iter().flat_map(|level| SUMMING.map(|summing| level.measure(summing).to_ascii_lowercase())).collect();
+    for line in output.lines() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        if !charges.iter().any(|charge| charge == &name.trim().to_ascii_lowercase()) {
+            continue;
+        }
+        let mantissa = value.split_whitespace().next().unwrap_or("").split(['e', 'E']).next().unwrap_or("");
+        let digits = mantissa.split_once('.').map_or(0, |(_, after)| after.len());
+        if digits < CHARGE_DIGITS {
+            return fail(format!(
+                "ngspice printed '{}' with {digits} digits after the point, where the bench asked for {CHARGE_DIGITS}",
+                line.trim()
+            ));
+        }
+    }
+    figures(&values)
+}
+
 /// The figures as signoff reads them, by name.
 pub fn report(figures: &Figures) -> Vec<(String, f64)> {
     let mut lines: Vec<(String, f64)> = figures.k.iter().enumerate().map(|(code, k)| (format!("k_code{code}"), *k)).collect();
@@ -335,7 +359,7 @@ pub fn run(header: &Path, netlist: &Path, folder: &Path, cell: &str, fingers: Fi
     let path = folder.join("trim.sp");
     ngspice::write(&path, &deck(&header, &included, cell, &subcircuit.ports)?)?;
     let output = ngspice::run_with_param_digits(&path, &folder.join("trim.log"), CHARGE_DIGITS)?;
-    let figures = figures(&ngspice::printed(&output)?)?;
+    let figures = read_output(&output)?;
 
     // K of every code, for the record
     let mut table = String::from("code,k\n");

@@ -1,4 +1,3 @@
-use std::collections::HashMap;
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
 use std::path::Path;
@@ -6,7 +5,7 @@ use std::process::{Command, Output};
 
 use bench::command::plain;
 use bench::ngspice;
-use trim::{figures, report, schedule, Drive, Figures, VIN};
+use trim::{read_output, report, schedule, Drive, Figures, VIN};
 
 mod common;
 
@@ -41,8 +40,7 @@ fn output(k: &[f64], reference: f64) -> String {
 }
 
 fn read(text: &str) -> Result<Figures, String> {
-    let values: HashMap<String, f64> = ngspice::printed(text).map_err(|error| error.to_string())?;
-    figures(&values).map_err(|error| error.to_string())
+    read_output(text).map_err(|error| error.to_string())
 }
 
 fn curve(first: f64, steps: &[f64]) -> Vec<f64> {
@@ -182,6 +180,18 @@ fn broken() -> Vec<(&'static str, String, &'static str)> {
             "repeated",
             changed(|line| Some(if line.starts_with("code0_up_sump ") { format!("{line}\n{line}") } else { line.to_string() })),
             "code0_up_sump",
+        ),
+        (
+            "rounded",
+            changed(|line| {
+                let (name, value) = line.split_once(" = ")?;
+                let rounded = match value.parse::<f64>() {
+                    Ok(charge) if !name.ends_with("_a") && !name.ends_with("_b") => format!("{charge:.6e}"),
+                    _ => value.to_string(),
+                };
+                Some(format!("{name} = {rounded}"))
+            }),
+            "6 digits after the point",
         ),
         ("truncated", good[..good.len() / 2].to_string(), "printed no value"),
         ("empty", String::new(), "printed no value"),

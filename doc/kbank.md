@@ -193,7 +193,7 @@ The bench steps first through the reference and then through codes 0 to 15, each
 
     K(c) = −(Q(c, +) − Q(c, −)) / (2 (Q_ref(+) − Q_ref(−)))
 
-The difference of the two input levels cancels the charge that the switches inject, the factor 2 counts X4 and I2, whose sum the loop multiplies by K, and the sign makes the cross-coupled branch positive. A path that keeps charge from one cycle to the next reads near 0 in the last of four cycles, and one that delivers its charge in PH2 reads negative. The bench prints k_code0 to k_code15, step_max and step_min, and writes trim.csv in its run folder. A reference charge that is not positive, or a measure that ngspice leaves out, prints twice or prints as a value that is not a finite number, fails the run and prints no figure. The deck sets no seed of its own, so a mismatch sample keeps signoff's draw through the run ("Design review table", section Mismatch across alterparam and reset). The cell's name is a parameter of the deck writer, so that the bench can read the K bank inside the larger extracted back stage.
+The difference of the two input levels cancels the charge that the switches inject, the factor 2 counts X4 and I2, whose sum the loop multiplies by K, and the sign makes the cross-coupled branch positive. A path that keeps charge from one cycle to the next reads near 0 in the last of four cycles, and one that delivers its charge in PH2 reads negative. The bench prints k_code0 to k_code15, step_max and step_min, and writes trim.csv in its run folder. ngspice takes each level's charge as the difference of two readings and prints it with 12 digits after the point. A reference charge that is not positive, a measure that ngspice leaves out, prints twice or prints as a value that is not a finite number, or a charge printed with fewer digits, fails the run and prints no figure. The deck sets no seed of its own, so a mismatch sample keeps signoff's draw through the run ("Design review table", section Mismatch across alterparam and reset). The cell's name is a parameter of the deck writer, so that the bench can read the K bank inside the larger extracted back stage.
 
 Magic's netlist holds each finger of a switch row as a transistor of its own, 444 in all with the dummy fingers, and the kit's transistor model carries a body-resistance network, so at commit e5ab6d4, with 416 of them, the netlist as extracted took 156 s of one core a point. The bench therefore writes a reduced copy of the cell into its run folder and includes that. Fingers with the same gate, bulk, model, W and L between the same two nets become one instance with `m` and the kit's `mult` set to their count, the latter so that the mismatch term of the merged row is that of its fingers together, with the mean junction area and perimeter of the fingers. A transistor whose four terminals are all ports held by the bench's sources sees no voltage move and is left out. Every other line stays as extracted. This leaves 90 instances of the 444. At commit 15003e2, before the one-finger switches had two fingers, the reduced and the full netlist gave the same K to 4.9e-7 at tt, inside the 3.9e-6 by which ngspice's default time-step tolerance moves K. With the reduction a point takes 20.6 s to 25.4 s of analysis on one core at commit 64b1f49, at or over its budget of 20 s ("Run times", section Trim bench speed).
 
