@@ -18,6 +18,7 @@ Every landing records the wall time of its CI run and the slowest parts of it. T
 | c6b9267 | the same | 2 | 10 min 16 s | backstage spec 188 s (kwindow and intcap at tt, ss and ff, ota at tt, ss and ff and over 40 samples), release build 106 s, backstage faults 97 s (three faults, ota_pair_shrunk rebuilt, extracted and simulated at three corners), primitives spec 49 s, dev and test builds 46 s and 45 s, backstage pex 35 s for six cells |
 | 9374236 | the same | 2 | 25 min 55 s | backstage spec 781 s (ota and trim at tt, ss and ff and over 40 samples each, kwindow and intcap at tt, ss and ff), backstage faults 367 s (seven faults, six caught), release build 102 s, test build 70 s, backstage pex and lvs 54 s each for seven cells, primitives faults 52 s and spec 50 s |
 | 6137afa | the same | 2 | 24 min 4 s | backstage spec 667 s (the trim points 15.2 s to 27.3 s of analysis, 20.2 s at the median), backstage faults 386 s (seven faults, six caught), release build 109 s, test build 68 s, backstage pex 51 s and lvs 46 s for seven cells, primitives spec 46 s and faults 38 s |
+| 6f991d8 | the same | 2 | 23 min 53 s | backstage spec 724 s (the trim points 15.4 s to 28.2 s of analysis, 21.2 s at the median), backstage faults 349 s (seven faults, six caught), release build 97 s, test build 56 s, backstage pex 48 s and lvs 42 s for seven cells, primitives spec 54 s and faults 38 s |
 
 The pex check extracts kcap_half, kcap_ref, kcap and, from commit 9cd048d, intcap with `parasitics = "rc"`, and from commit e5ab6d4 kbank with capacitances only. `taskset -c 0,1 signoff extract signoff/backstage.toml kcap_half kcap_ref kcap` took 18.7 s at commit 14790e0, for 797 MiM devices in kcap and the 290 of its two subcells.
 
