@@ -222,11 +222,11 @@ Findings and cases
      - Major
      - One stage run at each of tt, ss and ff starts the CMFB nodes well away
        from their final value and clocks until they settle. It fails the
-       settling figures unless both output common modes return to 0.9 V
-       within a stated tolerance. The mismatch samples keep the .ic start
-       that the CI budget of row 7 needs. A fault entry wires the refresh
-       switches to the wrong phase and must fail the start-up run ("Binrez
-       design", sections Benches and Faults).
+       settling figures unless both output common modes return to the
+       CMFB's steady level within a stated tolerance. The mismatch samples
+       keep the .ic start that the CI budget of row 7 needs. A fault entry
+       wires the refresh switches to the wrong phase and must fail the
+       start-up run ("Binrez design", sections Benches and Faults).
      - Not built yet. The stage bench carries the start-up run, and the fault
        entry comes with the CMFB. The CMFB's sensing and refresh capacitors
        are drawn in intcap, 2 units each, on the nets CM, RT and RB that the

@@ -42,7 +42,7 @@ bench/decks/pair.sp holds each pair's drains at 0.9 V and feeds its common sourc
 | npair_offset_mv | mV | GA - GB of npair_abba at equal drain currents |
 | ppair_offset_mv | mV | the same of ppair_abba |
 
-The tail of 80 µA is what a 1:4 mirror gives from IBIAS, 40 µA a side. Gates and drains at 0.9 V are the OTA's input and output common modes. B of npair_abba is ground and B of ppair_abba is vdd.
+The tail of 80 µA is what a 1:4 mirror gives from IBIAS, 40 µA a side. Gates and drains at 0.9 V are the OTA's input common mode and the output common mode of the ota bench. B of npair_abba is ground and B of ppair_abba is vdd.
 
 The sweep solves each point from the one before, so the operating point never has to close a high-gain loop, and no sample can pin a servo at a rail. Two faults void the run instead of giving a figure. A pair whose currents do not cross within 0.2 V fails its measure, and a pair whose drains carry less or more than its tail by more than 0.1 % at the crossing prints an error line. A servo closed in the operating point was tried first. It needs so high a gain that ngspice's Newton steps ended at false points under mismatch, and the tail check voided those runs.
 

@@ -105,7 +105,7 @@ The ratio of refresh to sensing capacitance sets only the speed of the common-mo
 
 ## OTA and bias
 
-The OTA is a fully differential telescopic cascode with an NMOS input pair and PMOS cascode loads, the cell `ota` ("OTA and bias"). Its input and output common modes are both 0.9 V, and its CMFB control is the gate of the PMOS loads, a pin of its own, so that the OTA can be measured alone. The signal path uses L of 0.5 µm, for a DC gain of 67.15 dB at tt on the extracted netlist. The input pair's gate capacitance is large against C_I, so the pair is sized for β·gm, which peaks for W of 40 to 80 µm, not for gm alone. The pair is 72 µm a side with a tail of 0.45 mA, and β·gm is 0.76 mS at tt. The cell `ota_bias` takes IBIAS and gives each OTA 20 µA for its 1:26 tail mirror, the two cascode gate voltages and VBP, the reference of the CMFB.
+The OTA is a fully differential telescopic cascode with an NMOS input pair and PMOS cascode loads, the cell `ota` ("OTA and bias"). Its input common mode is 0.9 V, and its CMFB control is the gate of the PMOS loads, a pin of its own, so that the OTA can be measured alone. Its outputs sit at 0.9 V under the ota bench's common-mode rule ("OTA and bias", section Ota bench). The signal path uses L of 0.5 µm, for a DC gain of 67.15 dB at tt on the extracted netlist. The input pair's gate capacitance is large against C_I, so the pair is sized for β·gm, which peaks for W of 40 to 80 µm, not for gm alone. The pair is 72 µm a side with a tail of 0.45 mA, and β·gm is 0.76 mS at tt. The cell `ota_bias` takes IBIAS and gives each OTA 20 µA for its 1:26 tail mirror, the two cascode gate voltages and VBP, the reference of the CMFB. VBP lies above the loads' gate voltage at 0.9 V out, so the switched-capacitor CMFB holds the outputs below 0.9 V by about that difference ("OTA and bias", section Bias).
 
 ## Budgets
 
@@ -163,7 +163,7 @@ The mirror and pair benches run under signoff/primitives.toml on the library's t
 
 The trim bench is one ngspice process per point that clocks the reference and all 16 codes in one transient, four cycles at each of two input levels, because each load of the kit's models takes about 6 s. It merges the parallel fingers of the extracted switches before it simulates, which takes a point from 156 s to under 20 s of one core ("K bank", section Trim bench). It takes its models and seed from signoff's header and sets no seed of its own, so that a mismatch sample keeps its draw across each reset ("Design review table", section Mismatch across alterparam and reset). The calibrator picks the code from the untrimmed measurement and the bank's typed weights, as a tester would, and does not pick the nearest of the 16 measured values, which would hide a wiring fault. The loop is fed the clocked response of the K path at that code, and the K that its notch implies is compared with the K that the typed weights predict.
 
-The ota bench closes a differential servo with its pole below 1 Hz, because the open-loop input range at 62 dB is under a millivolt and a mismatch sample would otherwise pin an output. One stage run at each corner starts the CMFB nodes well away from their final value and requires both output common modes to return to 0.9 V, and the other stage runs start them from .ic to hold the CI budget. The stage bench prints a settling time even when the output never enters the band, so that a slow circuit fails its row instead of voiding the run.
+The ota bench closes a differential servo with its pole below 1 Hz, because the open-loop input range at 62 dB is under a millivolt and a mismatch sample would otherwise pin an output. One stage run at each corner starts the CMFB nodes well away from their final value and requires both output common modes to return to the level that the CMFB holds in steady state (section OTA and bias), and the other stage runs start them from .ic to hold the CI budget. The stage bench prints a settling time even when the output never enters the band, so that a slow circuit fails its row instead of voiding the run.
 
 ## Faults
 

@@ -253,7 +253,7 @@ The crossing corners of the locked limits are a study outside CI, and `make cros
 | fast_slow_passives, ff with cap high | 0.019586 | 0.034294 | 0.000983 | 0.000961 |
 | Limit of the binding rows | at most 0.020 | at least 0.034 | at most 0.001 | at least 0.0005 |
 
-Three crossings stay within the rows, since a MiM ratio moves with neither temperature nor supply. At slow_cold the switches settle too slowly. At −40 C the slow transistors' thresholds rise, and near 0.9 V both devices of a transmission gate conduct little, so the plates of the enabled groups end PH1 short of their input. The shortfall grows with the plate that a gate drives, and every select gate has the same size while the groups hold 1 to 8 units, so T3 falls furthest behind. The step from code 7 to 8, where T3 replaces T0 to T2, shrinks to 0.000736, the steps around it swing from 0.000938 to 0.001022, and K(15) keeps only 0.2 % over its limit. The specification binds its rows at 27 C, so no row fails, and signoff/pending lists the finding as miss:kbank_slow_cold. The cure is a select gate that grows with its group, so that every group settles alike, with wider input and reference gates, and the strip has no room for it today.
+Three crossings stay within the rows, since a MiM ratio moves with neither temperature nor supply. At slow_cold the switches settle too slowly. At −40 C the slow transistors' thresholds rise, and near 0.9 V both devices of a transmission gate conduct little, so the plates of the enabled groups end PH1 short of their input. The shortfall grows with the plate that a gate drives, and every select gate has the same size while the groups hold 1 to 8 units, so T3 falls furthest behind. The step from code 7 to 8, where T3 replaces T0 to T2, shrinks to 0.000736, the steps around it swing from 0.000938 to 0.001022, and K(15) keeps only 0.2 % over its limit. These figures hold for the bench's own stimulus, ±0.25 V on each side with each level held for four cycles and read in the last. At slow_cold K depends on the input level and on the cycles before, and at the smaller levels at which the loop drives X4, K(0) rises above its limit, so the range fails at its low end as well as in its steps. The specification binds its rows at 27 C, so no row fails, and signoff/pending lists the finding as miss:kbank_slow_cold. The cure is a select gate that grows with its group, so that every group settles alike, with wider input and reference gates, and the strip has no room for it today.
 
 ## Mismatch
 

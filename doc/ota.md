@@ -9,7 +9,7 @@ The input pair M1 and M2 drives the NMOS cascodes M3 and M4, whose drains are th
 | Port of ota | Direction | Function |
 |---|---|---|
 | INP, INN | input | summing nodes, 0.9 V common mode |
-| OUTP, OUTN | output | differential output, 0.9 V common mode |
+| OUTP, OUTN | output | differential output, 0.9 V common mode under the ota bench's common-mode rule (section Ota bench) |
 | CMFB | input | gate of the PMOS loads; a higher voltage lowers the output common mode |
 | ITAIL | input | 20 µA into the tail mirror's diode |
 | VCASN, VCASP | input | gates of the NMOS and PMOS cascodes |
@@ -36,13 +36,13 @@ The device table gives each device at tt with 0.9 V at the inputs and outputs, f
 
 ## Bias
 
-IBIAS takes 20 µA into the block through the diode MB1. Its mirror MB2 draws 20 µA from the PMOS diode MB9, whose gate is VBP, and VBP's mirror and sources feed each OTA's ITAIL and the VCASN stack. The VCASN stack is a diode MB4 at about the cascodes' current density on a triode device MB5 whose gate is VCASN, so that MB5 stands for the input pair's drain voltage. The VCASP stack is the same in PMOS, the diode MB7 under the triode device MB8, fed by the sink MB3 from IBIAS. VBP is the gate voltage of a PMOS diode at 20 µA, which the switched-capacitor CMFB will take as its reference.
+IBIAS takes 20 µA into the block through the diode MB1. Its mirror MB2 draws 20 µA from the PMOS diode MB9, whose gate is VBP, and VBP's mirror and sources feed each OTA's ITAIL and the VCASN stack. The VCASN stack is a diode MB4 at about the cascodes' current density on a triode device MB5 whose gate is VCASN, so that MB5 stands for the input pair's drain voltage. The VCASP stack is the same in PMOS, the diode MB7 under the triode device MB8, fed by the sink MB3 from IBIAS. The switched-capacitor CMFB will take VBP as its reference. VBP lies above the loads' gate voltage at 0.9 V out, the CMFB of the node table under Circuit, so a switched-capacitor CMFB whose refresh capacitors charge between VCM and VBP holds the outputs below 0.9 V by about that difference at every corner.
 
 | Port of ota_bias | Direction | Function |
 |---|---|---|
 | IBIAS | input | 20 µA reference current, sunk |
 | ITAIL1, ITAIL2 | output | 20 µA each into one OTA's ITAIL |
-| VBP | output | PMOS reference near the loads' gate voltage |
+| VBP | output | gate voltage of a PMOS diode at 20 µA, the CMFB's reference |
 | VCASN, VCASP | output | cascode gate voltages, 1.373 V and 0.209 V at tt |
 | VDD, VSS | supply | 1.8 V and ground |
 
@@ -68,7 +68,7 @@ The pair is sized for the product of feedback factor and transconductance. In th
 
 Every device of the signal path has L = 0.5 µm. The tightest margins at tt are the tail's 63 mV and the loads' 125 mV. VCASP was lowered from 0.332 V to 0.209 V with a narrower MB8 (0.8 µm for 1.4 µm), which gave the loads 0.1 V more across them, because the loads set the PMOS side's output resistance.
 
-The NMOS side has 0.496 V of headroom at 0.9 V out, shared as 0.247 V for M1 and 0.247 V for M3. An output 0.25 V under its common mode therefore takes M3 to the edge of saturation, and the gain falls there. The stage bench settles 0.5 V differential steps, 0.25 V on each output, so its settling figure will show whether this swing costs accuracy.
+The NMOS side has 0.496 V of headroom at 0.9 V out, shared as 0.247 V for M1 and 0.247 V for M3. An output 0.25 V under 0.9 V therefore takes M3 to the edge of saturation, and the gain falls there. A CMFB referred to VBP holds the outputs lower (section Bias), and the NMOS side then loses that difference of headroom as well. The stage bench settles 0.5 V differential steps, 0.25 V on each output, so its settling figure will show whether this swing costs accuracy.
 
 ## Layout
 
@@ -92,10 +92,10 @@ The deck bench/decks/ota.sp holds one OTA with the bias cell in the first integr
 | feedback | C_I = 158 fF from OUTP to INN and from OUTN to INP |
 | summing nodes | 316 fF of input capacitors and 60 fF of wiring to VCM |
 | outputs | 1.3 pF each to ground, for the integrating capacitors, the next stage's input and the K bank's input |
-| common mode | a behavioural source sets CMFB to VBP plus 20 times the output common-mode error |
+| common mode | a behavioural source sets CMFB to VBP plus 20 times the output common mode's error from 0.9 V |
 | differential servo | 1000 times the differential output, into each summing node through 1 TΩ, a pole under 0.3 Hz |
 
-The servo holds the outputs within a microvolt of each other in every mismatch sample. At 62 dB the open-loop input range is under a millivolt, so an OTA without it would pin an output in about half of the samples. A run whose outputs sit more than 0.3 V from VCM or more than 1 mV apart, or whose tail is outside 0.052 mA to 0.78 mA, ends with an error. The floor of the tail is a tenth of 26 × 20 µA, so that a shrunk pair, which starves the tail, still gives figures.
+The rule's gain of 20 leaves the outputs off 0.9 V by at most a twentieth of VBP's offset from the loads' gate voltage at 0.9 V out, whatever VBP is, so the bench does not show the lower level at which a switched-capacitor CMFB referred to VBP holds them (section Bias). The servo holds the outputs within a microvolt of each other in every mismatch sample. At 62 dB the open-loop input range is under a millivolt, so an OTA without it would pin an output in about half of the samples. A run whose outputs sit more than 0.3 V from VCM or more than 1 mV apart, or whose tail is outside 0.052 mA to 0.78 mA, ends with an error. The floor of the tail is a tenth of 26 × 20 µA, so that a shrunk pair, which starves the tail, still gives figures.
 
 The loop gain T comes from Middlebrook's double injection at the outputs, a series voltage in one AC run and a shunt current in another, with the halves in antiphase, so that T = (Tv Ti − 1) / (Tv + Ti + 2) holds whatever the impedances. The program `ota` (bench/src/ota.rs) reads the files that the deck writes and prints the figures.
 
