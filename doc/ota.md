@@ -95,7 +95,7 @@ The deck bench/decks/ota.sp holds one OTA with the bias cell in the first integr
 | common mode | a behavioural source sets CMFB to VBP plus 20 times the output common mode's error from 0.9 V |
 | differential servo | 1000 times the differential output, into each summing node through 1 TΩ, a pole under 0.3 Hz |
 
-The rule's gain of 20 leaves the outputs off 0.9 V by at most a twentieth of VBP's offset from the loads' gate voltage at 0.9 V out, whatever VBP is, so the bench does not show the lower level at which a switched-capacitor CMFB referred to VBP holds them (section Bias). The servo holds the outputs within a microvolt of each other in every mismatch sample. At 62 dB the open-loop input range is under a millivolt, so an OTA without it would pin an output in about half of the samples. A run whose outputs sit more than 0.3 V from VCM or more than 1 mV apart, or whose tail is outside 0.052 mA to 0.78 mA, ends with an error. The floor of the tail is a tenth of 26 × 20 µA, so that a shrunk pair, which starves the tail, still gives figures.
+The rule's gain of 20 holds the outputs close to 0.9 V whatever VBP is, so the bench does not show the lower level that a CMFB referred to VBP sets (section Bias). The servo holds the outputs within a microvolt of each other in every mismatch sample. At 62 dB the open-loop input range is under a millivolt, so an OTA without it would pin an output in about half of the samples. A run whose outputs sit more than 0.3 V from VCM or more than 1 mV apart, or whose tail is outside 0.052 mA to 0.78 mA, ends with an error. The floor of the tail is a tenth of 26 × 20 µA, so that a shrunk pair, which starves the tail, still gives figures.
 
 The loop gain T comes from Middlebrook's double injection at the outputs, a series voltage in one AC run and a shunt current in another, with the halves in antiphase, so that T = (Tv Ti − 1) / (Tv + Ti + 2) holds whatever the impedances. The program `ota` (bench/src/ota.rs) reads the files that the deck writes and prints the figures.
 
